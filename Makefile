@@ -1,0 +1,56 @@
+# LAPSE: the eight-NAND2 comparator from sizing to layout
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DESIGN := designs/nand2_comparator
+TOP := nand2_comparator
+CELLS := nand2_i01 nand2_i23 nand2_i45 nand2_i67
+VIEWS := $(foreach cell,$(CELLS) $(TOP),$(DESIGN)/$(cell).sch $(DESIGN)/$(cell).sym)
+
+.PHONY: all venv schematics netlist layout test signoff clean
+
+all: venv schematics netlist layout
+
+# Python environment
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -e .
+	touch $@
+
+# Schematics and symbols from the sizing
+schematics: $(VIEWS)
+
+$(VIEWS) &: $(DESIGN)/sizing.json lapse/render.py lapse/topology.py lapse/design.py $(wildcard templates/*.j2) $(VENV)/.installed
+	$(PYTHON) -m lapse.render $(DESIGN)/sizing.json
+
+# xschem needs its user folder, which an empty HOME lacks
+netlist: $(DESIGN)/$(TOP).spice
+
+$(DESIGN)/$(TOP).spice: $(VIEWS) designs/xschemrc
+	mkdir -p $(HOME)/.xschem build/netlist
+	xschem --rcfile designs/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1' \
+		-o build/netlist $(DESIGN)/$(TOP).sch
+	test -s build/netlist/$(TOP).spice
+	sed -e '/^\*\* s[cy][hm]_path:/d' build/netlist/$(TOP).spice > $@
+
+# Magic layout and GDS
+layout: build/layout/$(TOP).gds
+
+build/layout/$(TOP).gds: $(DESIGN)/sizing.json $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(TOP).tcl </dev/null
+	test -s $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/$(TOP).toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""LAPSE, the latch and pair sizing engine for clocked comparators."""

@@ -1,0 +1,167 @@
+"""Writes the xschem schematics and symbols of a sized comparator."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import jinja2
+
+from lapse import topology
+from lapse.design import SizingError, load_sizing
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+
+# Offsets of the kit symbols' pins from their origin
+MOS_PINS = {
+    "nfet_01v8": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "pfet_01v8": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
+}
+CELL_DIRECTIONS = {"a": "in", "b": "in", "y": "out", "vdd": "inout", "vss": "inout"}
+
+
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                              trim_blocks=True, lstrip_blocks=True)
+
+
+def _stub(x, y, net):
+    """A short wire from a pin at (x, y) to a net label, drawn away from the body."""
+    step = 20 if x >= 0 else -20
+    return {"x1": x, "y1": y, "x2": x + step, "y2": y, "net": net, "flip": 1 if step > 0 else 0}
+
+
+def _number(value):
+    return f"{value:g}"
+
+
+def _pins(ports, kinds, top):
+    return [{"symbol": kinds[port], "net": port, "x": -260, "y": top + 20 * index}
+            for index, port in enumerate(ports)]
+
+
+def cell_schematic(cell, gate, banner):
+    nmos, pmos = gate["nmos"], gate["pmos"]
+    # name, symbol, origin, size, pin nets
+    placement = [
+        ("MP1", "pfet_01v8", (0, -120), pmos, {"G": "a", "D": "y", "S": "vdd", "B": "vdd"}),
+        ("MP2", "pfet_01v8", (140, -120), pmos, {"G": "b", "D": "y", "S": "vdd", "B": "vdd"}),
+        ("MN1", "nfet_01v8", (0, 40), nmos, {"G": "a", "D": "y", "S": "mid", "B": "vss"}),
+        ("MN2", "nfet_01v8", (0, 160), nmos, {"G": "b", "D": "mid", "S": "vss", "B": "vss"}),
+    ]
+    devices, stubs = [], []
+    for name, symbol, (x, y), size, nets in placement:
+        devices.append({"name": name, "symbol": symbol, "x": x, "y": y, "w": _number(size["w"]),
+                        "l": _number(size["l"]), "nf": size["nf"]})
+        for pin, net in nets.items():
+            dx, dy = MOS_PINS[symbol][pin]
+            stubs.append(_stub(x + dx, y + dy, net))
+    kinds = {"a": "ipin", "b": "ipin", "y": "opin", "vdd": "iopin", "vss": "iopin"}
+    pins = _pins(topology.CELL_PORTS, kinds, -160)
+    return _environment().get_template("nand2_cell.sch.j2").render(
+        cell=cell, banner=banner, devices=devices, stubs=stubs, pins=pins)
+
+
+def comparator_schematic(banner):
+    gates, stubs = [], []
+    cell_pins = {pin["name"]: (pin["x"], pin["y"])
+                 for pin in symbol_pins(topology.CELL_PORTS, CELL_DIRECTIONS)[0]}
+    for index, (gate, nets) in enumerate(topology.GATES.items()):
+        x, y = 200 * (index // 2), 260 * (index % 2)
+        cell = topology.CELLS[gate]
+        gates.append({"name": gate, "symbol": cell, "x": x, "y": y})
+        pin_nets = dict(zip(topology.CELL_PORTS, list(nets) + ["VDD", "VSS"]))
+        for pin, net in pin_nets.items():
+            dx, dy = cell_pins[pin]
+            if pin in ("vdd", "vss"):
+                step = -20 if pin == "vdd" else 20
+                stubs.append({"x1": x, "y1": y + dy, "x2": x, "y2": y + dy + step, "net": net,
+                              "flip": 0})
+            else:
+                stub = _stub(dx, dy, net)
+                stub.update(x1=x + stub["x1"], y1=y + stub["y1"], x2=x + stub["x2"],
+                            y2=y + stub["y2"])
+                stubs.append(stub)
+    pins = _pins(topology.PORTS, topology.PORT_KINDS, -120)
+    return _environment().get_template("nand2_comparator.sch.j2").render(
+        banner=banner, gates=gates, stubs=stubs, pins=pins)
+
+
+def symbol_pins(ports, directions):
+    """Pins of a box with inputs on the left, outputs on the right, supplies on top and bottom."""
+    left = [port for port in ports if directions[port] == "in"]
+    right = [port for port in ports if directions[port] == "out"]
+    top = [port for port in ports if directions[port] == "inout" and port.lower() == "vdd"]
+    bottom = [port for port in ports if port not in left + right + top]
+    rows = max(len(left), len(right), 1)
+    half_height = 10 * rows + 10
+    half_width = 40
+    placed = {}
+    for side, names in (("left", left), ("right", right)):
+        for index, name in enumerate(names):
+            y = -10 * (len(names) - 1) + 20 * index
+            sign = -1 if side == "left" else 1
+            placed[name] = {"x": sign * (half_width + 20), "y": y, "edge_x": sign * half_width,
+                            "edge_y": y, "text_x": sign * half_width - sign * 4, "text_y": y - 6,
+                            "text_flip": 0 if side == "left" else 1}
+    for side, names in (("top", top), ("bottom", bottom)):
+        for index, name in enumerate(names):
+            x = -20 * (len(names) - 1) + 40 * index
+            sign = -1 if side == "top" else 1
+            placed[name] = {"x": x, "y": sign * (half_height + 20), "edge_x": x,
+                            "edge_y": sign * half_height, "text_x": x + 3,
+                            "text_y": sign * half_height - (14 if sign > 0 else -2), "text_flip": 0}
+    pins = [dict(placed[port], name=port, direction=directions[port]) for port in ports]
+    return pins, half_width, half_height
+
+
+def symbol(ports, directions, banner):
+    pins, half_width, half_height = symbol_pins(ports, directions)
+    return _environment().get_template("block.sym.j2").render(
+        pins=pins, half_width=half_width, half_height=half_height, banner=banner)
+
+
+def render(sizing_path, out_dir):
+    sizing = load_sizing(sizing_path)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    banner = f"generated by lapse/render.py from {Path(sizing_path).name}; do not edit"
+    written = []
+
+    for gate in ("I0", "I2", "I4", "I6"):
+        cell = topology.CELLS[gate]
+        written.append(_write(out_dir / f"{cell}.sch",
+                              cell_schematic(cell, sizing["gates"][gate], banner)))
+        written.append(_write(out_dir / f"{cell}.sym",
+                              symbol(topology.CELL_PORTS, CELL_DIRECTIONS, banner)))
+
+    top = sizing["cell"]
+    port_directions = {port: {"ipin": "in", "opin": "out", "iopin": "inout"}[kind]
+                       for port, kind in topology.PORT_KINDS.items()}
+    written.append(_write(out_dir / f"{top}.sch", comparator_schematic(banner)))
+    written.append(_write(out_dir / f"{top}.sym", symbol(topology.PORTS, port_directions, banner)))
+    return written
+
+
+def _write(path, text):
+    path.write_text(text)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lapse.render", description=__doc__)
+    parser.add_argument("sizing", help="sizing.json of the design")
+    parser.add_argument("--out", help="folder for the .sch and .sym files (default: beside sizing)")
+    args = parser.parse_args(argv)
+    try:
+        paths = render(args.sizing, args.out or Path(args.sizing).parent)
+    except SizingError as error:
+        print(f"lapse render: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
