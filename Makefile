@@ -9,7 +9,7 @@ TOP := nand2_comparator
 CELLS := nand2_i01 nand2_i23 nand2_i45 nand2_i67
 VIEWS := $(foreach cell,$(CELLS) $(TOP),$(DESIGN)/$(cell).sch $(DESIGN)/$(cell).sym)
 
-.PHONY: all venv schematics netlist layout test signoff clean
+.PHONY: all venv schematics netlist views layout test signoff clean
 
 all: venv schematics netlist layout
 
@@ -28,15 +28,21 @@ schematics: $(VIEWS)
 $(VIEWS) &: $(DESIGN)/sizing.json lapse/render.py lapse/topology.py lapse/design.py $(wildcard templates/*.j2) $(VENV)/.installed
 	$(PYTHON) -m lapse.render $(DESIGN)/sizing.json
 
-# xschem needs its user folder, which an empty HOME lacks
-netlist: $(DESIGN)/$(TOP).spice
+# xschem needs its user folder, which an empty HOME lacks. The path comments are
+# dropped so that the netlist does not depend on where the clone sits.
+netlist: build/netlist/$(TOP).spice
 
-$(DESIGN)/$(TOP).spice: $(VIEWS) designs/xschemrc
-	mkdir -p $(HOME)/.xschem build/netlist
+build/netlist/$(TOP).spice: $(VIEWS) designs/xschemrc
+	mkdir -p $(HOME)/.xschem build/xschem
 	xschem --rcfile designs/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1' \
-		-o build/netlist $(DESIGN)/$(TOP).sch
-	test -s build/netlist/$(TOP).spice
-	sed -e '/^\*\* s[cy][hm]_path:/d' build/netlist/$(TOP).spice > $@
+		-o build/xschem $(DESIGN)/$(TOP).sch
+	test -s build/xschem/$(TOP).spice
+	mkdir -p build/netlist
+	sed -e '/^\*\* s[cy][hm]_path:/d' build/xschem/$(TOP).spice > $@
+
+# Committed copy of the netlist, which sign-off compares with the rebuilt one
+views: build/netlist/$(TOP).spice
+	cp build/netlist/$(TOP).spice $(DESIGN)/$(TOP).spice
 
 # Magic layout and GDS
 layout: build/layout/$(TOP).gds
