@@ -49,7 +49,9 @@ Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
 
 * measures
-.tran 1p {tstop}
+* The step also caps the time step. At 5 ps studies/held_overlap loses the same cycles
+* as at 1 ps; at 10 ps it missed the one lost at -10 ps overlap, ff, 125 C, 1.98 V.
+.tran 5p {tstop}
 
 * output pair at the end of each hold phase; OUTP is the low one when VINP is the higher input
 .meas tran p0 find v(outp) at='tstart+tsample'

@@ -50,7 +50,11 @@ Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
 
 * measures
-.tran 1p {tstop}
+* The step also caps the time step. Over the 21 corners on the extracted netlist, 5 ps
+* moved delay_ps by at most 0.5 ps and energy_fJ by at most 0.4% against 1 ps, for a
+* quarter of the CPU time (two signoff runs of 2026-12-25; design note "Eight-NAND2
+* comparator", section "Sign-off figures").
+.tran 5p {tstop}
 
 * positive input, OUTP falls
 .meas tran tclk_pos when v(clk)='vdd/2' rise=1 from='tpos-tquiet' to='tpos+tquiet'

@@ -1,0 +1,25 @@
+# Corner sections study
+
+Which device each process section of the kit's combined SPICE library makes fast or
+slow. The race of the comparator runs on nMOS discharge, so its slow corners follow the
+slow nMOS, whatever the section is called.
+
+`make -C studies/corner_sections -j2` runs `devices.spice` once per section (tt, ss, ff,
+sf, fs): one operating point of an nfet_01v8 and a pfet_01v8, each W 1 um and L 0.15 um,
+with |Vgs| = |Vds| = 1.8 V at 27 C, reporting the drain current. The table is written to
+`build/studies/corner_sections/results.md`.
+
+## Results
+
+From `make -C studies/corner_sections -j2` on 2026-12-25:
+
+| section | nMOS current (uA) | pMOS current (uA) |
+|---|---|---|
+| tt | 475.6 | 183.3 |
+| ss | 410.1 | 157.3 |
+| ff | 553.4 | 187.3 |
+| sf | 513.8 | 158.9 |
+| fs | 437.6 | 207.2 |
+
+In this kit's `fs` section the nMOS is the slow device (8% under tt) and the pMOS the
+fast one (13% over tt); `sf` is the reverse. At 27 C the `ff` pMOS is only 2% over tt.
