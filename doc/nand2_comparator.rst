@@ -123,10 +123,13 @@ four parts, and the benches drive both clocks from sources with 20 ps edges.
 
 The outputs are valid from the decision until CLKN falls. CLKN must rise before CLK
 falls. With a large input one of C and D is still low at the end of evaluation, and the
-ring must close from (1, 0) or (0, 1) before B or A rises again. Schematic runs at all
-21 locked corners, with inputs 0.45 and 0.9 V apart, held every decision down to an
-overlap of -10 ps (CLK falling 10 ps before CLKN rises) and lost some from -12 ps at
-ff and fs, 125 C, 1.98 V. The ``held`` bench keeps this case in sign-off (see below).
+ring must close from (1, 0) or (0, 1) before B or A rises again. The schematic study
+``studies/held_overlap`` (``make -C studies/held_overlap -j8``) ran the ``held`` bench at
+all 21 locked corners with the overlap cut from 50 ps to 0, -10 and -12 ps (negative:
+CLK falls first). Every decision was held down to 0 ps; at -10 ps one cycle of six was
+lost at ff, 125 C, 1.98 V, and at -12 ps four there and two at fs, 125 C, 1.98 V. The
+50 ps overlap leaves 50 ps of margin. The ``held`` bench keeps this case in sign-off on
+the extracted netlist (see Sign-off figures).
 
 Ports
 -----
@@ -179,7 +182,161 @@ fingers, and every size sits on the 5 nm grid with each finger at least 0.42 um 
      - 1.0 / 0.15 / 1
      - 1.0 / 0.15 / 1
 
-This point does not meet the offset rows. The kit's nfet_01v8 mismatch gives about
-8.4 mV per input device at 3/0.15 um, so the input pair alone is near 12 mV sigma against
-the 6 mV of the specification. The decision and offset benches and the resize toward
-those rows come next.
+This point is not expected to meet the offset rows: the input pair at 3/0.15 um is small
+for a 6 mV sigma. The decision and offset benches and the resize toward those rows come
+in the next issue. Input devices grown for matching add capacitance to A and B and slow
+the race, and the extracted delay has only 28 ps to spare at the worst corner (see
+Sign-off figures), so that resize also has to win speed back, for instance from the
+wiring of the outputs and of C and D.
+
+Layout
+------
+
+``layout/nand2_comparator.tcl`` draws the block in Magic from the sizing file
+(``make layout``, GDS in ``build/layout``). Every transistor row comes from Magic's sky130
+device generator; the gate contacts, local interconnect, metal and taps are drawn by the
+generator's own Tcl, and no kit cell is used.
+
+* Each NAND2 is two generator rows, two nMOS fingers in series over two pMOS fingers in
+  parallel, with input ``a`` on the left gate column and ``b`` on the right one; a gate
+  with nf fingers has nf such rows.
+* I0 and I1 are one cell, mirrored about the centre line. The VINP and VINM fingers meet
+  in the middle around one shared source diffusion at VSS, each flanked by its CLK finger:
+  CLK, VINP | VSS | VINM, CLK in every row.
+* The block is one row, I6 I4 I2 [I0 I1] I3 I5 I7, the right half a mirror of the left,
+  so VINP and VINM, A and B, C and D see mirrored wiring. The nets run on eight metal2
+  tracks over the nMOS rows. E and F, and OUTP and OUTM, cross from one half to the
+  other, so each pair swaps tracks in the middle, one net of the pair over a short metal3
+  bridge. That bridge is the one break in the mirror symmetry.
+* VDD and VSS are metal1 rails over tap rows along the top and the bottom. The eight
+  ports are labelled in the top cell: the supplies on their metal1 rails, the signals on
+  metal2.
+
+With the committed sizing the block is 16.70 by 7.13 um. The generator stops with exit
+status 1, and leaves no GDS, on a missing or garbled sizing file or on a size under the
+kit minimum (``tests/test_layout.py``).
+
+Sign-off figures
+----------------
+
+All figures below come from one ``signoff run signoff/nand2_comparator.toml`` on the
+committed design (8 cores, 2026-12-25, the benches at their 5 ps step;
+``build/signoff/nand2_comparator/spec/values.csv``), on the netlist extracted from the
+layout with resistance and capacitance. An earlier run of the same day with the benches
+at a 1 ps step gave every delay within 0.5 ps and every energy within 0.4% of these, at
+four times the CPU time. DRC, LVS and
+extraction pass; the extracted wiring adds 37.2 fF in all. The area row, 120.57 um2
+against at most 300 um2, is the bounding box of the top cell.
+
+.. list-table:: Extracted netlist at the 21 locked corners, Vcm 0.9 V, 10 fF loads
+   :header-rows: 1
+
+   * - corner
+     - delay (ps), limit 600
+     - energy (fJ), stretch 300
+     - large decisions lost
+   * - tt_27_1v80
+     - 351.6
+     - 404.0
+     - 0
+   * - tt_m40_1v62
+     - 424.3
+     - 309.5
+     - 0
+   * - tt_m40_1v98
+     - 341.8
+     - 484.5
+     - 0
+   * - tt_125_1v62
+     - 403.6
+     - 337.7
+     - 0
+   * - tt_125_1v98
+     - 323.0
+     - 547.1
+     - 0
+   * - ss_m40_1v62
+     - 572.0
+     - 304.9
+     - 0
+   * - ss_m40_1v98
+     - 462.1
+     - 468.1
+     - 0
+   * - ss_125_1v62
+     - 486.3
+     - 330.6
+     - 0
+   * - ss_125_1v98
+     - 389.4
+     - 526.5
+     - 0
+   * - ff_m40_1v62
+     - 339.9
+     - 313.3
+     - 0
+   * - ff_m40_1v98
+     - 270.6
+     - 503.7
+     - 0
+   * - ff_125_1v62
+     - 343.8
+     - 348.5
+     - 0
+   * - ff_125_1v98
+     - 274.5
+     - 574.8
+     - 0
+   * - sf_m40_1v62
+     - 387.1
+     - 310.0
+     - 0
+   * - sf_m40_1v98
+     - 285.9
+     - 474.9
+     - 0
+   * - sf_125_1v62
+     - 360.1
+     - 333.1
+     - 0
+   * - sf_125_1v98
+     - 283.5
+     - 532.4
+     - 0
+   * - fs_m40_1v62
+     - 542.3
+     - 305.6
+     - 0
+   * - fs_m40_1v98
+     - 479.9
+     - 474.2
+     - 0
+   * - fs_125_1v62
+     - 464.7
+     - 343.6
+     - 0
+   * - fs_125_1v98
+     - 389.1
+     - 557.2
+     - 0
+
+The delay row is met at every corner, with 28 ps to spare at ss, -40 C, 1.62 V (572.0 ps). The
+fs corners come next: in the kit's fs section the nMOS is the slow device (437.6 against
+475.6 uA at tt for W 1 um, L 0.15 um, from ``make -C studies/corner_sections``), and the
+race runs on nMOS discharge. Extraction roughly doubles every stage: the same run on the
+schematic netlist (``signoff sim signoff/nand2_comparator.toml transient --schematic``)
+gave 177.7 to 353.0 ps, worst at ss, -40 C, 1.62 V, and 264.0 fJ at tt. Most of the loss
+is capacitance: the outputs carry about 6 fF of wiring each, C and D 4.3 fF, E and F
+3.6 fF, A and B 3.2 fF (each extracted capacitor counted at every net it touches, summed
+from ``build/signoff/nand2_comparator/netlists/nand2_comparator.spice`` of the run).
+
+The energy stretch row is missed at every corner (304.9 to 574.8 fJ), and stays on the
+pending list. One part of it, found by reading the circuit and not yet measured on its
+own, is the crowbar of I0 and I1: with CLK high their VIN pMOS, gated at Vcm, stays on
+against the nMOS stack for the whole evaluate phase. The equation model of a later issue
+carries that term.
+
+The ``held`` bench clocks six decisions on inputs 0.45 and 0.9 V apart, both signs, and
+counts a cycle as lost unless the outputs are within 10% of the rails just before CLKN
+falls. It found no loss at any corner on the extracted netlist.
+

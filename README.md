@@ -26,7 +26,7 @@ signoff/nand2_comparator.toml`. CI (`.ci/run`) does all three and prints the ope
 | Python 3.11 with the packages pinned in `requirements.txt` | sizing checks, schematic generation, tests |
 | xschem | SPICE netlist from the generated schematics |
 | Magic with the sky130A tech files | layout from the kit's device generators |
-| ngspice | testbenches |
+| ngspice | testbenches and studies |
 | `signoff` | the project's sign-off: DRC (Magic and the kit's KLayout deck), LVS (netgen), extraction and the specification rows on the extracted netlist |
 
 `signoff` is installed on the machine and is not part of this repository. Its last
@@ -45,10 +45,78 @@ yet, which CI prints on every run.
 | `benches/` | ngspice testbenches that sign-off runs |
 | `signoff/` | sign-off configuration, the specification's limits, `pending` |
 | `doc/` | design notes |
-| `tests/` | pytest; `cases/` holds inputs written here |
+| `studies/` | runs outside sign-off behind choices of the design, each with its Makefile and results |
+| `tests/` | pytest; `cases/` holds inputs written here, `faults/` the patches of planted faults |
 
 ## Testbenches
 
-| bench | purpose | notes |
+| bench | prints | what it runs |
 |---|---|---|
-| `benches/transient.spice` | `delay_ps` and `energy_fJ` | one run per corner |
+| `benches/transient.spice` | `delay_ps`, `energy_fJ` | one decision of each sign at 10 mV from a known reset; the delay is the worse of the two, from CLK rising through VDD/2 to the falling output crossing VDD/2, and the energy is VDD times the charge drawn from VDD and through CLK and CLKN over one decision, the worse sign |
+| `benches/held.spice` | `held_lost` | six decisions on inputs 0.45 and 0.9 V apart, both signs; a cycle is lost unless the outputs are within 10% of the rails just before CLKN falls |
+
+Sign-off runs each bench on the extracted netlist at the 21 locked corners. The
+`decision` and `offset` benches are not built yet and stand in `signoff/pending`.
+
+## Studies
+
+Runs outside sign-off that back a choice in the design note, each with a Makefile and a
+README that gives its results and the command that made them.
+
+| study | question |
+|---|---|
+| `studies/printed_netlist` | what the paper's printed I3 wiring and the other order of the output latch would cost in offset and delay |
+| `studies/held_overlap` | how much of the 50 ps clock overlap the hold ring needs after a large input |
+| `studies/corner_sections` | which device each process section of the kit makes fast or slow |
+
+## Faults
+
+| fault | planted by | must fail |
+|---|---|---|
+| `short_ab` | `tests/faults/short_ab.patch`, one metal2 track joining A and B in the layout | `lvs` |
+
+The other faults of the plan (I0 halved, CLK and CLKN swapped at I4, the dropped log
+term of the model) come with the rows that catch them and stand in `signoff/pending`.
+
+## CI time
+
+`.ci/run` on a clean clone builds everything, runs `make test` and the whole `signoff
+run signoff/nand2_comparator.toml`. The sign-off run was timed on its own, once on all
+8 cores of this machine and once on two (`taskset -c 0,1 signoff run
+signoff/nand2_comparator.toml`), both on 2026-12-25 with the same design, benches and
+figures; the seconds of each check are read from
+`build/signoff/nand2_comparator/report.json`, the whole run from `/usr/bin/time`.
+
+| check | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| lock | 0.1 | 0.1 |
+| drc | 5.9 | 4.8 |
+| lvs | 0.7 | 0.7 |
+| pex | 1.4 | 1.8 |
+| spec (transient and held benches, 21 corners each, extracted) | 39.9 | 116.7 |
+| faults (`short_ab`: layout rebuilt, LVS) | 2.3 | 2.4 |
+| rebuilt, lef, goals | 0.0 | 0.0 |
+| whole run, wall clock | 43 | 120 |
+| whole run, CPU (user) | 283 | 229 |
+
+Beside the budget of the plan (CPU time, for 2 cores):
+
+| item of the plan | budget (CPU) | measured |
+|---|---|---|
+| transient, 21 corners | 4 min | transient and held together, 42 runs: 229 s of CPU, 2 min on 2 cores |
+| decision, 21 corners | 14 min | not built yet |
+| offset, 40 samples | 9 min | not built yet |
+| kickback, 21 corners | 4 min | not built yet |
+| faults: I0 halved, CLK swap | 9 and 14 min | not built yet |
+| fault: A-B short | under 1 min | 2.4 s |
+| DRC, LVS and extraction | a few min | 7 s |
+
+Both benches first ran at a 1 ps step, which in ngspice also caps the time step: the
+same two runs then took 165 s on 8 cores and 505 s on 2 (1154 and 991 s of CPU). At
+5 ps every delay stayed within 0.5 ps and every energy within 0.4% (design note
+"Eight-NAND2 comparator", section "Sign-off figures"). signoff loads its models in about 0.5 s a run, not the 6.5 s of the
+combined library, and the extracted held run at ss, -40 C, 1.62 V simulates 13 ns in
+about 5.3 s of CPU (0.4 s per ns, that one run timed alone on one core). At that rate the
+plan's decision runs (21 of about 120 ns) would take about 17 minutes of CPU, the offset
+runs (40 of about 26 ns) about 7, and the two faults that rerun them as much again:
+near 52 minutes of CPU with what runs now, about 26 on 2 cores.
