@@ -1,0 +1,150 @@
+nand2_comparator offset: input-referred offset of one mismatch sample by bisection
+
+* include
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../designs/nand2_comparator/nand2_comparator.spice
+
+* options
+.option method=gear
+
+* parameters
+.param vdd=1.8
+.param vcm=0.9
+.param cload=10f
+
+* clock phases, between 50% crossings
+.param teval=0.5n
+.param tover=50p
+.param thold=0.45n
+.param treset=1n
+.param tedge=20p
+.param tper='teval+tover+thold+treset'
+
+* search range and steps
+* The range is wide on purpose: a sample whose offset lies outside it is an error, never
+* a clamped value, and a fault that halves I0's nMOS moves the offset by over 100 mV.
+.param vrange=400m
+.param nsteps=13
+.param vsplit=1m
+
+* sources
+* Every step is one period that opens with its reset, so CLK rises at treset, and the
+* outputs are read just before CLKN falls at the end of the period.
+Vsupply vdd 0 {vdd}
+Vclock clk 0 pulse(0 {vdd} {treset-tedge/2} {tedge} {tedge} {teval+tover-tedge} {tper})
+Vclockn clkn 0 pulse(0 {vdd} {treset+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
+Vinp inp 0 dc {vcm}
+Vinm inm 0 dc {vcm}
+
+* DUT
+xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+Cloadp outp 0 {cload}
+Cloadm outm 0 {cload}
+
+* The control block cannot read .param values, so the ones it needs are copied here.
+.csparam vdd='vdd'
+.csparam vcm='vcm'
+.csparam tper='tper'
+.csparam tsample='tper-tedge'
+.csparam vrange='vrange'
+.csparam nsteps='nsteps'
+.csparam vsplit='vsplit'
+
+* control
+.control
+set num_threads=1
+
+* Search state lives in the const plot: every tran opens a plot of its own, and names
+* in other plots fall back to const.
+setplot const
+let vhalf = vdd/2
+let low = -vrange
+let high = vrange
+let step = 0
+let laststep = nsteps + 1
+let failed = 0
+
+* Steps 0 and 1 check the ends of the range; the next nsteps halve it.
+while step le laststep
+  if step eq 0
+    let vd = -vrange
+  end
+  if step eq 1
+    let vd = vrange
+  end
+  if step gt 1
+    let vd = (low + high)/2
+  end
+
+  * one period at this input
+  let vp = vcm + vd/2
+  let vm = vcm - vd/2
+  alter vinp dc = $&vp
+  alter vinm dc = $&vm
+  tran 5p $&tper
+  set run = $curplot
+  meas tran outp_end find v(outp) at=$&tsample
+  meas tran outm_end find v(outm) at=$&tsample
+  setplot const
+  let outp_end = {$run}.outp_end
+  let outm_end = {$run}.outm_end
+  destroy $run
+
+  * A decision has one output below VDD/2 and the other above; OUTP falls when VINP is
+  * the higher input. Near the trip point the latch may not have resolved by the
+  * sample, so the bisection follows the lower output, and only a split under vsplit
+  * counts as balanced.
+  let decision = 0
+  if outp_end lt vhalf and outm_end gt vhalf
+    let decision = 1
+  end
+  if outm_end lt vhalf and outp_end gt vhalf
+    let decision = -1
+  end
+  let side = 0
+  if outm_end - outp_end gt vsplit
+    let side = 1
+  end
+  if outp_end - outm_end gt vsplit
+    let side = -1
+  end
+  echo step $&step vdiff $&vd outp $&outp_end outm $&outm_end decision $&decision
+
+  * The range ends must decide, each with its own sign; otherwise the offset lies outside
+  * the range, or the comparator does not work, and the run is an error.
+  if step lt 2
+    if decision ne 2*step - 1
+      echo error: no decision or the wrong one at the end of the search range, vdiff $&vd
+      let failed = 1
+      break
+    end
+  end
+
+  * A balanced step sits on the trip point, and the search keeps that input.
+  if step gt 1
+    if side eq 1
+      let high = vd
+    end
+    if side eq -1
+      let low = vd
+    end
+    if side eq 0
+      let low = vd
+      let high = vd
+      let step = laststep
+    end
+  end
+  let step = step + 1
+end
+
+if failed eq 0
+  let offset_mv = 1e3*(low + high)/2
+  let resolution_mv = 1e3*(high - low)/2
+  echo offset_mV = $&offset_mv
+  echo resolution_mV = $&resolution_mv
+  quit 0
+end
+quit 1
+.endc
+
+.end
