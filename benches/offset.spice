@@ -19,6 +19,9 @@ nand2_comparator offset: input-referred offset of one mismatch sample by bisecti
 .param treset=1n
 .param tedge=20p
 .param tper='teval+tover+thold+treset'
+* The operating point is the reset state, so the first CLK edge comes tlead after the
+* start and no simulated reset precedes it.
+.param tlead=100p
 
 * search range and steps
 * The range is wide on purpose: a sample whose offset lies outside it is an error, never
@@ -28,11 +31,11 @@ nand2_comparator offset: input-referred offset of one mismatch sample by bisecti
 .param vsplit=1m
 
 * sources
-* Every step is one period that opens with its reset, so CLK rises at treset, and the
-* outputs are read just before CLKN falls at the end of the period.
+* Every step is one decision from the reset state: CLK rises at tlead, and the outputs
+* are read just before CLKN falls.
 Vsupply vdd 0 {vdd}
-Vclock clk 0 pulse(0 {vdd} {treset-tedge/2} {tedge} {tedge} {teval+tover-tedge} {tper})
-Vclockn clkn 0 pulse(0 {vdd} {treset+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
+Vclock clk 0 pulse(0 {vdd} {tlead-tedge/2} {tedge} {tedge} {teval+tover-tedge} {tper})
+Vclockn clkn 0 pulse(0 {vdd} {tlead+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
 Vinp inp 0 dc {vcm}
 Vinm inm 0 dc {vcm}
 
@@ -44,8 +47,8 @@ Cloadm outm 0 {cload}
 * The control block cannot read .param values, so the ones it needs are copied here.
 .csparam vdd='vdd'
 .csparam vcm='vcm'
-.csparam tper='tper'
-.csparam tsample='tper-tedge'
+.csparam tstep='tlead+teval+tover+thold'
+.csparam tsample='tlead+teval+tover+thold-tedge'
 .csparam vrange='vrange'
 .csparam nsteps='nsteps'
 .csparam vsplit='vsplit'
@@ -81,7 +84,7 @@ while step le laststep
   let vm = vcm - vd/2
   alter vinp dc = $&vp
   alter vinm dc = $&vm
-  tran 5p $&tper
+  tran 5p $&tstep
   set run = $curplot
   meas tran outp_end find v(outp) at=$&tsample
   meas tran outm_end find v(outm) at=$&tsample
@@ -108,6 +111,13 @@ while step le laststep
   if outp_end - outm_end gt vsplit
     let side = -1
   end
+
+  * Both outputs still near VDD is no decision at all (the race never fired), not a
+  * balanced latch, and the search cannot go on from it.
+  let fired = 1
+  if outp_end gt 0.9*vdd and outm_end gt 0.9*vdd
+    let fired = 0
+  end
   echo step $&step vdiff $&vd outp $&outp_end outm $&outm_end decision $&decision
 
   * The range ends must decide, each with its own sign; otherwise the offset lies outside
@@ -118,6 +128,12 @@ while step le laststep
       let failed = 1
       break
     end
+  end
+
+  if fired eq 0
+    echo error: no decision at vdiff $&vd
+    let failed = 1
+    break
   end
 
   * A balanced step sits on the trip point, and the search keeps that input.

@@ -57,34 +57,37 @@ The paper's netlist wires I2 as NAND(A, E) but I3 as NAND(F, B), so A and B sit 
 different transistors of their gates. A NAND2 is not symmetric in its inputs, and the
 printed wiring gives a systematic offset. We wire I3 as NAND(B, F). The study in
 ``studies/printed_netlist`` (``make -C studies/printed_netlist -j3``, schematic level)
-measured the offset by bisection:
+measured the offset by bisection, first with the first sizing, when the wiring was
+chosen, and again with the committed one:
 
-.. list-table:: Systematic offset of the printed and the built wiring
+.. list-table:: Systematic offset of the printed I3 wiring (the built wiring gives 0.00 mV)
    :header-rows: 1
 
    * - corner
-     - as built (mV)
-     - printed I3 (mV)
+     - first sizing (mV)
+     - committed sizing (mV)
    * - tt, 27 C, 1.8 V
-     - 0.00
      - -25.9
+     - -13.7
    * - ss, -40 C, 1.62 V
-     - 0.00
      - -13.0
+     - -7.4
    * - ff, 125 C, 1.98 V
-     - 0.00
      - -33.5
+     - -18.4
 
 With the printed wiring the D side must also charge the node between I3's two nMOS,
-because F keeps the top device on after B falls. That adds 14 to 27 ps to D, which is
-worth 13 to 33 mV of input depending on the gain of the input stage at the corner.
+because F keeps the top device on after B falls. With the first sizing that added 14 to
+27 ps to D, worth 13 to 33 mV of input depending on the gain of the input stage at the
+corner.
 
 The input sits on the bottom nMOS of I0 and I1 (source at VSS). This keeps the drain
 swing that couples into VINP small, which matters once VINP is the 200 fF column node.
 In I6 and I7, C and D take the top nMOS and the cross-coupled output the bottom one. The
 bottom device's gate is high during reset, so it grounds the stack node and the latch
-keeps no charge from the last decision. The same study found this order 10 ps faster
-than the reverse (228 against 238 ps at tt).
+keeps no charge from the last decision. The same study found this order faster than the
+reverse at tt: 228 against 238 ps with the first sizing, 227 against 232 ps with the
+committed one.
 
 Clock phases
 ------------
@@ -125,11 +128,11 @@ The outputs are valid from the decision until CLKN falls. CLKN must rise before 
 falls. With a large input one of C and D is still low at the end of evaluation, and the
 ring must close from (1, 0) or (0, 1) before B or A rises again. The schematic study
 ``studies/held_overlap`` (``make -C studies/held_overlap -j8``) ran the ``held`` bench at
-all 21 locked corners with the overlap cut from 50 ps to 0, -10 and -12 ps (negative:
-CLK falls first). Every decision was held down to 0 ps; at -10 ps one cycle of six was
-lost at ff, 125 C, 1.98 V, and at -12 ps four there and two at fs, 125 C, 1.98 V. The
-50 ps overlap leaves 50 ps of margin. The ``held`` bench keeps this case in sign-off on
-the extracted netlist (see Sign-off figures).
+all 21 locked corners with the overlap cut from 50 ps to 0, -50, -80 and -120 ps
+(negative: CLK falls first). With the committed sizing every decision was held down to
+-50 ps, and the first were lost at -80 ps at fs, 125 C, 1.98 V, so the 50 ps overlap leaves
+over 100 ps of margin. With the first sizing the margin was 60 ps. The ``held`` bench keeps
+this case in sign-off on the extracted netlist (see Sign-off figures).
 
 Ports
 -----
@@ -159,9 +162,11 @@ Ports
 Sizes
 -----
 
-The sizing is ``designs/nand2_comparator/sizing.json``. It was chosen by hand at the
-planning point and will be replaced by LAPSE's own sizing. W is the total over all
-fingers, and every size sits on the 5 nm grid with each finger at least 0.42 um wide.
+The sizing is ``designs/nand2_comparator/sizing.json``, chosen by hand (see Resizing) and
+to be replaced by LAPSE's own sizing. W is the total over all fingers, and every size sits
+on the 5 nm grid with each finger at least 0.42 um wide. Both nMOS of a gate share one
+size, and so do both pMOS, so the clock device of I0 and I1 is as large as the input
+device.
 
 .. list-table:: Device sizes (um)
    :header-rows: 1
@@ -170,24 +175,92 @@ fingers, and every size sits on the 5 nm grid with each finger at least 0.42 um 
      - nMOS W / L / fingers
      - pMOS W / L / fingers
    * - I0, I1
-     - 3.0 / 0.15 / 2
-     - 0.42 / 0.15 / 1
+     - 8.0 / 0.5 / 4
+     - 1.0 / 0.15 / 1
    * - I2, I3
      - 1.0 / 0.15 / 1
-     - 1.0 / 0.15 / 1
+     - 4.0 / 0.15 / 2
    * - I4, I5
      - 1.0 / 0.15 / 1
      - 1.0 / 0.15 / 1
    * - I6, I7
-     - 1.0 / 0.15 / 1
-     - 1.0 / 0.15 / 1
+     - 2.0 / 0.15 / 1
+     - 2.0 / 0.15 / 1
 
-This point is not expected to meet the offset rows: the input pair at 3/0.15 um is small
-for a 6 mV sigma. The decision and offset benches and the resize toward those rows come
-in the next issue. Input devices grown for matching add capacitance to A and B and slow
-the race, and the extracted delay has only 28 ps to spare at the worst corner (see
-Sign-off figures), so that resize also has to win speed back, for instance from the
-wiring of the outputs and of C and D.
+Resizing
+--------
+
+The first sizing (I0 and I1 at 3 / 0.15 um nMOS and 0.42 / 0.15 um pMOS, every other
+device 1 / 0.15 um) met delay and area but missed three rows on the extracted netlist
+(``signoff run`` of 2026-12-25 on that sizing): an offset sigma of 14.2 mV over 40
+samples, a 1 mV decision that was never correct by the end of hold at sf, -40 C, 1.62 V,
+and 0.55 mV of memory at ss, 125 C, 1.62 V.
+
+The offset budget study (``make -C studies/offset_budget -j8``) shifts the threshold of one
+device at a time by 20 mV and multiplies the offset that moves by the kit's sigma of that
+device. At the first sizing it gave 12.9 mV in all, against 14.9 mV from 40 mismatch
+samples of the schematic, and put 8.1 mV on each input nMOS, 2.8 mV on each I2/I3 pMOS on
+input A, and 2.3 and 2.1 mV on the two nMOS of each output NAND. The other devices added
+less than 0.8 mV each. The pMOS of I2 counts because it is the device that pulls C up
+when A falls.
+
+The slow decision at sf, 1.62 V has another cause. With 1 mV at the input A and B fall
+within a picosecond of each other, C and D rise together, and the output latch starts
+from (1, 1) with both outputs falling. At sf the pMOS is slow and the nMOS fast, so both
+outputs settle near 0.8 V, where both devices of each NAND are close to threshold, and
+the latch regenerates with a time constant of about 170 ps on the schematic (read from
+its waveform). Anything that makes C and D rise faster turns the same time difference
+into a larger voltage difference at the latch.
+
+.. list-table:: Attempts (W / L / fingers in um; figures on the extracted netlist unless marked)
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - I2/I3 pMOS 4 / 0.15 / 2, I6/I7 nMOS and pMOS 2 / 0.15
+     - schematic: 1 mV decision at sf, -40 C, 1.62 V from 635 to 377 ps, delay at ss,
+       -40 C, 1.62 V from 353 to 298 ps, offset sigma 13.0 mV
+   * - 2
+     - and I0/I1 nMOS 8 / 0.5 / 4
+     - schematic: offset sigma 4.6 mV, delay 347 ps, decision 418 ps; extracted: delay
+       469 ps, area 286 um2, decision 984 ps at sf, -40 C, 1.62 V
+   * - 3
+     - and I0/I1 pMOS 1.0 / 0.15
+     - offset sigma 4.2 mV (mean plus 3 sigma within 12.7 mV), delay 485 ps, decision
+       631 ps, memory 0.02 mV, area 286 um2
+   * - 4
+     - attempt 3 with I0/I1 nMOS 6 / 0.5 / 2
+     - offset sigma 5.1 mV (15.8 mV for the 3 sigma bound), delay 513 ps, decision
+       632 ps, memory 0.02 mV, area 240 um2
+
+Every attempt was built from a scratch copy of its sizing and run with ``signoff sim``
+(``--schematic`` for schematic figures, ``offset --samples 40`` for the offset) on
+2026-12-25. The committed sizing is attempt 3, and its figures below come from the
+sign-off run of the committed design.
+
+Attempt 2 decided slowly after a change of sign (984 ps against 366 ps for a repeated
+sign at the same corner). Its larger clock device dumps its channel charge onto A and B
+when CLK falls, driving them to about -0.5 V, and the 0.42 um pMOS of I0 could not bring
+them back to VDD before the next evaluation. The outputs then started 5.6% below VDD and
+the last decision pulled the next one. The wider pMOS of attempt 3 completes the reset.
+It also fights the input stack in evaluation, which costs some energy. Attempt 4 meets
+every row with 60 um2 less area, but with 0.9 mV of margin on the offset sigma against
+1.8 mV for attempt 3, and a 40-sample sigma is only known to about 11%.
+
+Growing the input devices in L did not slow the race as it would in a long-channel
+process. The minimum-length nMOS has the higher threshold in this kit, and the resized
+stack of I0 draws 124.4 uA against 53.6 uA for the first one at ss, -40 C, 1.62 V
+(``make -C studies/corner_sections``). The input devices could therefore grow for
+matching without losing drive, and the decision row was won by attempt 1's faster C and
+D rather than by a slower race.
+
+Two more sizings were tried along the way (I0/I1 nMOS 6 / 0.5 / 2, I2/I3 nMOS 2 um and
+pMOS 4 um, I4/I5 2 um, I6/I7 nMOS 3 / 0.2 um and pMOS 2 um, with the I0/I1 pMOS at 0.42
+and at 0.6 um). Both met the offset rows with 3.8 mV of sigma, but the first left the
+outputs at 98.4% of VDD when CLK rose at sf, -40 C, 1.62 V, and the second missed the
+memory row with 0.26 mV at ss, -40 C, 1.62 V.
 
 Layout
 ------

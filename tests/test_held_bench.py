@@ -35,10 +35,10 @@ def _run(tmp_path, process, temp, vdd, overlap):
 
 
 def test_every_large_decision_is_held_at_the_design_overlap(tmp_path):
-    assert _run(tmp_path, "ff", 125, 1.98, "50p") == 0
+    assert _run(tmp_path, "fs", 125, 1.98, "50p") == 0
 
 
 def test_clock_falling_before_clkn_rises_loses_decisions(tmp_path):
-    # Schematic runs lost the decision at ff, 125 degC, 1.98 V once CLK fell 12 ps or more
-    # before CLKN rose.
-    assert _run(tmp_path, "ff", 125, 1.98, "-30p") >= 1
+    # Schematic runs of the held-overlap study lost decisions at fs, 125 degC, 1.98 V
+    # once CLK fell 80 ps or more before CLKN rose; 120 ps leaves a margin.
+    assert _run(tmp_path, "fs", 125, 1.98, "-120p") >= 1

@@ -71,7 +71,8 @@ def test_unreadable_sizing_fails(tmp_path, text, reason):
     "changes, reason",
     [
         ({("I2", "nmos", "w"): 0.415, ("I3", "nmos", "w"): 0.415}, r"I2 nmos finger width 0\.415 um is under 0\.42"),
-        ({("I0", "nmos", "w"): 0.835, ("I1", "nmos", "w"): 0.835}, r"I0 nmos finger width 0\.4175 um is under 0\.42"),
+        ({("I0", "nmos", "w"): 0.835, ("I0", "nmos", "nf"): 2, ("I1", "nmos", "w"): 0.835,
+          ("I1", "nmos", "nf"): 2}, r"I0 nmos finger width 0\.4175 um is under 0\.42"),
         ({("I6", "pmos", "l"): 0.145, ("I7", "pmos", "l"): 0.145}, r"I6 pmos length 0\.145 um is under 0\.15"),
         ({("I4", "nmos", "nf"): 1.5, ("I5", "nmos", "nf"): 1.5}, r"I4 nmos nf must be a positive whole number"),
         ({("I2", "pmos", "w"): "wide", ("I3", "pmos", "w"): "wide"}, r'I2 pmos needs a number for "w"'),

@@ -120,7 +120,11 @@ def test_rendered_netlist_follows_the_topology(tmp_path):
     text = (tmp_path / "nand2_comparator.sch").read_text()
     assert "{name=xI3}" in text
     cell = (tmp_path / "nand2_i01.sch").read_text()
-    assert "W=3\n" in cell and "nf=2\n" in cell and "W=0.42\n" in cell
+    gate = json.loads(SIZING.read_text())["gates"]["I0"]
+    for kind in ("nmos", "pmos"):
+        device = gate[kind]
+        expected = f"L={device['l']:g}\nW={device['w']:g}\nnf={device['nf']}\n"
+        assert cell.count(expected) == 2, f"{kind} of I0 is not drawn twice as {expected!r}"
 
 
 def test_committed_netlist_wires_the_gates_as_the_topology():

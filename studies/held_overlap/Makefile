@@ -8,7 +8,7 @@ ROOT := ../..
 BENCH := $(ROOT)/benches/held.spice
 NETLIST := $(ROOT)/designs/nand2_comparator/nand2_comparator.spice
 OUT := $(ROOT)/build/studies/held_overlap
-OVERLAPS := 50 0 -10 -12
+OVERLAPS := 50 0 -50 -80 -120
 CORNERS := tt_27_1v80 tt_m40_1v62 tt_m40_1v98 tt_125_1v62 tt_125_1v98 \
 	ss_m40_1v62 ss_m40_1v98 ss_125_1v62 ss_125_1v98 \
 	ff_m40_1v62 ff_m40_1v98 ff_125_1v62 ff_125_1v98 \

@@ -1,0 +1,111 @@
+Design review
+=============
+
+This table follows the findings of the design review of the LAPSE plan, which was made
+from the plan and the requirements before any design work, and adds the findings of our
+own runs and of the second review of the plan. Each row gives the failing case, its
+severity, the fix or the reason for none, and the check that covers it. Figures are from
+the sign-off run of the committed design named in the design note of the comparator,
+section "Sign-off figures", unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The reset leaves a memory of the last decision: with a short reset the losing
+       output is still below VDD when CLK rises, and alternating 1 mV inputs repeat the
+       first decision.
+     - high
+     - C and D drive the top nMOS of I6 and I7, so the stack nodes are grounded in
+       reset, and the clock is split into evaluate 0.5 ns, overlap 50 ps, hold 0.45 ns and
+       reset 1.0 ns. The resize added a second cause: the large clock device of I0 and I1
+       drives A and B below ground when CLK falls, and the I0/I1 pMOS went from 0.42 to
+       1.0 um so that they recover in time (design note, section "Resizing", attempts 2
+       and 3).
+     - ``reset`` row (outputs within 1% of VDD when CLK rises, 21 corners), ``memory``
+       row (offsets bisected after a high and a low decision agree within 0.2 mV at tt
+       and ss, 1.62 V, -40 and 125 C), ``decision`` row with the ++--+--+ pattern at all
+       21 corners; the memory bench's own tests in ``tests/test_bench_measurements.py``
+   * - 2
+     - The planned sizes give about twice the offset limit, and widening I0 and I1 alone
+       cannot fix it.
+     - high
+     - Hand resize in three recorded attempts: input nMOS 8 / 0.5 um, I2/I3 pMOS
+       4 / 0.15 um, I6/I7 2 / 0.15 um. The equation model with time gains per device
+       comes in a later issue.
+     - ``offset_sigma`` and ``offset_3sigma`` rows over 40 samples at tt on the extracted
+       netlist; ``studies/offset_budget`` for the per-device budget; the bisection
+       compared with a slow ramp in ``tests/test_second_measurements.py``
+   * - 3
+     - The CI budget counted a third of the runs.
+     - high
+     - The benches run at a 5 ps step, which cut the CPU time of the first two benches
+       to a quarter; bisection alters the input inside one ngspice run; the A-B short is
+       caught by LVS.
+     - the timed runs on 8 and on 2 cores in the README, section "CI time"
+   * - 4
+     - An I0-halved fault that also halves the 0.42 um pMOS stops every sample with a
+       model error instead of failing a row, and a narrow bisection range clamps the
+       samples.
+     - high
+     - The fault halves I0's nMOS only, in the layout generator, and the offset bench
+       bisects over plus and minus 400 mV and stops with an error outside it.
+     - the ``i0_halved`` fault, which must fail ``spec:offset_3sigma``; the offset
+       bench's range tests in ``tests/test_bench_measurements.py``
+   * - 5
+     - A fitted correction factor can hide a dropped log term of tlatch.
+     - high
+     - Not built yet: the equation model and its prediction test come in a later issue.
+     - ``plan:prediction_test`` and ``plan:fault_tlatch_log`` in ``signoff/pending``
+   * - 6
+     - Real source and clock loads are measured nowhere: kickback on the 200 fF column
+       and the charge of the clock pins.
+     - medium
+     - ``energy_fJ`` counts the charge through CLK and CLKN. The column and the kickback
+       bench are not built yet.
+     - the transient bench's energy test in ``tests/test_transient_bench.py``;
+       ``plan:stretch_kickback`` and ``plan:cim_column`` in ``signoff/pending``
+   * - 7
+     - A trip point below 0.7 V does not make Vcm 0.7 V work.
+     - medium
+     - None yet. At Vcm 0.7 V no small input decides at any corner: A never falls far
+       enough within evaluation. The row is a stretch row and stays open.
+     - ``resolve_vcm_ps`` of the decision bench at all 21 corners (``vcm_range`` row);
+       ``plan:stretch_vcm_range`` in ``signoff/pending``
+   * - 8
+     - A large input leaves one of C and D low at the end of evaluation, so the hold
+       ring could lose a decision already made (second review, case 1).
+     - none found
+     - None needed. The ring closes from (1, 0) and (0, 1) with the 50 ps overlap at
+       every corner. In schematic runs the first decision was lost only when CLK fell
+       10 ps before CLKN rose with the first sizing, and 80 ps before with the committed
+       one (``studies/held_overlap``).
+     - ``held_large`` row (six decisions 0.45 and 0.9 V apart, both signs, 21 corners);
+       ``tests/test_held_bench.py``
+   * - 9
+     - With 1 mV at the input the output latch regenerates slowly at sf, 1.62 V, where
+       the pMOS is slow and the nMOS fast: with the first sizing the decision was never
+       correct by the end of hold at sf, -40 C, 1.62 V after extraction.
+     - high
+     - I2/I3 pMOS 4 um and I6/I7 2 um, so that C and D rise faster into the latch and
+       the latch drives its load harder (design note, section "Resizing", attempt 1).
+     - ``decision`` row at all 21 corners
+   * - 10
+     - The kit's fs section makes the nMOS slow and the pMOS fast, and sf the reverse,
+       so a check of only "fast nMOS" corners by name would miss the slow race.
+     - low
+     - None needed; every row runs at all five sections.
+     - ``studies/corner_sections``
+   * - 11
+     - An ngspice transient step of 1 ps also caps the time step and quadrupled the CPU
+       time of the benches.
+     - medium
+     - The benches run at 5 ps; delay and energy moved by at most 0.5 ps and 0.4% over
+       21 corners, and the held-overlap study gave the same lost cycles as at 1 ps.
+     - the two timed sign-off runs in the design note, section "Sign-off figures"

@@ -1,0 +1,56 @@
+* Behavioural stand-in for nand2_comparator, for the tests of the benches' measurements
+*
+* It decides VINP - VINM against its own offset while either clock is high, and each
+* output moves toward its target through one RC, so that an output crosses VDD/2 at
+* 0.693 RC after CLK rises. The parameters below are set per test case by sed:
+*   voff     offset (V)
+*   hyst     extra offset in the sign of the last decision (V), a memory to be found
+*   rc       RC of each output (s)
+*   rc_minus RC of each output in cycles that decide minus (s)
+*   vcm_rc   RC added per volt of common mode above 0.9 V (s/V)
+*   dip      how far the losing output falls, as a fraction of VDD, for the first tdip of
+*            each evaluation before it returns (0 for none)
+*   tdip     length of that dip (s)
+*   invert   1 gives every decision the wrong sign
+*   stuck    1 keeps OUTP low through the reset
+*   settle   level of the winning output at the end, as a fraction of VDD
+*   reset_rc RC of each output in the reset (s)
+
+.subckt nand2_comparator VINP VINM CLK CLKN OUTP OUTM VDD VSS
+.param voff=0 hyst=0 rc=288.5p rc_minus=288.5p vcm_rc=0 dip=0 tdip=300p invert=0 stuck=0 settle=0
+.param reset_rc=20p
+.param tlead=100p tper=2n
+
+* decision window: from CLK rising to a little after CLKN falls, as the real block's
+* reset reaches its outputs through three gates
+Rlate CLKN clkn_late 1k
+Clate clkn_late VSS 15f
+Bwindow window VSS v = (v(CLK) > v(VDD)/2 || v(clkn_late) > v(VDD)/2) ? 1 : 0
+
+* last decision, followed during the window and handed on during the reset
+Bfollow VSS last_now i = v(window) > 0.5 ? (v(decision) - v(last_now))*1e-2 : 0
+Clast_now last_now VSS 1p
+Rlast_now last_now VSS 1g
+Bhand VSS last i = v(window) > 0.5 ? 0 : (v(last_now) - v(last))*1e-2
+Clast last VSS 1p
+Rlast last VSS 1g
+
+* decision: +1 when VINP wins, so OUTP falls
+Bdecision decision VSS v = ((v(VINP) - v(VINM) - voff - hyst*v(last) > 0) ? 1 : -1)*(invert > 0.5 ? -1 : 1)
+
+* losing output's dip, from CLK rising
+Vdip dipping VSS pulse(0 1 {tlead} 1p 1p {tdip} {tper})
+
+* targets
+Btarget_p target_p VSS v = stuck > 0.5 ? 0 : (v(window) > 0.5 ? (v(decision) > 0 ? settle*v(VDD) : v(VDD)*(1 - dip*v(dipping))) : v(VDD))
+Btarget_m target_m VSS v = v(window) > 0.5 ? (v(decision) < 0 ? settle*v(VDD) : v(VDD)*(1 - dip*v(dipping))) : v(VDD)
+
+* outputs: each a current (target - v) / R into 100 fF plus the bench's 10 fF, with R set
+* so that the pair gives the RC asked for. The reset's 20 ps by default lets every cycle
+* start from VDD, as in the real block.
+Brc rc_now VSS v = v(window) > 0.5 ? (v(decision) < 0 ? rc_minus : rc) + vcm_rc*((v(VINP) + v(VINM))/2 - 0.9) : reset_rc
+Bp VSS OUTP i = (v(target_p) - v(OUTP))*110f/v(rc_now)
+Cp OUTP VSS 100f
+Bm VSS OUTM i = (v(target_m) - v(OUTM))*110f/v(rc_now)
+Cm OUTM VSS 100f
+.ends

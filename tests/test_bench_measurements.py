@@ -1,0 +1,201 @@
+"""The decision, offset and memory benches measure a behavioural stand-in correctly.
+
+Each case runs a bench on tests/cases/fake_comparator.spice, whose offset, output RC,
+memory and faults are set per case, and compares the printed figures with values
+computed in closed form from the stand-in's RC. No kit models are loaded.
+"""
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+FAKE = Path(__file__).resolve().parent / "cases/fake_comparator.spice"
+PERIOD_PS = 2000.0
+# The decision bench measures resolve_ps at a common mode it is given, and
+# resolve_vcm_ps at 0.7 and 1.1 V when it is given none.
+MAIN = {"vcm": 0.9}
+LN2 = math.log(2)
+
+
+def run_bench(tmp_path, bench, deck_params=None, **params):
+    """Run one bench on the stand-in; returns (exit status, figures, log).
+
+    deck_params sets .param values of the bench, params those of the stand-in.
+    """
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    fake = FAKE.read_text()
+    for name, value in params.items():
+        fake, count = re.subn(rf"(\.param .*\b{name}=)\S+", rf"\g<1>{value}", fake, count=1)
+        assert count == 1, f"the stand-in has no parameter {name}"
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "fake_comparator.spice").write_text(fake)
+
+    deck = (BENCHES / f"{bench}.spice").read_text()
+    deck, libs = re.subn(r"^\.lib .*\n", "", deck, flags=re.M)
+    deck, includes = re.subn(r"^\.include .*$", ".include fake_comparator.spice", deck, flags=re.M)
+    assert (libs, includes) == (1, 1), "the bench's .lib and .include lines changed"
+    for name, value in (deck_params or {}).items():
+        deck, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", deck, flags=re.M)
+        assert count == 1, f"the bench has no parameter {name}"
+    (tmp_path / f"{bench}.spice").write_text(deck)
+
+    result = subprocess.run(["ngspice", "-b", f"{bench}.spice"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", log, flags=re.M)}
+    return result.returncode, figures, log
+
+
+def crossing_ps(rc_ps, start, target, level):
+    """Time for an RC step from start toward target to reach level."""
+    return rc_ps * math.log((target - start) / (target - level))
+
+
+# decision bench
+
+def test_decision_time_is_the_rc_crossing(tmp_path):
+    status, figures, log = run_bench(tmp_path / "main", "decision", MAIN)
+    assert status == 0, log
+    assert figures["resolve_ps"] == pytest.approx(288.5 * LN2, abs=1.0)
+    assert "resolve_vcm_ps" not in figures
+    status, figures, log = run_bench(tmp_path / "range", "decision")
+    assert status == 0, log
+    assert figures["resolve_vcm_ps"] == pytest.approx(288.5 * LN2, abs=1.0)
+    assert "resolve_ps" not in figures
+
+
+def test_losing_output_that_dips_counts_until_it_recovers(tmp_path):
+    # The loser heads for 0.1 VDD until the dip's pulse falls, 301.5 ps after CLK rises
+    # (1 ps edges), then back to VDD.
+    vdd, rc, turn = 1.8, 288.5, 301.5
+    at_turn = 0.1 * vdd + 0.9 * vdd * math.exp(-turn / rc)
+    back = turn + crossing_ps(rc, at_turn, vdd, vdd / 2)
+    status, figures, log = run_bench(tmp_path, "decision", MAIN, dip=0.9, tdip="300p")
+    assert status == 0, log
+    assert figures["resolve_ps"] == pytest.approx(back, abs=1.0)
+
+
+def test_winner_just_below_half_is_correct(tmp_path):
+    vdd, rc = 1.8, 50.0
+    expected = crossing_ps(rc, vdd, 0.49 * vdd, vdd / 2)
+    status, figures, log = run_bench(tmp_path, "decision", MAIN, settle=0.49, rc="50p", rc_minus="50p")
+    assert status == 0, log
+    assert figures["resolve_ps"] == pytest.approx(expected, abs=1.0)
+
+
+def test_winner_just_above_half_scores_the_period(tmp_path):
+    status, figures, log = run_bench(tmp_path, "decision", MAIN, settle=0.51, rc="50p", rc_minus="50p")
+    assert status == 0, log
+    assert figures["resolve_ps"] == PERIOD_PS
+
+
+def test_decision_pulled_by_the_last_one_scores_the_period(tmp_path):
+    # 5 mV toward the last decision turns every 1 mV step after a change of sign wrong.
+    status, figures, log = run_bench(tmp_path, "decision", MAIN, hyst="5m")
+    assert status == 0, log
+    assert figures["resolve_ps"] == PERIOD_PS
+
+
+def test_output_not_reset_scores_the_period(tmp_path):
+    status, figures, log = run_bench(tmp_path / "main", "decision", MAIN, stuck=1)
+    assert status == 0, log
+    assert figures["resolve_ps"] == PERIOD_PS
+    status, figures, log = run_bench(tmp_path / "range", "decision", stuck=1)
+    assert status == 0, log
+    assert figures["resolve_vcm_ps"] == PERIOD_PS
+
+
+@pytest.mark.parametrize("rc_plus, rc_minus", [("288.5p", "144.25p"), ("144.25p", "288.5p")],
+                         ids=["plus_slower", "minus_slower"])
+def test_worst_cycle_is_taken_in_both_orders(tmp_path, rc_plus, rc_minus):
+    status, figures, log = run_bench(tmp_path, "decision", MAIN, rc=rc_plus, rc_minus=rc_minus)
+    assert status == 0, log
+    assert figures["resolve_ps"] == pytest.approx(288.5 * LN2, abs=1.0)
+
+
+@pytest.mark.parametrize("slope", ["500p", "-500p"], ids=["high_vcm_slower", "low_vcm_slower"])
+def test_worse_common_mode_is_taken_in_both_orders(tmp_path, slope):
+    # 0.2 V from 0.9 V adds 100 ps to the RC at 1.1 V or at 0.7 V.
+    status, figures, log = run_bench(tmp_path, "decision", vcm_rc=slope)
+    assert status == 0, log
+    assert figures["resolve_vcm_ps"] == pytest.approx(388.5 * LN2, abs=1.0)
+
+
+def test_complete_reset_leaves_the_outputs_at_vdd(tmp_path):
+    status, figures, log = run_bench(tmp_path, "decision", MAIN)
+    assert status == 0, log
+    assert figures["reset_level_pct"] == pytest.approx(100.0, abs=0.05)
+
+
+@pytest.mark.parametrize("reset_rc, expected", [("200p", 99.29), ("250p", 98.09)],
+                         ids=["just_inside_99", "just_past_99"])
+def test_reset_level_of_a_slow_reset(tmp_path, reset_rc, expected):
+    # The reset runs from the window's close, 10.4 ps after CLKN falls (15 ps RC), to CLK
+    # rising 989.6 ps later, from 0 V toward VDD.
+    status, figures, log = run_bench(tmp_path, "decision", MAIN, reset_rc=reset_rc)
+    assert status == 0, log
+    rc = float(reset_rc[:-1])
+    assert 100 * (1 - math.exp(-989.6 / rc)) == pytest.approx(expected, abs=0.01)
+    assert figures["reset_level_pct"] == pytest.approx(expected, abs=0.1)
+
+
+# offset bench
+
+@pytest.mark.parametrize("offset_mv", [12.34, -12.34, 399.0, -399.0])
+def test_offset_is_found_with_its_sign(tmp_path, offset_mv):
+    status, figures, log = run_bench(tmp_path, "offset", voff=f"{offset_mv}m")
+    assert status == 0, log
+    assert figures["offset_mV"] == pytest.approx(offset_mv, abs=0.05)
+
+
+@pytest.mark.parametrize("offset_mv", [401.0, -401.0])
+def test_offset_outside_the_range_is_an_error(tmp_path, offset_mv):
+    status, figures, log = run_bench(tmp_path, "offset", voff=f"{offset_mv}m")
+    assert status != 0
+    assert "offset_mV" not in figures
+    assert "end of the search range" in log
+
+
+def test_offset_of_a_comparator_that_never_resets_is_an_error(tmp_path):
+    status, figures, log = run_bench(tmp_path, "offset", stuck=1)
+    assert status != 0
+    assert "offset_mV" not in figures
+
+
+def test_offset_with_a_missing_netlist_fails(tmp_path):
+    deck = re.sub(r"^\.lib .*\n", "", (BENCHES / "offset.spice").read_text(), flags=re.M)
+    deck = re.sub(r"^\.include .*$", ".include missing_comparator.spice", deck, flags=re.M)
+    (tmp_path / "offset.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "offset.spice"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0 or "offset_mV =" not in result.stdout
+
+
+# memory bench
+
+@pytest.mark.parametrize("hyst_mv", [0.15, 0.05])
+def test_memory_is_twice_the_pull_of_the_last_decision(tmp_path, hyst_mv):
+    status, figures, log = run_bench(tmp_path, "memory", hyst=f"{hyst_mv}m")
+    assert status == 0, log
+    # each offset is bisected to 6 uV
+    assert figures["offset_after_high_mV"] == pytest.approx(hyst_mv, abs=0.007)
+    assert figures["offset_after_low_mV"] == pytest.approx(-hyst_mv, abs=0.007)
+    assert figures["memory_mV"] == pytest.approx(2 * hyst_mv, abs=0.013)
+
+
+def test_memory_without_a_pull_is_at_the_resolution(tmp_path):
+    status, figures, log = run_bench(tmp_path, "memory")
+    assert status == 0, log
+    assert figures["memory_mV"] < 0.013
+
+
+def test_memory_with_wrong_first_decisions_is_an_error(tmp_path):
+    status, figures, log = run_bench(tmp_path, "memory", invert=1)
+    assert status != 0
+    assert "memory_mV" not in figures

@@ -53,10 +53,17 @@ yet, which CI prints on every run.
 | bench | prints | what it runs |
 |---|---|---|
 | `benches/transient.spice` | `delay_ps`, `energy_fJ` | one decision of each sign at 10 mV from a known reset; the delay is the worse of the two, from CLK rising through VDD/2 to the falling output crossing VDD/2, and the energy is VDD times the charge drawn from VDD and through CLK and CLKN over one decision, the worse sign |
+| `benches/decision.spice` | `resolve_ps`, `reset_level_pct`, or `resolve_vcm_ps` | at the given Vcm (0.9 V for the decision row) the offset by bisection (plus and minus 400 mV, 13 one-decision steps), then eight clocked cycles ++--+--+ at 1 mV beyond it; the worst time from CLK rising until the outputs are on the right sides of VDD/2 and stay there until CLKN falls, the full 2000 ps for a wrong, undecided or lost cycle; and the lowest output when CLK starts to rise. Given no Vcm, as for the vcm_range row, the same at 0.7 and 1.1 V, the worse of the two |
+| `benches/offset.spice` | `offset_mV` | the offset of one mismatch sample by the same bisection; an offset outside plus and minus 400 mV is an error |
+| `benches/memory.spice` | `memory_mV` | offsets bisected right after a decision of each sign, and their difference |
 | `benches/held.spice` | `held_lost` | six decisions on inputs 0.45 and 0.9 V apart, both signs; a cycle is lost unless the outputs are within 10% of the rails just before CLKN falls |
 
-Sign-off runs each bench on the extracted netlist at the 21 locked corners. The
-`decision` and `offset` benches are not built yet and stand in `signoff/pending`.
+Sign-off runs each bench on the extracted netlist: the offset bench on 40 mismatch
+samples at tt, the memory bench at tt and at ss, 1.62 V, -40 and 125 C, and the others
+at the 21 locked corners. `tests/test_bench_measurements.py` runs the decision, offset and
+memory benches on a behavioural stand-in (`tests/cases/fake_comparator.spice`) whose
+figures follow in closed form from its RC, and `tests/test_second_measurements.py` compares one
+offset with a slow ramp and one decision time with its waveform.
 
 ## Studies
 
@@ -67,16 +74,19 @@ README that gives its results and the command that made them.
 |---|---|
 | `studies/printed_netlist` | what the paper's printed I3 wiring and the other order of the output latch would cost in offset and delay |
 | `studies/held_overlap` | how much of the 50 ps clock overlap the hold ring needs after a large input |
-| `studies/corner_sections` | which device each process section of the kit makes fast or slow |
+| `studies/corner_sections` | which device each process section of the kit makes fast or slow, and the current of the input stack at its old and new size |
+| `studies/offset_budget` | how much offset each device's threshold mismatch gives at the input |
 
 ## Faults
 
 | fault | planted by | must fail |
 |---|---|---|
 | `short_ab` | `tests/faults/short_ab.patch`, one metal2 track joining A and B in the layout | `lvs` |
+| `i0_halved` | `tests/faults/i0_halved.patch`, I0's nMOS at half width in the layout only | `spec:offset_3sigma` |
+| `clk_swap_i4` | `tests/faults/clk_swap_i4.patch`, CLK in place of CLKN at I4 in the topology and the layout | `spec:decision` |
 
-The other faults of the plan (I0 halved, CLK and CLKN swapped at I4, the dropped log
-term of the model) come with the rows that catch them and stand in `signoff/pending`.
+The dropped log term of the equation model comes with the model and stands in
+`signoff/pending`.
 
 ## CI time
 

@@ -23,3 +23,12 @@ From `make -C studies/corner_sections -j2` on 2026-12-25:
 
 In this kit's `fs` section the nMOS is the slow device (8% under tt) and the pMOS the
 fast one (13% over tt); `sf` is the reverse. At 27 C the `ff` pMOS is only 2% over tt.
+
+## Input stack
+
+`stack.spice` (run by the same `make`) holds the two nMOS of I0 in series at ss, -40 C,
+1.62 V: the top gate at VDD as CLK, the bottom one at 0.9 V as the input, and the drain
+at VDD/2. At the first size, 3 / 0.15 um with 2 fingers, the stack draws 53.6 uA; at the
+resized 8 / 0.5 um with 4 fingers it draws 124.4 uA, although W/L fell from 20 to 16.
+The minimum-length device has the higher threshold in this kit, so growing the input
+devices in L does not slow the discharge of A as it would in a long-channel process.

@@ -45,9 +45,23 @@ how far ahead one half of the race is.
 
 ## Results
 
-Made by `make -C studies/printed_netlist -j3` (seven runs, about 35 s on three jobs).
-The table is written to `build/studies/printed_netlist/results.md`, next to the log of
-every run.
+Made by `make -C studies/printed_netlist -j3` (seven runs, about 35 s on three jobs) on
+2026-12-25 with the committed sizing (input nMOS 8 / 0.5 um). The table is written to
+`build/studies/printed_netlist/results.md`, next to the log of every run.
+
+| variant | corner | offset (mV) | delay at +10 mV (ps) | delay at -10 mV (ps) | D after C at +10 mV (ps) | D after C at -10 mV (ps) |
+|---|---|---|---|---|---|---|
+| as_built | tt_27_1v80 | 0.00 | 227.0 | 227.0 | 7.1 | -7.1 |
+| printed_i3 | tt_27_1v80 | -13.66 | 223.8 | 239.7 (OUTP falls) | 19.0 | 4.2 |
+| latch_bottom | tt_27_1v80 | -0.01 | 232.2 | 232.2 | 7.3 | -7.3 |
+| as_built | ss_m40_1v62 | 0.00 | 323.4 | 323.4 | 14.7 | -14.7 |
+| as_built | ff_125_1v98 | -0.01 | 216.0 | 216.0 | 6.7 | -6.7 |
+| printed_i3 | ss_m40_1v62 | -7.39 | 320.7 | 349.9 | 29.6 | -0.8 |
+| printed_i3 | ff_125_1v98 | -18.35 | 213.2 | 223.7 (OUTP falls) | 22.1 | 7.6 |
+
+The wiring was chosen with the first sizing (input nMOS 3 / 0.15 um, every other device
+1 / 0.15 um except the 0.42 um pMOS of I0 and I1), where the same command at commit
+a782352 gave the table below. The discussion refers to that run.
 
 | variant | corner | offset (mV) | delay at +10 mV (ps) | delay at -10 mV (ps) | D after C at +10 mV (ps) | D after C at -10 mV (ps) |
 |---|---|---|---|---|---|---|
