@@ -28,6 +28,8 @@ MIRROR = {"I2": "I3", "I4": "I5", "I6": "I7"}
 
 
 def read_offset(path):
+    if not path.is_file():
+        sys.exit(f"budget.py: {path} is missing")
     text = path.read_text()
     match = re.fullmatch(r"offset_mV = (-?[0-9.]+(?:e[+-]?[0-9]+)?)\n", text)
     if not match:
