@@ -12,7 +12,8 @@ How it works
 ------------
 
 We run the circuit in race mode. I0 and I1 have a strong nMOS stack and a weak pMOS, which
-puts their trip point below the lowest input common mode at every corner. When CLK rises,
+puts their trip point below the 0.9 V input common mode at every corner (though not below
+0.7 V, see Sign-off figures). When CLK rises,
 both A and B discharge, and the side with the higher input discharges faster. I2 and I3
 turn the falling A and B into rising C and D in the same order, and the output latch
 (I6 and I7), released from (1, 1) by reset, regenerates from that time difference. In the
@@ -285,131 +286,205 @@ generator's own Tcl, and no kit cell is used.
   ports are labelled in the top cell: the supplies on their metal1 rails, the signals on
   metal2.
 
-With the committed sizing the block is 16.70 by 7.13 um. The generator stops with exit
-status 1, and leaves no GDS, on a missing or garbled sizing file or on a size under the
-kit minimum (``tests/test_layout.py``).
+With the committed sizing the generator reports a block of 17.94 by 15.85 um (284.3 um2),
+and the area row of sign-off finds 285.96 um2 for the bounding box of the cell. The four
+fingers of each input device stack as four rows, which sets the height. The generator
+stops with exit status 1, and leaves no GDS, on a missing or garbled sizing file or on a
+size under the kit minimum (``tests/test_layout.py``).
 
 Sign-off figures
 ----------------
 
-All figures below come from one ``signoff run signoff/nand2_comparator.toml`` on the
-committed design (8 cores, 2026-12-25, the benches at their 5 ps step;
-``build/signoff/nand2_comparator/spec/values.csv``), on the netlist extracted from the
-layout with resistance and capacitance. An earlier run of the same day with the benches
-at a 1 ps step gave every delay within 0.5 ps and every energy within 0.4% of these, at
-four times the CPU time. DRC, LVS and
-extraction pass; the extracted wiring adds 37.2 fF in all. The area row, 120.57 um2
-against at most 300 um2, is the bounding box of the top cell.
+All figures below come from the ``signoff run signoff/nand2_comparator.toml`` that
+``.ci/run`` made on a clean clone of the committed design on 2026-12-25, on the netlist
+extracted from the layout with resistance and capacitance
+(``build/signoff/nand2_comparator/spec/values.csv`` of that clone). The run ended in
+SIGNOFF PASS: DRC, LVS and extraction pass, every binding row is met, and the three
+planted faults are caught. The extracted wiring adds 53.9 fF in all.
+
+.. list-table:: Rows judged once
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - area
+     - 285.96 um2
+     - at most 300
+   * - offset_sigma, 40 samples at tt
+     - 4.17 mV
+     - at most 6
+   * - offset_3sigma, mean minus and plus 3 sigma
+     - -12.67 and 12.33 mV (mean -0.17 mV)
+     - within 18
+   * - memory at tt, ss -40 C 1.62 V, ss 125 C 1.62 V
+     - 0.000, 0.012, 0.024 mV
+     - at most 0.2
 
 .. list-table:: Extracted netlist at the 21 locked corners, Vcm 0.9 V, 10 fF loads
    :header-rows: 1
 
    * - corner
-     - delay (ps), limit 600
+     - delay (ps), at most 600
+     - decision (ps), at most 1000
+     - reset (% of VDD), at least 99
      - energy (fJ), stretch 300
      - large decisions lost
    * - tt_27_1v80
-     - 351.6
-     - 404.0
+     - 332.7
+     - 432.2
+     - 100.00
+     - 750.0
      - 0
    * - tt_m40_1v62
-     - 424.3
-     - 309.5
+     - 389.3
+     - 429.0
+     - 99.99
+     - 571.7
      - 0
    * - tt_m40_1v98
-     - 341.8
-     - 484.5
+     - 345.8
+     - 428.6
+     - 100.00
+     - 872.0
      - 0
    * - tt_125_1v62
-     - 403.6
-     - 337.7
+     - 342.9
+     - 374.1
+     - 100.00
+     - 632.3
      - 0
    * - tt_125_1v98
-     - 323.0
-     - 547.1
+     - 320.5
+     - 402.0
+     - 100.00
+     - 988.7
      - 0
    * - ss_m40_1v62
-     - 572.0
-     - 304.9
+     - 485.1
+     - 541.9
+     - 99.94
+     - 553.9
      - 0
    * - ss_m40_1v98
-     - 462.1
-     - 468.1
+     - 424.2
+     - 495.2
+     - 100.00
+     - 821.0
      - 0
    * - ss_125_1v62
-     - 486.3
-     - 330.6
+     - 400.5
+     - 438.7
+     - 99.97
+     - 609.6
      - 0
    * - ss_125_1v98
-     - 389.4
-     - 526.5
+     - 370.8
+     - 460.6
+     - 100.00
+     - 930.6
      - 0
    * - ff_m40_1v62
-     - 339.9
-     - 313.3
+     - 316.4
+     - 343.6
+     - 100.00
+     - 584.7
      - 0
    * - ff_m40_1v98
-     - 270.6
-     - 503.7
+     - 286.3
+     - 365.2
+     - 100.00
+     - 927.5
      - 0
    * - ff_125_1v62
-     - 343.8
-     - 348.5
+     - 297.7
+     - 324.4
+     - 100.00
+     - 659.3
      - 0
    * - ff_125_1v98
-     - 274.5
-     - 574.8
+     - 279.5
+     - 362.5
+     - 100.00
+     - 1056.9
      - 0
    * - sf_m40_1v62
-     - 387.1
-     - 310.0
+     - 359.7
+     - 631.0
+     - 99.97
+     - 574.7
      - 0
    * - sf_m40_1v98
-     - 285.9
-     - 474.9
+     - 311.5
+     - 437.0
+     - 100.00
+     - 898.0
      - 0
    * - sf_125_1v62
-     - 360.1
-     - 333.1
+     - 322.6
+     - 492.7
+     - 99.99
+     - 628.8
      - 0
    * - sf_125_1v98
-     - 283.5
-     - 532.4
+     - 298.9
+     - 424.8
+     - 100.00
+     - 1010.6
      - 0
    * - fs_m40_1v62
-     - 542.3
-     - 305.6
+     - 430.1
+     - 489.8
+     - 100.00
+     - 547.6
      - 0
    * - fs_m40_1v98
-     - 479.9
-     - 474.2
+     - 403.6
+     - 427.6
+     - 100.00
+     - 811.1
      - 0
    * - fs_125_1v62
-     - 464.7
-     - 343.6
+     - 369.6
+     - 455.9
+     - 100.00
+     - 622.7
      - 0
    * - fs_125_1v98
-     - 389.1
-     - 557.2
+     - 351.4
+     - 376.9
+     - 100.00
+     - 948.7
      - 0
 
-The delay row is met at every corner, with 28 ps to spare at ss, -40 C, 1.62 V (572.0 ps). The
-fs corners come next: in the kit's fs section the nMOS is the slow device (437.6 against
-475.6 uA at tt for W 1 um, L 0.15 um, from ``make -C studies/corner_sections``), and the
-race runs on nMOS discharge. Extraction roughly doubles every stage: the same run on the
-schematic netlist (``signoff sim signoff/nand2_comparator.toml transient --schematic``)
-gave 177.7 to 353.0 ps, worst at ss, -40 C, 1.62 V, and 264.0 fJ at tt. Most of the loss
-is capacitance: the outputs carry about 6 fF of wiring each, C and D 4.3 fF, E and F
-3.6 fF, A and B 3.2 fF (each extracted capacitor counted at every net it touches, summed
-from ``build/signoff/nand2_comparator/netlists/nand2_comparator.spice`` of the run).
+The delay row is met at every corner, with 115 ps to spare at ss, -40 C, 1.62 V
+(485.1 ps), and the decision row with 369 ps to spare at sf, -40 C, 1.62 V (631.0 ps),
+where the output latch regenerates slowest (see Resizing). The fs corners are slow for
+the race because in the kit's fs section the nMOS is the slow device (437.6 against
+475.6 uA at tt for W 1 um, L 0.15 um, from ``make -C studies/corner_sections``). The same
+transient run on the schematic netlist (``signoff sim signoff/nand2_comparator.toml
+transient --schematic``) gave 205.2 to 353.8 ps, worst at ss, -40 C, 1.62 V, so
+extraction costs about 1.4 times. The largest wiring loads are on the outputs (about
+6.6 fF each), C and D (5.4 fF), A and B (4.5 fF) and E and F (3.9 fF), each extracted
+capacitor counted at every net it touches, summed from
+``build/signoff/nand2_comparator/netlists/nand2_comparator.spice`` of the run.
 
-The energy stretch row is missed at every corner (304.9 to 574.8 fJ), and stays on the
-pending list. One part of it, found by reading the circuit and not yet measured on its
-own, is the crowbar of I0 and I1: with CLK high their VIN pMOS, gated at Vcm, stays on
-against the nMOS stack for the whole evaluate phase. The equation model of a later issue
-carries that term.
+Two stretch rows are missed and stay on the pending list. The energy per decision is
+547.6 to 1056.9 fJ (750.0 fJ at tt, 594.3 fJ at tt on the schematic), against 300 fJ.
+The resize raised it from 404.0 fJ at tt with the first sizing (sign-off run of that
+sizing, 2026-12-25). One part of the energy, found by reading the circuit and not yet
+measured on its own, is the crowbar of I0 and I1:
+with CLK high their VIN pMOS, gated at Vcm, stays on against the nMOS stack for the whole
+evaluate phase, and it is now 1 um wide. At Vcm 0.7 V a small input never fires the race,
+so ``resolve_vcm_ps`` is the full 2000 ps at every corner. At 1.1 V the decisions come
+within 970 ps at 20 corners, but not in time at ss, -40 C, 1.62 V (read from the run logs
+of the decision bench).
 
 The ``held`` bench clocks six decisions on inputs 0.45 and 0.9 V apart, both signs, and
 counts a cycle as lost unless the outputs are within 10% of the rails just before CLKN
-falls. It found no loss at any corner on the extracted netlist.
+falls. It found no loss at any corner.
 
+The benches first ran at a 1 ps step, which in ngspice also caps the time step. Two
+sign-off runs of the first sizing on 2026-12-25, one at 1 ps and one at 5 ps, gave every
+delay within 0.5 ps and every energy within 0.4% of each other, at a quarter of the CPU
+time, and the benches have run at 5 ps since.

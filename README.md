@@ -91,42 +91,52 @@ The dropped log term of the equation model comes with the model and stands in
 ## CI time
 
 `.ci/run` on a clean clone builds everything, runs `make test` and the whole `signoff
-run signoff/nand2_comparator.toml`. The sign-off run was timed on its own, once on all
-8 cores of this machine and once on two (`taskset -c 0,1 signoff run
-signoff/nand2_comparator.toml`), both on 2026-12-25 with the same design, benches and
-figures; the seconds of each check are read from
-`build/signoff/nand2_comparator/report.json`, the whole run from `/usr/bin/time`.
+run signoff/nand2_comparator.toml`. On 2026-12-25 it took 14.7 minutes on all 8 cores of
+this machine, and the sign-off run in it 13.7 minutes. The same sign-off run was timed
+again on two cores (`taskset -c 0,1 signoff run signoff/nand2_comparator.toml` in the
+working tree, the same design and benches). The seconds of each check are read from
+`build/signoff/nand2_comparator/report.json`, the whole run from `time`.
 
 | check | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| lock | 0.1 | 0.1 |
-| drc | 5.9 | 4.8 |
-| lvs | 0.7 | 0.7 |
-| pex | 1.4 | 1.8 |
-| spec (transient and held benches, 21 corners each, extracted) | 39.9 | 116.7 |
-| faults (`short_ab`: layout rebuilt, LVS) | 2.3 | 2.4 |
-| rebuilt, lef, goals | 0.0 | 0.0 |
-| whole run, wall clock | 43 | 120 |
-| whole run, CPU (user) | 283 | 229 |
+| drc | 10.3 | 5.2 |
+| lvs | 0.7 | 1.0 |
+| pex | 1.5 | 2.4 |
+| spec (transient, held, decision, offset and memory benches, extracted) | 466.4 | 1381.8 |
+| faults (`short_ab`, `i0_halved`, `clk_swap_i4`) | 355.2 | 732.2 |
+| lock, rebuilt, lef, goals | 0.0 | 0.1 |
+| whole sign-off run, wall clock | 822 | 2115 |
+| whole sign-off run, CPU (user) | 4424 | 3824 |
 
-Beside the budget of the plan (CPU time, for 2 cores):
+Both runs ended in SIGNOFF PASS. The clean clone has no `../shared` beside it, so its
+lock check is N/A; in the working tree it passes. The whole of `.ci/run` was not run on
+two cores; adding the build and `make test` of the 8-core run (about 1 minute) to the
+measured sign-off run estimates it at 37 minutes, inside the 60 minutes allowed.
 
-| item of the plan | budget (CPU) | measured |
-|---|---|---|
-| transient, 21 corners | 4 min | transient and held together, 42 runs: 229 s of CPU, 2 min on 2 cores |
-| decision, 21 corners | 14 min | not built yet |
-| offset, 40 samples | 9 min | not built yet |
-| kickback, 21 corners | 4 min | not built yet |
-| faults: I0 halved, CLK swap | 9 and 14 min | not built yet |
-| fault: A-B short | under 1 min | 2.4 s |
-| DRC, LVS and extraction | a few min | 7 s |
+Beside the budget of the plan (CPU time):
 
-Both benches first ran at a 1 ps step, which in ngspice also caps the time step: the
-same two runs then took 165 s on 8 cores and 505 s on 2 (1154 and 991 s of CPU). At
-5 ps every delay stayed within 0.5 ps and every energy within 0.4% (design note
-"Eight-NAND2 comparator", section "Sign-off figures"). signoff loads its models in about 0.5 s a run, not the 6.5 s of the
-combined library, and the extracted held run at ss, -40 C, 1.62 V simulates 13 ns in
-about 5.3 s of CPU (0.4 s per ns, that one run timed alone on one core). At that rate the
-plan's decision runs (21 of about 120 ns) would take about 17 minutes of CPU, the offset
-runs (40 of about 26 ns) about 7, and the two faults that rerun them as much again:
-near 52 minutes of CPU with what runs now, about 26 on 2 cores.
+| item of the plan | budget (CPU) | one run alone on one core, extracted, 2026-12-25 | runs |
+|---|---|---|---|
+| transient, 21 corners | 4 min | 5.8 s | 21 |
+| decision with the Vcm 0.7 and 1.1 V parts, 21 corners | 14 min | 27 to 29 s at Vcm 0.9 V, 22 s at 0.7 and 1.1 V | 21 + 21 |
+| offset, 40 samples | 9 min | 13.5 s | 40 |
+| memory, 3 corners (not in the plan) | | 71 s | 3 |
+| held, 21 corners (not in the plan) | | 9.7 s | 21 |
+| kickback, 21 corners | 4 min | not built yet | |
+| fault: I0 halved reruns offset | 9 min | as offset | 40 |
+| fault: CLK swap reruns decision | 14 min | as decision at 0.9 V | 21 |
+| fault: A-B short | under 1 min | LVS only | 0 |
+| DRC, LVS and extraction | a few min | 12.5 s on 8 cores | |
+
+Sign-off runs the decision bench once for the decision row, with Vcm 0.9 V, and once for
+the vcm_range row, with no common mode, because the two rows name different conditions.
+The bench therefore measures at the common mode it is given, and at 0.7 and 1.1 V only
+when it is given none, so that the two runs share no work.
+
+Three choices keep the benches cheap. They run at a 5 ps step: at 1 ps, which in ngspice
+also caps the time step, the transient and held benches of the first sizing took 165 s
+on 8 cores and 505 s on 2 (1154 and 991 s of CPU) against 43 and 120 s at 5 ps, and every
+delay stayed within 0.5 ps and every energy within 0.4% (design note "Eight-NAND2
+comparator", section "Sign-off figures"). The bisection steps start from the reset
+operating point with CLK rising 100 ps in, instead of simulating a reset first. And
+signoff loads its models in about 0.5 s a run, not the 6.5 s of the combined library.
