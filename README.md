@@ -108,8 +108,8 @@ working tree, the same design and benches). The seconds of each check are read f
 | whole sign-off run, wall clock | 822 | 2115 |
 | whole sign-off run, CPU (user) | 4424 | 3824 |
 
-Both runs ended in SIGNOFF PASS. The clean clone has no `../shared` beside it, so its
-lock check is N/A; in the working tree it passes. The whole of `.ci/run` was not run on
+Both runs ended in SIGNOFF PASS. The clean clone has no shared lock folder beside it,
+so its lock check is N/A; in the working tree it passes. The whole of `.ci/run` was not run on
 two cores; adding the build and `make test` of the 8-core run (about 1 minute) to the
 measured sign-off run estimates it at 37 minutes, inside the 60 minutes allowed.
 
