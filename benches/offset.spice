@@ -25,7 +25,7 @@ nand2_comparator offset: input-referred offset of one mismatch sample by bisecti
 
 * search range and steps
 * The range is wide on purpose: a sample whose offset lies outside it is an error, never
-* a clamped value, and a fault that halves I0's nMOS moves the offset by over 100 mV.
+* a clamped value, and a fault that halves I0's nMOS moves the offset by about 70 mV.
 .param vrange=400m
 .param nsteps=13
 .param vsplit=1m
