@@ -9,7 +9,7 @@ TOP := nand2_comparator
 CELLS := nand2_i01 nand2_i23 nand2_i45 nand2_i67
 VIEWS := $(foreach cell,$(CELLS) $(TOP),$(DESIGN)/$(cell).sch $(DESIGN)/$(cell).sym)
 
-.PHONY: all venv schematics netlist views layout test signoff clean
+.PHONY: all venv schematics netlist views layout test prediction model characterise signoff clean
 
 all: venv schematics netlist layout
 
@@ -54,6 +54,17 @@ build/layout/$(TOP).gds: $(DESIGN)/sizing.json $(wildcard layout/*.tcl)
 
 test: venv
 	$(PYTHON) -m pytest -q tests
+
+# Equation model: its test against ngspice, and its figures at every locked corner
+prediction: venv
+	$(PYTHON) -m pytest -q tests/test_prediction.py
+
+model: venv
+	$(PYTHON) -m lapse.cli model specs/$(TOP).yaml $(DESIGN)/sizing.json
+
+# Device constants of the model, from single-device ngspice runs (about 2 minutes)
+characterise: venv
+	$(PYTHON) -m lapse.kit.characterise lapse/kit/sky130_devices.json
 
 signoff: all
 	signoff run signoff/$(TOP).toml

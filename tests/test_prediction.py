@@ -1,0 +1,239 @@
+"""The uncorrected equation model against ngspice on the committed schematic netlist.
+
+Delay alone does not show a dropped log term: a fixed 10 mV input moves tlatch by a
+near-constant amount that a correction factor would absorb. The test therefore holds
+the model to how the decision time moves with the input, t(1 mV) - t(10 mV) and
+t(10 mV) - t(100 mV), within 30%, and the delay at 10 mV within 25%. Model and
+ngspice use the same models, the kit's combined library.
+"""
+import json
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from lapse import model
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "designs/nand2_comparator/nand2_comparator.spice"
+SIZING = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())
+REPORT = ROOT / "build/prediction/report.json"
+CLOAD = 10e-15
+VCM = 0.9
+
+# (process, temperature, supply): the typical point and the slow corner of the review run
+CORNERS = {"tt_27_1v80": ("tt", 27, 1.8), "ss_27_1v62": ("ss", 27, 1.62)}
+INPUTS = {"small": 1e-3, "middle": 10e-3, "large": 100e-3}
+SLOPE_TOLERANCE = 0.30
+DELAY_TOLERANCE = 0.25
+GAIN_TOLERANCE = 0.30
+THRESHOLD_SHIFT = 0.02
+
+
+def ngspice(folder, deck):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                            timeout=900, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-3000:]
+    return log
+
+
+def figures(log, names):
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.M)
+        assert len(values) == 1, f"{name} printed {len(values)} times"
+        found[name] = float(values[0])
+    return found
+
+
+def slope_deck(process, temp, vdd):
+    deck = (ROOT / "benches/slope.spice").read_text()
+    replacements = [
+        (r"^(\.lib \S+) tt$", rf"\1 {process}"),
+        (r"^\.include \.\./.*$", f".include {NETLIST}"),
+        (r"^\.temp 27$", f".temp {temp:g}"),
+        (r"^\.param vdd=1\.8$", f".param vdd={vdd:g}"),
+    ]
+    for pattern, replacement in replacements:
+        deck, count = re.subn(pattern, replacement, deck, flags=re.M)
+        assert count == 1, f"the slope bench no longer has one line matching {pattern}"
+    return deck
+
+
+def run_slope(tmp_path, name):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "slope.spice").write_text(slope_deck(*CORNERS[name]))
+    names = [f"{kind}_{size}_ps" for kind in ("delay", "decision") for size in INPUTS]
+    return figures(ngspice(folder, "slope.spice"), names)
+
+
+def predict(name):
+    process, temp, vdd = CORNERS[name]
+    found = {}
+    for size, vdiff in INPUTS.items():
+        values = model.timing(SIZING, process, temp, vdd, VCM, vdiff, CLOAD)
+        found[f"delay_{size}_ps"] = values["delay"] / 1e-12
+        found[f"decision_{size}_ps"] = values["decision"] / 1e-12
+    return found
+
+
+def differences(values, kind):
+    return {"1 mV - 10 mV": values[f"{kind}_small_ps"] - values[f"{kind}_middle_ps"],
+            "10 mV - 100 mV": values[f"{kind}_middle_ps"] - values[f"{kind}_large_ps"]}
+
+
+@pytest.fixture(scope="module")
+def points(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("slope")
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        simulated = dict(zip(CORNERS, pool.map(lambda name: run_slope(folder, name), CORNERS)))
+    found = {name: {"ngspice": simulated[name], "model": predict(name)} for name in CORNERS}
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text(json.dumps(found, indent=2) + "\n")
+    return found
+
+
+def relative_error(predicted, simulated):
+    return predicted / simulated - 1
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("step", ["1 mV - 10 mV", "10 mV - 100 mV"])
+def test_decision_time_follows_the_input_as_ngspice(points, corner, step):
+    predicted = differences(points[corner]["model"], "decision")[step]
+    simulated = differences(points[corner]["ngspice"], "decision")[step]
+    error = relative_error(predicted, simulated)
+    assert abs(error) <= SLOPE_TOLERANCE, (
+        f"{corner}: decision time t({step}) is {predicted:.1f} ps in the model and "
+        f"{simulated:.1f} ps in ngspice, {100 * error:+.0f}%: outside 30% of ngspice")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_delay_at_10_mv_within_a_quarter(points, corner):
+    predicted = points[corner]["model"]["delay_middle_ps"]
+    simulated = points[corner]["ngspice"]["delay_middle_ps"]
+    error = relative_error(predicted, simulated)
+    assert abs(error) <= DELAY_TOLERANCE, (
+        f"{corner}: delay at 10 mV is {predicted:.1f} ps in the model and {simulated:.1f} ps "
+        f"in ngspice, {100 * error:+.0f}%")
+
+
+# The output that falls first crosses VDD/2 while both outputs are still falling
+# together, so the delay moves far less with the input than the decision time does.
+# The model places that crossing on the common fall and misses how much the leading
+# output gains over it.
+@pytest.mark.xfail(strict=True, reason="miss: the crossing delay's dependence on the input")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_delay_follows_the_input_as_ngspice(points, corner):
+    predicted = differences(points[corner]["model"], "delay")
+    simulated = differences(points[corner]["ngspice"], "delay")
+    for step in predicted:
+        error = relative_error(predicted[step], simulated[step])
+        assert abs(error) <= SLOPE_TOLERANCE, (
+            f"{corner}: delay t({step}) is {predicted[step]:.1f} ps in the model and "
+            f"{simulated[step]:.1f} ps in ngspice, {100 * error:+.0f}%")
+
+
+# Time gain of I2's pMOS on A, at the committed I0 and at the first sizing's I0
+# (3 / 0.15 um nMOS, 0.42 / 0.15 um pMOS), each with the rest of the committed sizing
+
+I0_SIZES = {
+    "committed": None,
+    "first": {"nmos": {"w": 3.0, "l": 0.15, "nf": 1}, "pmos": {"w": 0.42, "l": 0.15, "nf": 1}},
+}
+
+
+def sized(i0):
+    sizing = json.loads(json.dumps(SIZING))
+    if i0 is not None:
+        sizing["gates"]["I0"] = sizing["gates"]["I1"] = i0
+    return sizing
+
+
+def shifted_netlist(i0, shift):
+    """The committed netlist with I0 and I1 resized and I2's pMOS on A weakened by shift
+    (V): its gate sits shift above A, as a threshold of that much larger magnitude."""
+    text = NETLIST.read_text()
+    edits = [(r"^(\.subckt nand2_i23 a b y vdd vss)$", r"\1 shift=0\nVshift gate_a a {shift}"),
+             (r"^XMP1 y a vdd vdd (sky130_fd_pr__pfet_01v8 .*)$", "XMP1 y gate_a vdd vdd \\1"),
+             (r"^(xI2 A E C VDD VSS nand2_i23)$", rf"\1 shift={shift:g}")]
+    text = _edit_in(text, "nand2_i23", edits)
+    if i0 is not None:
+        size = {"nmos": i0["nmos"], "pmos": i0["pmos"]}
+        edits = [(r"^(XM[NP][12] .* sky130_fd_pr__([np])fet_01v8) L=\S+ W=\S+ nf=\S+",
+                  lambda match: (f"{match.group(1)} L={size[match.group(2) + 'mos']['l']:g} "
+                                 f"W={size[match.group(2) + 'mos']['w']:g} "
+                                 f"nf={size[match.group(2) + 'mos']['nf']}"))]
+        text = _edit_in(text, "nand2_i01", edits, expected=4)
+    return text
+
+
+def _edit_in(text, cell, edits, expected=None):
+    head, rest = text.split(f".subckt {cell} ", 1) if f".subckt {cell} " in text else (None, None)
+    assert head is not None, f"no subcircuit {cell} in the netlist"
+    body, tail = rest.split(".ends", 1)
+    body = f".subckt {cell} " + body
+    for pattern, replacement in edits:
+        target = head if pattern.startswith(r"^(xI") else body
+        target, count = re.subn(pattern, replacement, target, flags=re.M)
+        assert count == (expected or 1), f"{pattern} matched {count} lines in {cell}"
+        if pattern.startswith(r"^(xI"):
+            head = target
+        else:
+            body = target
+    return head + body + ".ends" + tail
+
+
+def run_offset(folder, netlist):
+    folder.mkdir()
+    (folder / "comparator.spice").write_text(netlist)
+    bench = (ROOT / "benches/offset.spice").read_text()
+    bench, includes = re.subn(r"^\.include \.\./.*$", ".include comparator.spice", bench, flags=re.M)
+    # a finer search than sign-off's, since the shift moves the offset by a few mV only
+    bench, steps = re.subn(r"^\.param nsteps=13$", ".param nsteps=18", bench, flags=re.M)
+    assert (includes, steps) == (1, 1), "the offset bench's include or step count changed"
+    (folder / "offset.spice").write_text(bench)
+    return figures(ngspice(folder, "offset.spice"), ["offset_mV"])["offset_mV"]
+
+
+@pytest.fixture(scope="module")
+def gains(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gains")
+    jobs = {(name, shift): (folder / f"{name}_{index}", shifted_netlist(i0, shift))
+            for name, i0 in I0_SIZES.items() for index, shift in enumerate((0.0, THRESHOLD_SHIFT))}
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        offsets = dict(zip(jobs, pool.map(lambda job: run_offset(*job), jobs.values())))
+    found = {}
+    for name, i0 in I0_SIZES.items():
+        simulated = (offsets[name, THRESHOLD_SHIFT] - offsets[name, 0.0]) * 1e-3 / THRESHOLD_SHIFT
+        predicted = model.time_gains(sized(i0), "tt", 27, 1.8, VCM, CLOAD)["I2.p_a"]
+        found[name] = {"ngspice": simulated, "model": predicted}
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    (REPORT.parent / "gains.json").write_text(json.dumps(found, indent=2) + "\n")
+    return found
+
+
+@pytest.mark.parametrize("size", I0_SIZES)
+def test_time_gain_of_i2_pmos(gains, size):
+    predicted, simulated = gains[size]["model"], gains[size]["ngspice"]
+    assert simulated > 0.05, f"the shift moved the offset by only {simulated:.3f} of itself"
+    error = relative_error(predicted, simulated)
+    assert abs(error) <= GAIN_TOLERANCE, (
+        f"I0 {size}: time gain of I2's pMOS is {predicted:.3f} in the model and "
+        f"{simulated:.3f} in ngspice, {100 * error:+.0f}%")
+
+
+def test_shifted_netlist_edits_only_what_it_names():
+    text = shifted_netlist(I0_SIZES["first"], THRESHOLD_SHIFT)
+    assert "xI2 A E C VDD VSS nand2_i23 shift=0.02" in text
+    assert "xI3 B F D VDD VSS nand2_i23\n" in text
+    assert text.count("W=3 nf=1") == 2 and text.count("L=0.15 W=0.42 nf=1") == 2
+    assert "W=8 nf=4" not in text
