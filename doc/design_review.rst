@@ -37,11 +37,13 @@ section "Sign-off figures", unless another run is named.
        cannot fix it.
      - high
      - Hand resize in three recorded attempts: input nMOS 8 / 0.5 um, I2/I3 pMOS
-       4 / 0.15 um, I6/I7 2 / 0.15 um. The equation model with time gains per device
-       comes in a later issue.
+       4 / 0.15 um, I6/I7 2 / 0.15 um. The equation model refers the threshold mismatch
+       of I0 to I3 to the input by its time gains (design note "Equation model").
      - ``offset_sigma`` and ``offset_3sigma`` rows over 40 samples at tt on the extracted
        netlist; ``studies/offset_budget`` for the per-device budget; the bisection
-       compared with a slow ramp in ``tests/test_second_measurements.py``
+       compared with a slow ramp in ``tests/test_second_measurements.py``; the time gain
+       of I2's pMOS against a threshold-shift run at two I0 sizes in
+       ``tests/test_prediction.py``
    * - 3
      - The CI budget counted a third of the runs.
      - high
@@ -61,8 +63,11 @@ section "Sign-off figures", unless another run is named.
    * - 5
      - A fitted correction factor can hide a dropped log term of tlatch.
      - high
-     - Not built yet: the equation model and its prediction test come in a later issue.
-     - ``plan:prediction_test`` and ``plan:fault_tlatch_log`` in ``signoff/pending``
+     - The prediction test holds the uncorrected model to the change of the decision time
+       from 1 to 10 mV and from 10 to 100 mV, within 30% of ngspice, at tt and at ss,
+       27 C, 1.62 V.
+     - ``tests/test_prediction.py``, and the ``tlatch_log`` fault, which drops the log
+       term and must fail that test
    * - 6
      - Real source and clock loads are measured nowhere: kickback on the 200 fF column
        and the charge of the clock pins.
@@ -75,7 +80,10 @@ section "Sign-off figures", unless another run is named.
      - A trip point below 0.7 V does not make Vcm 0.7 V work.
      - medium
      - None yet. At Vcm 0.7 V no small input decides at any corner: A never falls far
-       enough within evaluation. The row is a stretch row and stays open.
+       enough within evaluation. The row is a stretch row and stays open. The equation
+       model judges the condition the plan asks for (A reaches I2's threshold within
+       evaluation at Vcm 0.7 V), and with the committed sizing it finds that A never
+       gets there, as the decision bench does.
      - ``resolve_vcm_ps`` of the decision bench at all 21 corners (``vcm_range`` row);
        ``plan:stretch_vcm_range`` in ``signoff/pending``
    * - 8

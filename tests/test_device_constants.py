@@ -12,7 +12,8 @@ import pytest
 
 from lapse.kit.characterise import (CharacteriseError, FIT_ERROR_KEYS, LENGTHS_UM, PROCESSES,
                                     QUANTITIES, TABLE, TEMPERATURES_C, device_constants,
-                                    fit_alpha_power, largest_error, load_device_constants)
+                                    fit_alpha_power, fit_shift, largest_error, law,
+                                    load_device_constants)
 
 ROOT = Path(__file__).resolve().parent.parent
 KINDS = ("nmos", "pmos")
@@ -28,7 +29,7 @@ def row(table, kind, process, temp_c, l_um):
 
 
 def current_per_square(constants, drive=1.8):
-    return constants["k"] * max(drive - constants["vt"], 0.0) ** constants["alpha"]
+    return float(law(drive, constants))
 
 
 def run_generator(output, processes=("tt",), path=None):
@@ -224,21 +225,34 @@ def test_process_missing_from_a_partial_table_fails(table):
 
 # Fit
 
-def test_fit_recovers_an_exact_alpha_power_law():
-    vgs = np.round(np.arange(199) * 0.01, 2)
-    per_square = 80e-6 * np.clip(vgs - 0.55, 0, None) ** 1.4 + 1e-12
-    fit = fit_alpha_power(vgs, per_square, "synthetic")
-    assert fit["vt"] == pytest.approx(0.55, abs=1e-4)
-    assert fit["k"] == pytest.approx(80e-6, rel=1e-3)
-    assert fit["alpha"] == pytest.approx(1.4, rel=1e-3)
-    assert fit["fit_error"]["max"] < 1e-3
+SYNTHETIC = {"vt": 0.55, "k": 80e-6, "alpha": 1.4, "smooth_v": 0.06}
+VGS = np.round(np.arange(199) * 0.01, 2)
 
 
-def test_fit_without_a_threshold_optimum_fails():
-    # A pure exponential has no finite threshold at which the power law fits best.
-    vgs = np.round(np.arange(199) * 0.01, 2)
-    with pytest.raises(CharacteriseError, match="no optimum threshold"):
-        fit_alpha_power(vgs, 1e-9 * np.exp(vgs / 0.1), "synthetic")
+def test_fit_recovers_an_exact_smooth_law():
+    fit = fit_alpha_power(VGS, law(VGS, SYNTHETIC), "synthetic")
+    assert fit["vt"] == pytest.approx(0.55, abs=2e-3)
+    assert fit["k"] == pytest.approx(80e-6, rel=1e-2)
+    assert fit["alpha"] == pytest.approx(1.4, rel=1e-2)
+    assert fit["smooth_v"] == pytest.approx(0.06, rel=2e-2)
+    assert fit["fit_error"]["max"] < 1e-2
+
+
+@pytest.mark.parametrize("shift", [0.03, -0.03])
+def test_shift_of_a_second_sweep_is_recovered_either_way(shift):
+    assert fit_shift(VGS, law(VGS, SYNTHETIC, shift), SYNTHETIC | {"vt_cc": 0.5}, "synthetic") == \
+        pytest.approx(shift, abs=1e-4)
+
+
+def test_shift_past_the_search_range_fails():
+    with pytest.raises(CharacteriseError, match="no threshold shift fits"):
+        fit_shift(VGS, law(VGS, SYNTHETIC, 0.5), SYNTHETIC | {"vt_cc": 0.5}, "synthetic")
+
+
+def test_fit_without_an_optimum_fails():
+    # A pure exponential is fitted best by a threshold far above the sweep.
+    with pytest.raises(CharacteriseError, match="no optimum inside its search range"):
+        fit_alpha_power(VGS, 1e-9 * np.exp(VGS / 0.1), "synthetic")
 
 
 def test_current_just_under_the_threshold_current_fails():

@@ -1,0 +1,295 @@
+Equation model
+==============
+
+LAPSE predicts every row of the specification from equations before it spends a single
+comparator simulation. The model is ``lapse/model.py``. Its closed forms are sympy
+expressions, turned into numpy functions with ``lambdify``, so the formulas printed here
+are the ones that compute. ``make model`` prints the prediction of every row at every
+locked corner beside the latest ngspice figure of a sign-off run, where one exists.
+
+We follow the delay analysis of the conventional dynamic comparator and the double-tail
+comparator (the conference paper on the analysis and design of dynamic comparators,
+Section II.A and II.B, after "Analysis and Design of a Low-Voltage Low-Power Double-Tail
+Comparator"). There the delay is a discharge time t0, which ends when the latch starts
+to regenerate, plus the regeneration time tlatch from the voltage difference dV0 that the
+input left at that moment. In the eight-NAND2 comparator the same two parts are found on
+other nodes.
+
+Devices
+-------
+
+Each transistor follows an alpha-power law that is carried smoothly into weak inversion,
+
+.. math::
+
+   I_D = k \frac{W}{L} F^{\alpha}, \qquad
+   F = s \ln\left(1 + e^{(V_{gs} - V_t - \eta (1.8\,\mathrm{V} - V_{ds}) - \gamma V_{sb})/s}\right)
+
+with a drain dependence of the threshold (eta) and a body effect (gamma), and a
+square-law shape below saturation. Its constants come from single-device ngspice runs
+of ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` with the kit's combined
+library, for each process section, at -40, 27 and 125 C and at ten lengths from 0.15
+to 4 um (``make characterise``, which writes ``lapse/kit/sky130_devices.json``). The
+model interpolates in L between the tabulated lengths. Gate, drain and overlap
+capacitances per um of width come from the same runs, as charge over a 1.8 V ramp.
+
+.. list-table:: Constants at tt, 27 C, for the devices that matter most
+   :header-rows: 1
+
+   * - device
+     - W / L (um)
+     - Vt (V)
+     - k (uA per square)
+     - alpha
+     - s (mV)
+     - eta
+     - gamma
+   * - I0 input nMOS
+     - 8 / 0.5
+     - 0.676
+     - 93.1
+     - 1.53
+     - 63.5
+     - 0.007
+     - 0.215
+   * - I2 pMOS on A
+     - 4 / 0.15
+     - 0.623
+     - 20.2
+     - 1.52
+     - 91.7
+     - 0.121
+     - 0.173
+   * - I6 bottom nMOS
+     - 2 / 0.15
+     - 0.713
+     - 64.9
+     - 1.23
+     - 54.9
+     - 0.035
+     - 0.144
+
+Note that the minimum-length nMOS has the higher threshold, and that the pMOS threshold
+rises to about 1 V at L = 0.5 um. The fit is within 3% of the simulated current at
+Vgs = 0.9 and 1.8 V for these devices.
+
+Delay
+-----
+
+t0 has three parts, one for each node that the race passes through. Each is written as
+capacitance times swing over the mean current.
+
+.. math::
+
+   t_0 = \frac{C_A (V_{DD} + V_{ft} - V_{M2})}{I_A} + \frac{C_C V_L}{I_C}
+       + \frac{C_{out} V_{sw}}{I_{out}}
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - node and devices
+   * - C_A, I_A, V_M2
+     - A falls from VDD to the switching threshold V_M2 of I2 (with E high). The input
+       nMOS of I0 pulls, the input pMOS of I0 fights. C_A holds the drains of I0 and the
+       gates of I2.
+   * - V_ft
+     - CLK rising first lifts A through the gate-drain overlap of I0's clock devices
+       (0.35 V at tt, against 0.5 V seen in the waveform).
+   * - C_C, I_C, V_L
+     - C rises from 0 to V_L, the threshold of I6's top nMOS, through I2's pMOS on A,
+       against I2's nMOS stack. C_C holds the drains of I2 and the gates of I4 and I6.
+   * - C_out, I_out, V_sw
+     - Both outputs fall together through the nMOS stacks of I6 and I7 until they meet
+       the rising C and D. From there on the cross-coupled bottom nMOS, not the top one,
+       sets the current, and regeneration starts. C_out holds the 10 fF load, the drains
+       of I6 and the gates of I7.
+
+Two things that the simple form misses are kept in the model. Once A comes within the
+clock device's overdrive of the node under it, the clock device leaves saturation, and
+its channel and that node follow A. A then carries the clock device's whole gate as
+well, 27 fF at 8 / 0.5 um against 10.5 fF of its own, which is why A slows near V_M2.
+And each node is driven by the one before it, so the model steps A, C and the outputs
+in time, on a fixed 2 ps grid, each with the waveform of the node before it. The mean
+currents above are then defined by the times found.
+
+The input sets how much sooner the winning half gets there. With the inputs at
+Vcm +/- dV/2, the lead is the difference of the two halves' t0, and the outputs differ by
+
+.. math::
+
+   dV_0 = \min\left(\frac{I_{out}}{C_{out}} t_{lead},\ V_{sw}\right)
+
+when regeneration starts. The latch must then grow this difference to VDD/2:
+
+.. math::
+
+   t_{latch} = \tau \ln\frac{V_{DD}}{2\, dV_0}, \qquad \tau = \frac{C_{reg}}{g_{m,eff}}
+
+C_reg is C_out plus the node between the output NAND's two nMOS, which follows the
+output once C is high. g_m,eff is the transconductance of the stack against its bottom
+gate, plus that of the pMOS on the other output, less both output conductances. At the
+latch's metastable level V_ML it is smallest. The model does not hold tau at V_ML: it
+lets it follow the outputs' common level as that falls from the start of regeneration
+towards V_ML, and finds the time at which the integral of dt / tau reaches the log term.
+For a small input most of the regeneration happens near V_ML, and tlatch tends to the
+closed form. A winner that leads by more than the output fall itself simply falls on
+alone, and that may decide first.
+
+The decision time is t0 + tlatch, the moment the outputs are VDD/2 apart. The delay row
+measures something else, the leading output crossing VDD/2. With the committed sizing
+V_ML lies below VDD/2 at every corner (0.81 V at tt), so both outputs cross VDD/2 while
+they still fall together, and the delay is the earlier of the decision time and that
+crossing of the common level.
+
+Offset
+------
+
+Each device of I0 to I3 is referred to the input by its time gain: the shift of its
+half's t0 for a threshold shift of that device, over the shift that the input gives.
+The model finds the gains by moving each threshold by 1 mV. The kit's threshold mismatch
+(``lapse/kit/sky130.py``, Pelgrom with the kit's small-geometry factors for the nMOS)
+gives each device's sigma, and
+
+.. math::
+
+   \sigma_{os} = \sqrt{2 \sum_{I0, I2} (g_i \sigma_{V_t,i})^2 + \sigma_{res}^2}
+
+where the factor 2 counts I1 and I3. The gates I4 to I7 are not scaled. Their share is
+one measured term, sigma_res = 1.75 mV, in ``designs/nand2_comparator/measured.json``,
+taken from the offset budget study at the committed sizing (``studies/offset_budget``,
+the devices of I4 to I7 of both halves added as squares).
+
+Energy, kickback, common mode and area
+--------------------------------------
+
+The energy per decision is VDD times the charge of the swinging nodes (A, B, C, D, E, F
+and one output, each once), the crowbar of I0's input pMOS against the stack for the
+evaluate phase and the overlap, and the gate charge of CLK and CLKN. The kickback is the
+charge that the input device couples into the column node when the node above it jumps
+at the CLK edge, through its gate-drain overlap and a third of its channel charge, over
+the 200 fF column. The low common-mode condition is the one the plan asks for: A must
+reach V_M2 within the evaluate phase with both inputs at 0.7 V. The area is the outline
+of the generator's one-row block, from the finger rows of the tallest gate and two gate
+columns for each of the eight gates.
+
+Worked example
+--------------
+
+At tt, 27 C, 1.8 V with 10 mV at the input and 10 fF loads, the committed sizing gives
+these figures (``lapse.model.timing`` and ``race``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - winning half (0.905 V)
+     - losing half (0.895 V)
+   * - C_A, V_ft, V_M2
+     - 10.5 fF, 0.352 V, 0.913 V
+     - same
+   * - I_A, t_A
+     - 150.2 uA, 86.2 ps
+     - 139.9 uA, 92.6 ps
+   * - C_C, V_L, I_C, t_C
+     - 10.0 fF, 0.713 V, 113.5 uA, 62.9 ps
+     - 109.7 uA, 65.0 ps
+   * - C_out, V_sw, I_out, t_out
+     - 18.75 fF, 0.368 V, 152.1 uA, 45.4 ps
+     - 0.375 V, 150.0 uA, 46.9 ps
+   * - t0
+     - 194.5 ps
+     - 204.5 ps
+
+The winner leads by 10.0 ps, so dV0 = 152.1 uA / 18.75 fF x 10.0 ps = 81 mV. At
+V_ML = 0.810 V, g_m,eff is 0.59 mS and C_reg 21.7 fF, so tau = 36.6 ps there, and the
+closed form would give tlatch = 36.6 ps x ln(0.9 / 0.081) = 88 ps. Regeneration starts
+higher up, where tau is shorter, and the model finds tlatch = 74.6 ps, a decision time
+of 269.1 ps against 283.0 ps in ngspice. The common level of the outputs passes
+VDD/2 first, so the predicted delay is 237.0 ps, against 227.7 ps.
+
+The offset at the same point: the input nMOS has a time gain of 0.99, the clock nMOS
+-0.14, the input pMOS -0.05, I2's pMOS on A 0.23 and I2's top nMOS -0.03. With the
+kit's sigmas (1.90 mV for the 8 / 0.5 um nMOS, 7.56 mV for the 4 / 0.15 um pMOS) and the
+residual this gives 4.25 mV, against 4.17 mV over 40 samples of the extracted netlist
+in the sign-off run and 4.59 mV on the schematic.
+
+Against ngspice
+---------------
+
+``tests/test_prediction.py`` (``make prediction``) runs ``benches/slope.spice`` on the
+committed schematic netlist with the same model library: one decision at each of 1, 10
+and 100 mV, each after one of the other sign. It holds the uncorrected model to the
+change of the decision time with the input within 30%, and to the delay at 10 mV within
+25%. The figures below are from its run of 2026-12-25
+(``build/prediction/report.json``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ps)
+     - tt, 27 C, 1.8 V: model
+     - ngspice
+     - error
+     - ss, 27 C, 1.62 V: model
+     - ngspice
+     - error
+   * - decision t(1 mV) - t(10 mV)
+     - 83.0
+     - 107.5
+     - -23%
+     - 215.0
+     - 232.6
+     - -8%
+   * - decision t(10 mV) - t(100 mV)
+     - 80.8
+     - 89.2
+     - -9%
+     - 122.4
+     - 120.8
+     - +1%
+   * - delay at 10 mV
+     - 237.0
+     - 227.7
+     - +4%
+     - 335.9
+     - 293.4
+     - +14%
+   * - delay t(1 mV) - t(10 mV)
+     - 4.2
+     - 13.6
+     - -69%
+     - 5.3
+     - 33.8
+     - -84%
+   * - delay t(10 mV) - t(100 mV)
+     - 48.7
+     - 33.1
+     - +47%
+     - 100.7
+     - 45.6
+     - +121%
+
+The model follows the decision time, and with it the log term, but not how far the
+leading output gets ahead of the common fall before it crosses VDD/2. That case stays in
+the test as a listed miss (``miss:test_delay_follows_the_input_as_ngspice``). Without the
+log term, the model's decision time moves by 4 ps from 1 to 10 mV at tt instead of
+108 ps (the ``tlatch_log`` fault).
+
+The same test shifts the threshold of I2's pMOS on A by 20 mV and bisects the offset with
+``benches/offset.spice`` at two sizes of I0. The time gain of that device is 0.229 in
+the model against 0.293 in ngspice at the committed I0 (-22%), and 0.174 against 0.181
+with the first sizing's I0 of 3 / 0.15 um (-4%), ``build/prediction/gains.json`` of the
+same run.
+
+Limits of the model
+-------------------
+
+The model knows the schematic only. Extraction made the delay about 1.4 times longer in
+the sign-off run. The energy at tt is 476 fJ in the model against 599 fJ from
+``benches/transient.spice`` on the schematic with the combined library (the run that
+``tests/test_transient_bench.py`` makes), so it misses
+about a fifth, most of it in the supply charge. The kickback (18.8 mV at tt) has no
+simulation to be held against until the column and its bench exist. The area estimate
+(291.2 um2) is within 3% of the drawn block at the committed sizing (284.3 um2 from the
+generator, 285.96 um2 in the sign-off run) and has been checked at no other sizing.

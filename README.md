@@ -19,11 +19,19 @@ make test     # the tests
 `make signoff` then runs the project's sign-off, `signoff run
 signoff/nand2_comparator.toml`. CI (`.ci/run`) does all three and prints the open items.
 
+The equation model (`doc/model.rst`) has three commands of its own:
+
+```
+make model          # every row predicted at every locked corner, beside the last sign-off figure
+make prediction     # the model against ngspice on the schematic (part of make test)
+make characterise   # the device constants from single-device ngspice runs, about 2 minutes
+```
+
 ## Tools
 
 | tool | used for |
 |---|---|
-| Python 3.11 with the packages pinned in `requirements.txt` | sizing checks, schematic generation, tests |
+| Python 3.11 with the packages pinned in `requirements.txt` (numpy, sympy, PyYAML, Jinja2, pytest) | specification reader, equation model, schematic generation, tests |
 | xschem | SPICE netlist from the generated schematics |
 | Magic with the sky130A tech files | layout from the kit's device generators |
 | ngspice | testbenches and studies |
@@ -38,13 +46,14 @@ yet, which CI prints on every run.
 
 | path | contents |
 |---|---|
-| `lapse/` | the Python package (sizing checks, kit constants, topology, schematic generator) |
+| `lapse/` | the Python package: specification reader, sizing checks, kit grid and constants, device characterisation, equation model, schematic generator, the `lapse` command |
+| `specs/` | the YAML specification of each block |
 | `templates/` | Jinja2 templates of the xschem schematics and symbols |
 | `designs/nand2_comparator/` | `sizing.json` and the generated schematics, symbols and netlist |
 | `layout/` | the Magic Tcl layout generator |
 | `benches/` | ngspice testbenches that sign-off runs |
 | `signoff/` | sign-off configuration, the specification's limits, `pending` |
-| `doc/` | design notes |
+| `doc/` | design notes, the equation model |
 | `studies/` | runs outside sign-off behind choices of the design, each with its Makefile and results |
 | `tests/` | pytest; `cases/` holds inputs written here, `faults/` the patches of planted faults |
 
@@ -57,6 +66,7 @@ yet, which CI prints on every run.
 | `benches/offset.spice` | `offset_mV` | the offset of one mismatch sample by the same bisection; an offset outside plus and minus 400 mV is an error |
 | `benches/memory.spice` | `memory_mV` | offsets bisected right after a decision of each sign, and their difference |
 | `benches/held.spice` | `held_lost` | six decisions on inputs 0.45 and 0.9 V apart, both signs; a cycle is lost unless the outputs are within 10% of the rails just before CLKN falls |
+| `benches/slope.spice` | `delay_*_ps`, `decision_*_ps` | one decision at each of 1, 10 and 100 mV, each after one of the other sign; the delay as in the transient bench, and the decision time until OUTM - OUTP reaches VDD/2. Not a sign-off bench: `tests/test_prediction.py` runs it on the schematic to hold the equation model against ngspice |
 
 Sign-off runs each bench on the extracted netlist: the offset bench on 40 mismatch
 samples at tt, the memory bench at tt and at ss, 1.62 V, -40 and 125 C, and the others
@@ -84,9 +94,7 @@ README that gives its results and the command that made them.
 | `short_ab` | `tests/faults/short_ab.patch`, one metal2 track joining A and B in the layout | `lvs` |
 | `i0_halved` | `tests/faults/i0_halved.patch`, I0's nMOS at half width in the layout only | `spec:offset_3sigma` |
 | `clk_swap_i4` | `tests/faults/clk_swap_i4.patch`, CLK in place of CLKN at I4 in the topology and the layout | `spec:decision` |
-
-The dropped log term of the equation model comes with the model and stands in
-`signoff/pending`.
+| `tlatch_log` | `tests/faults/drop_tlatch_log.patch`, the log term of tlatch dropped from `lapse/model.py` | `make prediction`, which must print "outside 30% of ngspice" |
 
 ## CI time
 
