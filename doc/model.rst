@@ -165,10 +165,16 @@ Energy, kickback, common mode and area
 
 The energy per decision is VDD times the charge of the swinging nodes (A, B, C, D, E, F
 and one output, each once), the crowbar of I0's input pMOS against the stack for the
-evaluate phase and the overlap, and the gate charge of CLK and CLKN. The kickback is the
-charge that the input device couples into the column node when the node above it jumps
-at the CLK edge, through its gate-drain overlap and a third of its channel charge, over
-the 200 fF column. The low common-mode condition is the one the plan asks for: A must
+evaluate phase and the overlap, and the gate charge of CLK and CLKN.
+
+The kickback is the larger of two steps of the 200 fF column node, one at each CLK edge,
+both coupled through the input device from the node above it. When CLK rises, A shares
+its charge with that node, which jumps, and the saturated input device couples back its
+overlap and about a third of its channel charge. When CLK falls, the clock device, on
+with A and the node under it near ground, dumps half of its channel charge and its
+overlap charge onto that node and drives it below ground. The input device is then in
+its linear region, so half of its channel couples as well, and this step is the larger
+one. The low common-mode condition is the one the plan asks for: A must
 reach V_M2 within the evaluate phase with both inputs at 0.7 V. The area is the outline
 of the generator's one-row block, from the finger rows of the tallest gate and two gate
 columns for each of the eight gates.
@@ -286,10 +292,13 @@ Limits of the model
 -------------------
 
 The model knows the schematic only. Extraction made the delay about 1.4 times longer in
-the sign-off run. The energy at tt is 476 fJ in the model against 599 fJ from
-``benches/transient.spice`` on the schematic with the combined library (the run that
-``tests/test_transient_bench.py`` makes), so it misses
-about a fifth, most of it in the supply charge. The kickback (18.8 mV at tt) has no
-simulation to be held against until the column and its bench exist. The area estimate
+the sign-off run. The same test file holds the energy and the kickback at tt
+against one ngspice run each (``build/prediction/side.json``). The energy is 476 fJ in
+the model against 598.7 fJ from ``benches/transient.spice`` on the schematic (-20%, the
+test allows 25%), most of the miss in the supply charge. The kickback onto a floating
+200 fF node (``tests/cases/kickback_floating.spice``, VINM ideal) steps by +17.2 mV
+at the rising CLK edge and -42.1 mV at the falling one, against +18.8 and -52.2 mV in
+the model (the test allows 30%). That node is an ideal capacitor, not the column of
+MIM cells that the kickback row will be judged on. The area estimate
 (291.2 um2) is within 3% of the drawn block at the committed sizing (284.3 um2 from the
 generator, 285.96 um2 in the sign-off run) and has been checked at no other sizing.

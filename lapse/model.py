@@ -493,14 +493,37 @@ def energy(sizing, process, temp_c, vdd, vcm, cload, on_time, table=None):
 
 
 def kickback(sizing, process, temp_c, vdd, vcm, ccolumn, cload=10e-15, table=None):
-    """Step of the column node (V) when CLK rises and the node between I0's nMOS jumps."""
+    """Largest step of the column node (V) at either CLK edge, from the node between
+    I0's nMOS coupling through the input device."""
+    return largest_step(kickback_steps(sizing, process, temp_c, vdd, vcm, ccolumn, cload, table))
+
+
+def largest_step(steps):
+    return max(abs(step) for step in steps)
+
+
+def kickback_steps(sizing, process, temp_c, vdd, vcm, ccolumn, cload=10e-15, table=None):
+    """Steps of the column node (V) when CLK rises and when it falls."""
     d = devices(sizing, process, temp_c, table)
     caps = node_caps(d, cload)
-    device = d["I0.n_in"]
-    # A shares its charge with the node under it as the clock device turns on
+    device, clock = d["I0.n_in"], d["I0.n_clk"]
+    channel_cap = max(device.gate_cap() - 2 * device.overlap_cap(), 0.0)
+
+    # CLK rising: A shares its charge with the node under it as the clock device turns
+    # on. The input device is saturated, so only its overlap and about a third of its
+    # channel charge couple back.
     jump = vdd * caps["A"] / (caps["A"] + caps["mid"])
-    channel = max(device.gate_cap() - 2 * device.overlap_cap(), 0.0) * max(vcm - device.vt, 0.0) / 3
-    return float(kickback_function(device.overlap_cap(), jump, channel, ccolumn))
+    channel = channel_cap * max(vcm - device.vt, 0.0) / 3
+    rising = float(kickback_function(device.overlap_cap(), jump, channel, ccolumn))
+
+    # CLK falling: the clock device, on with A and the node under it near ground, dumps
+    # half its channel charge and its overlap charge onto that node and drives it below
+    # ground. The input device is then in its linear region, so half its channel couples.
+    clock_channel = max(clock.gate_cap() - 2 * clock.overlap_cap(), 0.0) * max(vdd - clock.vt, 0.0)
+    dumped = clock_channel / 2 + clock.overlap_cap() * vdd
+    drop = dumped / (caps["mid"] + channel_cap / 2 + device.overlap_cap())
+    falling = -float(kickback_function(device.overlap_cap() + channel_cap / 2, drop, 0.0, ccolumn))
+    return rising, falling
 
 
 def low_common_mode_margin(sizing, process, temp_c, vdd, vcm_low, evaluate, cload, table=None):

@@ -107,6 +107,28 @@ def test_energy_counts_the_clock_pins(sizing):
     assert without > clocks
 
 
+def test_kickback_steps_up_at_the_rising_edge_and_down_at_the_falling_one(sizing):
+    rising, falling = model.kickback_steps(sizing, *TT, 0.9, 200e-15)
+    assert rising > 0 > falling
+    assert model.kickback(sizing, *TT, 0.9, 200e-15) == max(rising, -falling)
+    # a larger column takes a smaller step
+    assert model.kickback(sizing, *TT, 0.9, 400e-15) < model.kickback(sizing, *TT, 0.9, 200e-15)
+
+
+@pytest.mark.parametrize("steps", [(0.02, -0.05), (0.05, -0.02), (-0.05, 0.02)])
+def test_largest_step_is_taken_in_size_whatever_its_order(steps):
+    assert model.largest_step(steps) == 0.05
+
+
+def test_delay_is_the_earlier_of_the_decision_and_the_common_crossing(sizing):
+    # at 10 mV the outputs' common level passes VDD/2 before they are VDD/2 apart
+    middle = timing(sizing, 10e-3)
+    assert middle["delay"] < middle["decision"]
+    # at 100 mV the leading output is VDD/2 below the other first
+    large = timing(sizing, 100e-3)
+    assert large["delay"] == large["decision"]
+
+
 def test_area_of_the_committed_sizing_is_near_the_drawn_block(sizing):
     # the generator draws 17.94 x 15.85 um = 284.3 um2
     assert model.area(sizing) == pytest.approx(284.3, rel=0.05)
@@ -176,6 +198,21 @@ def test_garbled_simulated_figures_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(cli.FigureError, match=message):
         cli.read_simulated(path)
+
+
+@pytest.mark.parametrize("low, high", [(900e-12, 400e-12), (400e-12, 900e-12)])
+def test_common_mode_row_takes_the_slower_end(monkeypatch, low, high):
+    from lapse.spec import load_spec
+    spec = load_spec(ROOT / "specs/nand2_comparator.yaml")
+    decisions = {0.7: low, 1.1: high, 0.9: 300e-12}
+    monkeypatch.setattr(model, "timing", lambda sizing, process, temp, vdd, vcm, vdiff, cload:
+                        {"delay": 200e-12, "decision": decisions[round(vcm, 3)]})
+    monkeypatch.setattr(model, "offset_sigma", lambda *arguments: (4e-3, {}))
+    monkeypatch.setattr(model, "kickback", lambda *arguments: 5e-3)
+    monkeypatch.setattr(model, "energy", lambda *arguments: 500e-15)
+    figures = cli.predict(spec, SIZING, 1.75e-3, spec.corners[0])
+    assert figures["vcm_range"] == pytest.approx(900.0)
+    assert figures["decision"] == pytest.approx(300.0)
 
 
 def test_command_fails_on_a_spec_of_an_unknown_kit(capsys):

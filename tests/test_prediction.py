@@ -47,7 +47,8 @@ def ngspice(folder, deck):
 def figures(log, names):
     found = {}
     for name in names:
-        values = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.M)
+        # ngspice prints measure names in lower case
+        values = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.M | re.I)
         assert len(values) == 1, f"{name} printed {len(values)} times"
         found[name] = float(values[0])
     return found
@@ -237,3 +238,56 @@ def test_shifted_netlist_edits_only_what_it_names():
     assert "xI3 B F D VDD VSS nand2_i23\n" in text
     assert text.count("W=3 nf=1") == 2 and text.count("L=0.15 W=0.42 nf=1") == 2
     assert "W=8 nf=4" not in text
+
+
+# Energy against the transient bench, and the kickback steps against a floating column
+# node, both at tt on the schematic
+
+ENERGY_TOLERANCE = 0.25
+KICKBACK_TOLERANCE = 0.30
+
+
+@pytest.fixture(scope="module")
+def side_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("side")
+
+    def transient():
+        path = folder / "transient"
+        path.mkdir()
+        bench = (ROOT / "benches/transient.spice").read_text()
+        bench, count = re.subn(r"^\.include \.\./.*$", f".include {NETLIST}", bench, flags=re.M)
+        assert count == 1, "the transient bench's include changed"
+        (path / "transient.spice").write_text(bench)
+        return figures(ngspice(path, "transient.spice"), ["energy_fJ"])
+
+    def kick():
+        path = folder / "kickback"
+        path.mkdir()
+        shutil.copy(NETLIST, path / "comparator.spice")
+        shutil.copy(ROOT / "tests/cases/kickback_floating.spice", path)
+        return figures(ngspice(path, "kickback_floating.spice"), ["rising_mV", "falling_mV"])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        energy, steps = pool.submit(transient), pool.submit(kick)
+        found = {**energy.result(), **steps.result()}
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    (REPORT.parent / "side.json").write_text(json.dumps(found, indent=2) + "\n")
+    return found
+
+
+def test_energy_within_a_quarter(side_runs):
+    predicted = model.energy(SIZING, "tt", 27, 1.8, VCM, CLOAD, 0.55e-9) / 1e-15
+    simulated = side_runs["energy_fJ"]
+    error = relative_error(predicted, simulated)
+    assert abs(error) <= ENERGY_TOLERANCE, (
+        f"energy is {predicted:.1f} fJ in the model and {simulated:.1f} fJ in ngspice, {100 * error:+.0f}%")
+
+
+@pytest.mark.parametrize("edge", ["rising", "falling"])
+def test_kickback_step_at_each_clock_edge(side_runs, edge):
+    steps = dict(zip(("rising", "falling"), model.kickback_steps(SIZING, "tt", 27, 1.8, VCM, 200e-15)))
+    predicted, simulated = steps[edge] / 1e-3, side_runs[f"{edge}_mV"]
+    error = relative_error(predicted, simulated)
+    assert abs(error) <= KICKBACK_TOLERANCE, (
+        f"column step at CLK {edge} is {predicted:.1f} mV in the model and {simulated:.1f} mV "
+        f"in ngspice, {100 * error:+.0f}%")
