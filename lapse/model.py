@@ -2,7 +2,7 @@
 
 The delay follows the dynamic-comparator analysis. t0 is the discharge of A to I2's
 switching threshold, the rise of C to the threshold of the output NAND and the common
-fall of the outputs until the cross-coupled pMOS turn on; tlatch is the regeneration of
+fall of the outputs until they meet the rising C and D; tlatch is the regeneration of
 I6 and I7 from the difference dV0 that the input left at that point. The closed forms
 and the device law are sympy expressions turned into numpy functions, with the
 constants of lapse/kit/sky130_devices.json.
@@ -78,8 +78,8 @@ energy_function = sp.lambdify((V_DD, Q_NODES, I_CROWBAR, T_ON, C_CLOCKS), ENERGY
 kickback_function = sp.lambdify((C_GD_IN, DV_MID, Q_CHANNEL, C_COLUMN), KICKBACK, "numpy")
 
 FORMULAS = {"I_D": CURRENT, "t_A": T_A, "t_C": T_C, "t_out": T_OUT, "t0": T0, "dV0": DV0,
-            "tau": TAU, "regeneration": REGENERATION, "tlatch": TLATCH, "delay": DELAY, "offset_sigma": OFFSET_SIGMA,
-            "energy": ENERGY, "kickback": KICKBACK}
+            "tau": TAU, "regeneration": REGENERATION, "tlatch": TLATCH, "delay": DELAY,
+            "offset_sigma": OFFSET_SIGMA, "energy": ENERGY, "kickback": KICKBACK}
 
 # Devices of one half whose threshold mismatch is referred to the input
 OFFSET_DEVICES = ("I0.n_in", "I0.n_clk", "I0.p_in", "I2.p_a", "I2.n_a", "I2.n_e")
