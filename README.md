@@ -99,27 +99,35 @@ README that gives its results and the command that made them.
 ## CI time
 
 `.ci/run` on a clean clone builds everything, runs `make test` and the whole `signoff
-run signoff/nand2_comparator.toml`. On 2026-12-25 it took 14.7 minutes on all 8 cores of
-this machine, and the sign-off run in it 13.7 minutes. The same sign-off run was timed
-again on two cores (`taskset -c 0,1 signoff run signoff/nand2_comparator.toml` in the
-working tree, the same design and benches). The seconds of each check are read from
+run signoff/nand2_comparator.toml`. On 2026-12-25, at commit 666201d, it took 9.3
+minutes on all 8 cores of this machine, and the sign-off run in it 7.7 minutes. The
+sign-off run was timed again on two cores (`taskset -c 0,1 signoff run
+signoff/nand2_comparator.toml` in the working tree at commit 9ae13f2, the same design and
+benches; the later commits added two short ngspice runs to the prediction test that the
+`tlatch_log` fault runs). The seconds of each check are read from
 `build/signoff/nand2_comparator/report.json`, the whole run from `time`.
 
 | check | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| drc | 10.3 | 5.2 |
-| lvs | 0.7 | 1.0 |
-| pex | 1.5 | 2.4 |
-| spec (transient, held, decision, offset and memory benches, extracted) | 466.4 | 1381.8 |
-| faults (`short_ab`, `i0_halved`, `clk_swap_i4`) | 355.2 | 732.2 |
-| lock, rebuilt, lef, goals | 0.0 | 0.1 |
-| whole sign-off run, wall clock | 822 | 2115 |
-| whole sign-off run, CPU (user) | 4424 | 3824 |
+| drc | 3.2 | 3.2 |
+| lvs | 0.5 | 0.9 |
+| pex | 1.0 | 1.4 |
+| spec (transient, held, decision, offset and memory benches, extracted) | 237.5 | 837.7 |
+| faults (`short_ab`, `i0_halved`, `clk_swap_i4`, `tlatch_log`) | 221.9 | 475.6 |
+| lock, rebuilt, lef, goals | 0.0 | 0.0 |
+| whole sign-off run, wall clock | 460 | 1314 |
+| whole sign-off run, CPU (user) | 2389 | 2423 |
 
 Both runs ended in SIGNOFF PASS. The clean clone has no shared lock folder beside it,
-so its lock check is N/A; in the working tree it passes. The whole of `.ci/run` was not run on
-two cores; adding the build and `make test` of the 8-core run (about 1 minute) to the
-measured sign-off run estimates it at 37 minutes, inside the 60 minutes allowed.
+so its lock check is N/A; in the working tree it passes. The whole of `.ci/run` was not
+run on two cores. `make test` took 83 s on 8 cores, most of it in single ngspice runs, so
+adding the build and the tests at about twice that to the measured sign-off run
+estimates it at about 25 minutes, inside the 60 minutes allowed. The same sign-off run
+took 822 s on 8 cores and 2115 s on 2 (3824 s of CPU) in an earlier session, on the same
+design with three faults, so the speed of the machine differs between sessions.
+
+The `tlatch_log` fault runs `make prediction` on a clean and on a patched copy of the
+project, each of which builds its own virtual environment first: about 45 s on 8 cores.
 
 Beside the budget of the plan (CPU time):
 
@@ -134,6 +142,7 @@ Beside the budget of the plan (CPU time):
 | fault: I0 halved reruns offset | 9 min | as offset | 40 |
 | fault: CLK swap reruns decision | 14 min | as decision at 0.9 V | 21 |
 | fault: A-B short | under 1 min | LVS only | 0 |
+| fault: dropped log, own test | 1 min | the prediction test, about 15 s wall and 30 s of CPU, on a clean and a patched copy | 2 |
 | DRC, LVS and extraction | a few min | 12.5 s on 8 cores | |
 
 Sign-off runs the decision bench once for the decision row, with Vcm 0.9 V, and once for
