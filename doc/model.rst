@@ -3,8 +3,8 @@ Equation model
 
 LAPSE predicts every row of the specification from equations before it spends a single
 comparator simulation. The model is ``lapse/model.py``. Its closed forms are sympy
-expressions, turned into numpy functions with ``lambdify``, so the formulas printed here
-are the ones that compute. ``make model`` prints the prediction of every row at every
+expressions, turned into numpy functions with ``lambdify``, and the formulas below are
+typed from those expressions. ``make model`` prints the prediction of every row at every
 locked corner beside the latest ngspice figure of a sign-off run, where one exists.
 
 We follow the delay analysis of the conventional dynamic comparator and the double-tail
@@ -33,7 +33,7 @@ to 4 um (``make characterise``, which writes ``lapse/kit/sky130_devices.json``).
 model interpolates in L between the tabulated lengths. Gate, drain and overlap
 capacitances per um of width come from the same runs, as charge over a 1.8 V ramp.
 
-.. list-table:: Constants at tt, 27 C, for the devices that matter most
+.. list-table:: Constants at tt, 27 C, from the committed table, for the devices that matter most
    :header-rows: 1
 
    * - device
@@ -95,7 +95,7 @@ capacitance times swing over the mean current.
        gates of I2.
    * - V_ft
      - CLK rising first lifts A through the gate-drain overlap of I0's clock devices
-       (0.35 V at tt, against 0.5 V seen in the waveform).
+       (0.35 V at tt).
    * - C_C, I_C, V_L
      - C rises from 0 to V_L, the threshold of I6's top nMOS, through I2's pMOS on A,
        against I2's nMOS stack. C_C holds the drains of I2 and the gates of I4 and I6.

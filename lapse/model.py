@@ -77,10 +77,6 @@ offset_function = sp.lambdify((*GAINS, *SIGMAS, SIGMA_RESIDUAL), OFFSET_SIGMA, "
 energy_function = sp.lambdify((V_DD, Q_NODES, I_CROWBAR, T_ON, C_CLOCKS), ENERGY, "numpy")
 kickback_function = sp.lambdify((C_GD_IN, DV_MID, Q_CHANNEL, C_COLUMN), KICKBACK, "numpy")
 
-FORMULAS = {"I_D": CURRENT, "t_A": T_A, "t_C": T_C, "t_out": T_OUT, "t0": T0, "dV0": DV0,
-            "tau": TAU, "regeneration": REGENERATION, "tlatch": TLATCH, "delay": DELAY,
-            "offset_sigma": OFFSET_SIGMA, "energy": ENERGY, "kickback": KICKBACK}
-
 # Devices of one half whose threshold mismatch is referred to the input
 OFFSET_DEVICES = ("I0.n_in", "I0.n_clk", "I0.p_in", "I2.p_a", "I2.n_a", "I2.n_e")
 ROLES = {
@@ -441,7 +437,7 @@ def timing(sizing, process, temp_c, vdd, vcm, vdiff, cload, table=None, shifts=N
     if lead <= 0:
         return {**found, "delay": math.inf, "decision": math.inf, "lead": lead,
                 "dV0": 0.0, "tlatch": math.inf}
-    lead = min(lead, 1.0)
+    # a loser that never fires leaves lead infinite, and dV0 then takes the whole swing
     dv0 = float(dv0_function(win["C_out"], win["V_sw"], win["I_out"], lead))
     needed = float(regeneration_function(vdd, win["C_out"], win["V_sw"], win["I_out"], lead))
     times, levels, gains = common_fall(d, vdd, cload, vdd - win["V_sw"])

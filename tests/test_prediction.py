@@ -162,35 +162,32 @@ def sized(i0):
 def shifted_netlist(i0, shift):
     """The committed netlist with I0 and I1 resized and I2's pMOS on A weakened by shift
     (V): its gate sits shift above A, as a threshold of that much larger magnitude."""
-    text = NETLIST.read_text()
-    edits = [(r"^(\.subckt nand2_i23 a b y vdd vss)$", r"\1 shift=0\nVshift gate_a a {shift}"),
-             (r"^XMP1 y a vdd vdd (sky130_fd_pr__pfet_01v8 .*)$", "XMP1 y gate_a vdd vdd \\1"),
-             (r"^(xI2 A E C VDD VSS nand2_i23)$", rf"\1 shift={shift:g}")]
-    text = _edit_in(text, "nand2_i23", edits)
+    text = _edit(NETLIST.read_text(), r"^(xI2 A E C VDD VSS nand2_i23)$", rf"\1 shift={shift:g}")
+    text = _edit_cell(text, "nand2_i23", r"^(\.subckt nand2_i23 a b y vdd vss)$",
+                      r"\1 shift=0\nVshift gate_a a {shift}")
+    text = _edit_cell(text, "nand2_i23", r"^XMP1 y a vdd vdd (sky130_fd_pr__pfet_01v8 .*)$",
+                      r"XMP1 y gate_a vdd vdd \1")
     if i0 is not None:
-        size = {"nmos": i0["nmos"], "pmos": i0["pmos"]}
-        edits = [(r"^(XM[NP][12] .* sky130_fd_pr__([np])fet_01v8) L=\S+ W=\S+ nf=\S+",
-                  lambda match: (f"{match.group(1)} L={size[match.group(2) + 'mos']['l']:g} "
-                                 f"W={size[match.group(2) + 'mos']['w']:g} "
-                                 f"nf={size[match.group(2) + 'mos']['nf']}"))]
-        text = _edit_in(text, "nand2_i01", edits, expected=4)
+        def resize(match):
+            size = i0[match.group(2) + "mos"]
+            return f"{match.group(1)} L={size['l']:g} W={size['w']:g} nf={size['nf']}"
+
+        text = _edit_cell(text, "nand2_i01", r"^(XM[NP][12] .* sky130_fd_pr__([np])fet_01v8) L=\S+ W=\S+ nf=\S+",
+                          resize, count=4)
     return text
 
 
-def _edit_in(text, cell, edits, expected=None):
-    head, rest = text.split(f".subckt {cell} ", 1) if f".subckt {cell} " in text else (None, None)
-    assert head is not None, f"no subcircuit {cell} in the netlist"
-    body, tail = rest.split(".ends", 1)
-    body = f".subckt {cell} " + body
-    for pattern, replacement in edits:
-        target = head if pattern.startswith(r"^(xI") else body
-        target, count = re.subn(pattern, replacement, target, flags=re.M)
-        assert count == (expected or 1), f"{pattern} matched {count} lines in {cell}"
-        if pattern.startswith(r"^(xI"):
-            head = target
-        else:
-            body = target
-    return head + body + ".ends" + tail
+def _edit(text, pattern, replacement, count=1):
+    text, found = re.subn(pattern, replacement, text, flags=re.M)
+    assert found == count, f"{pattern} matched {found} lines, not {count}"
+    return text
+
+
+def _edit_cell(text, cell, pattern, replacement, count=1):
+    """The same edit, made only between .subckt cell and its .ends."""
+    start = text.index(f".subckt {cell} ")
+    end = text.index(".ends", start)
+    return text[:start] + _edit(text[start:end], pattern, replacement, count) + text[end:]
 
 
 def run_offset(folder, netlist):
