@@ -6,12 +6,13 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN := designs/nand2_comparator
 TOP := nand2_comparator
+SPEC := specs/$(TOP).yaml
 CELLS := nand2_i01 nand2_i23 nand2_i45 nand2_i67
 VIEWS := $(foreach cell,$(CELLS) $(TOP),$(DESIGN)/$(cell).sch $(DESIGN)/$(cell).sym)
 
-.PHONY: all venv schematics netlist views layout test prediction model characterise signoff clean
+.PHONY: all venv size schematics netlist views layout test prediction model layout-factor characterise signoff clean
 
-all: venv schematics netlist layout
+all: venv size schematics netlist layout
 
 # Python environment
 venv: $(VENV)/.installed
@@ -21,6 +22,11 @@ $(VENV)/.installed: pyproject.toml requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -e .
 	touch $@
+
+# Sizing on the equation model, refined on ngspice; it writes sizing.json, the
+# schematics, symbols and benches, and build/size/report.md
+size: venv
+	$(PYTHON) -m lapse.cli size $(SPEC)
 
 # Schematics and symbols from the sizing
 schematics: $(VIEWS)
@@ -60,7 +66,13 @@ prediction: venv
 	$(PYTHON) -m pytest -q tests/test_prediction.py
 
 model: venv
-	$(PYTHON) -m lapse.cli model specs/$(TOP).yaml $(DESIGN)/sizing.json
+	$(PYTHON) -m lapse.cli model $(SPEC) $(DESIGN)/sizing.json
+
+# Sign-off over schematic figures, from the last sign-off run of the committed sizing
+layout-factor: venv
+	$(PYTHON) -m lapse.cli layout-factor $(SPEC) $(DESIGN)/sizing.json \
+		build/signoff/$(TOP)/spec/values.csv --out $(DESIGN)/layout_factor.json \
+		--origin "the sign-off run in build/signoff/$(TOP)"
 
 # Device constants of the model, from single-device ngspice runs (about 2 minutes)
 characterise: venv

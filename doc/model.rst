@@ -174,8 +174,17 @@ overlap and about a third of its channel charge. When CLK falls, the clock devic
 with A and the node under it near ground, dumps half of its channel charge and its
 overlap charge onto that node and drives it below ground. The input device is then in
 its linear region, so half of its channel couples as well, and this step is the larger
-one. The low common-mode condition is the one the plan asks for: A must
-reach V_M2 within the evaluate phase with both inputs at 0.7 V. The area is the outline
+one. The low common-mode condition is that A must reach V_M2 within the evaluate phase
+with both inputs at 0.7 V.
+
+The reset time runs from CLKN falling until the output that was low is back at 99% of
+VDD. E rises through the CLKN pMOS of I5, C then falls through I2's nMOS stack with A
+high, and the low output rises through I6's pMOS on C, each node stepped in time from the
+one before it. The sizing holds it inside the reset phase. At ss, -40 C, 1.62 V it is
+within 30% of the transient bench's waveform on the committed schematic
+(``tests/test_reset_model.py``). It leaves out A and B, which the clock device's channel
+charge drives below ground when CLK falls and which the I0 pMOS must restore, so the
+decision bench's reset level stays the judge of the reset. The area is the outline
 of the generator's one-row block, from the finger rows of the tallest gate and two gate
 columns for each of the eight gates.
 

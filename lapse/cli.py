@@ -7,12 +7,14 @@ import math
 import sys
 from pathlib import Path
 
-from lapse import model
-from lapse.design import SizingError, load_sizing
+from lapse import benches, model, refine, render
+from lapse import sizing as sizer
+from lapse.design import SizingError, check_sizing, load_sizing
 from lapse.spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURED = "measured.json"
+LAYOUT_FACTORS = "layout_factor.json"
 
 
 class FigureError(ValueError):
@@ -56,7 +58,6 @@ def read_simulated(path):
 def predict(spec, sizing, residual_v, corner):
     """The model's figure for every row at one corner, in each row's unit."""
     vdd, process, temp = corner.vdd, corner.process, corner.temp
-    phases = spec.phases
     figures = {}
 
     delay = model.timing(sizing, process, temp, vdd, spec.vcm, spec.input_delay, spec.cload)
@@ -70,7 +71,7 @@ def predict(spec, sizing, residual_v, corner):
 
     figures["area"] = model.area(sizing)
     figures["kickback"] = model.kickback(sizing, process, temp, vdd, spec.vcm, spec.ccolumn) / 1e-3
-    on_time = phases["evaluate"] + phases["overlap"]
+    on_time = (sizing["clock"]["evaluate_ns"] + sizing["clock"]["overlap_ns"]) * 1e-9
     figures["energy"] = model.energy(sizing, process, temp, vdd, spec.vcm, spec.cload, on_time) / 1e-15
     worst = max(model.timing(sizing, process, temp, vdd, vcm, 1e-3, spec.cload)["decision"]
                 for vcm in spec.vcm_range)
@@ -100,9 +101,187 @@ def model_table(spec, sizing, residual_v, simulated):
     return "\n".join(lines)
 
 
+def sizing_table(sizing):
+    lines = ["| gate | nMOS W / L (um), fingers | pMOS W / L (um), fingers |", "|---|---|---|"]
+    for first, second in (("I0", "I1"), ("I2", "I3"), ("I4", "I5"), ("I6", "I7")):
+        gate = sizing["gates"][first]
+        cells = [f"{gate[kind]['w']:g} / {gate[kind]['l']:g}, {gate[kind]['nf']}" for kind in ("nmos", "pmos")]
+        lines.append(f"| {first}, {second} | {cells[0]} | {cells[1]} |")
+    clock = sizing["clock"]
+    lines.append("")
+    lines.append("| evaluate | overlap | hold | reset | period |")
+    lines.append("|---|---|---|---|---|")
+    lines.append(" | ".join(["", *(f"{clock[key] * 1000:g} ps" for key in
+                                  ("evaluate_ns", "overlap_ns", "hold_ns", "reset_ns", "period_ns")), ""]).strip())
+    return "\n".join(lines)
+
+
+def size_table(spec, sizing, residual_v, outcome, layout_run, schematic_run):
+    """Every row at every locked corner: the model, the corrected model, ngspice on the
+    schematic and that figure times the layout factor, beside the limit."""
+    lines = ["| row | corner | model | corrected | ngspice | with layout | limit |",
+             "|---|---|---|---|---|---|---|"]
+    offset = outcome.offset or {}
+    simulated = {"offset_sigma": offset.get("sigma"), "offset_3sigma": offset.get("bound")}
+    for row in spec.rows:
+        limit = " ".join(part for part in (
+            f"min {row.min:g}" if row.min is not None else "",
+            f"max {row.max:g}" if row.max is not None else "") if part) + f" {row.unit}"
+        corners = [spec.corners[0]] if row.samples else spec.corners
+        for corner in corners:
+            figure = predict(spec, sizing, residual_v, corner).get(row.name)
+            factor = outcome.corrections.get(row.name)
+            corrected = figure * factor if figure is not None and factor is not None else None
+            if row.name in refine.FIGURES and row.name != "reset":
+                measured = schematic_run.get(row.name, {}).get(corner.name)
+                laid = layout_run.get(row.name, {}).get(corner.name)
+            elif row.name in simulated:
+                measured = laid = simulated[row.name]
+            else:
+                measured = laid = None
+            if row.name in refine.LAYOUT_ROWS and laid is not None:
+                laid_text = _number(laid)
+            else:
+                laid_text = "-"
+            lines.append(f"| {row.name} | {corner.name} | {_number(figure)} | {_number(corrected)} | "
+                         f"{_number(measured)} | {laid_text} | {limit} |")
+    return "\n".join(lines)
+
+
+# The first solve starts from the hand sizing that the first block was signed off with
+# (design note, section Resizing). From the planning point (I0 3 / 0.15 um, every other
+# device 1 um) COBYLA stalls about 1.5 mV of offset short of the bound.
+START = {"input_w": 8.0, "input_l": 0.5, "input_pmos_w": 1.0, "i2_nmos_w": 1.0, "i2_pmos_w": 4.0,
+         "i4_w": 1.0, "i6_nmos_w": 2.0, "i6_pmos_w": 2.0}
+
+
+def size(arguments):
+    spec = load_spec(arguments.spec)
+    inputs = ROOT / "designs" / spec.topology
+    design = Path(arguments.out or inputs)
+    work = Path(arguments.work)
+    measured = read_measured(arguments.measured or inputs / MEASURED)
+    residual_v = measured["offset_residual_mV"] * 1e-3
+    layout = refine.read_layout_factors(arguments.layout_factors or inputs / LAYOUT_FACTORS, spec)
+    start_values = dict(START, evaluate=spec.phases["evaluate"] / 1e-9, hold=spec.phases["hold"] / 1e-9)
+    start = sizer.build_sizing(start_values, spec)
+
+    bar = _progress()
+    outcome = refine.refine(spec, start, work, residual_v, layout=layout, rounds=arguments.rounds,
+                            worker_count=arguments.workers, report=_round_line, progress=bar)
+    layout_run, schematic_run = outcome.final["with_layout"], outcome.final["schematic"]
+    runs = outcome.runs
+
+    sizing = dict(origin=f"generated by lapse size {_shown(spec.path)} (lapse/sizing.py, lapse/refine.py); do not edit",
+                  **outcome.sizing)
+    check_sizing(sizing, spec.kit, "lapse size")
+    design.mkdir(parents=True, exist_ok=True)
+    (design / "sizing.json").write_text(_sizing_json(sizing))
+    render.render(design / "sizing.json", design)
+    benches.render_benches(sizing["clock"], Path(arguments.benches), benches.banner_for(design / "sizing.json"))
+
+    failing = [f"{row} at {corner}" for row in ("delay", "decision") for corner, value in layout_run[row].items()
+               if value > sizer.row(spec, row).max]
+    failing += [f"reset at {corner}" for corner, value in layout_run["reset"].items()
+                if value < refine.RESET_LEVEL_PCT]
+    offset = outcome.offset
+    if offset is None:
+        failing.append("offset_sigma and offset_3sigma not run, since the corners were not met")
+    else:
+        failing += [f"{row} at {spec.corners[0].name}" for row, value in
+                    (("offset_sigma", offset["sigma"]), ("offset_3sigma", offset["bound"]))
+                    if value > sizer.row(spec, row).max]
+    lines = [f"# lapse size {_shown(spec.path)}", "", sizing_table(sizing), "",
+             size_table(spec, sizing, residual_v, outcome, layout_run, schematic_run), "",
+             f"ngspice runs: {runs} in {len(outcome.rounds)} rounds, of which {outcome.transients} are "
+             f"transient analyses and {outcome.runs - outcome.transients} operating points that check "
+             f"the kit's models; model evaluations: {outcome.evaluations}",
+             "corrections: " + ", ".join(f"{name} {value:.3f}" for name, value in sorted(outcome.corrections.items())),
+             "rounds met every binding row with the margin: " + ("yes" if outcome.met else "no"),
+             *([f"refinement stopped after round {len(outcome.rounds)}: {outcome.rounds[-1]['stopped']}"]
+               if "stopped" in outcome.rounds[-1] else []),
+             "binding rows missed at a locked corner: " + (", ".join(failing) if failing else "none")]
+    text = "\n".join(lines) + "\n"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "report.md").write_text(text)
+    (work / "rounds.json").write_text(json.dumps(
+        {"rounds": outcome.rounds, "runs": runs, "transients": outcome.transients,
+         "evaluations": outcome.evaluations,
+         "final": outcome.final}, indent=1, default=str) + "\n")
+    print(text)
+    return 0
+
+
+def _sizing_json(sizing):
+    """The sizing file in the layout of the committed ones: one line for each gate."""
+    gates = ",\n".join(f'    "{name}": {json.dumps(gate)}' for name, gate in sizing["gates"].items())
+    clock = json.dumps(sizing["clock"], indent=2).replace("\n", "\n  ")
+    return (f'{{\n  "origin": {json.dumps(sizing["origin"])},\n  "cell": {json.dumps(sizing["cell"])},\n'
+            f'  "grid_um": {sizing["grid_um"]},\n  "clock": {clock},\n  "gates": {{\n{gates}\n  }}\n}}\n')
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def _round_line(record):
+    worst = min(record["slack"].items(), key=lambda item: item[1])
+    offset = record["offset"]
+    text = f"round {record['round']}: tightest {worst[0]} ({worst[1]:+.1f})"
+    if offset:
+        text += f", offset sigma {offset['sigma']:.2f} mV, 3-sigma bound {offset['bound']:.2f} mV"
+    print(text + (", every row met" if record["met"] else ""), file=sys.stderr)
+
+
+def _progress():
+    try:
+        from tqdm import tqdm
+    except ImportError:
+        return None
+    bar = tqdm(desc="ngspice runs", unit="run", file=sys.stderr, disable=None)
+    return lambda name: bar.update(1)
+
+
+def layout_factor(arguments):
+    spec = load_spec(arguments.spec)
+    sizing = load_sizing(arguments.sizing)
+    extracted = refine.read_extracted(arguments.values)
+    factors, schematic, runs = refine.layout_factors(spec, sizing, extracted, arguments.work,
+                                                    arguments.workers, _progress())
+    data = {"origin": f"generated by lapse layout-factor from {arguments.origin}: the extracted figure over the "
+                      f"schematic one at each corner, for {_shown(arguments.sizing)}; do not edit",
+            "factors": factors, "schematic": schematic, "extracted": extracted}
+    Path(arguments.out).write_text(json.dumps(data, indent=1) + "\n")
+    print(f"wrote {arguments.out} from {runs} ngspice runs")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lapse")
     commands = parser.add_subparsers(dest="command", required=True)
+    size_parser = commands.add_parser("size", help="size the comparator on the model and refine it on ngspice")
+    size_parser.add_argument("spec")
+    size_parser.add_argument("--out", help="design folder for sizing.json, schematics and symbols "
+                                           "(default: designs/TOPOLOGY)")
+    size_parser.add_argument("--benches", default=str(ROOT / "benches"), help="folder for the benches")
+    size_parser.add_argument("--work", default=str(ROOT / "build/size"), help="folder for the ngspice runs")
+    size_parser.add_argument("--measured", help="measured terms (default: designs/TOPOLOGY/measured.json)")
+    size_parser.add_argument("--layout-factors", help="extracted over schematic figures "
+                                                      "(default: designs/TOPOLOGY/layout_factor.json)")
+    size_parser.add_argument("--rounds", type=int, default=refine.ROUNDS)
+    size_parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
+    factor_parser = commands.add_parser("layout-factor", help="extracted over schematic figures of a signed-off sizing")
+    factor_parser.add_argument("spec")
+    factor_parser.add_argument("sizing")
+    factor_parser.add_argument("values", help="the sign-off values.csv of that sizing's layout")
+    factor_parser.add_argument("--origin", required=True, help="the sign-off run the values come from")
+    factor_parser.add_argument("--out", required=True)
+    factor_parser.add_argument("--work", default=str(ROOT / "build/layout_factor"))
+    factor_parser.add_argument("--workers", type=int)
     predict_parser = commands.add_parser("model", help="predict every row at every locked corner")
     predict_parser.add_argument("spec")
     predict_parser.add_argument("sizing")
@@ -110,6 +289,14 @@ def main(argv=None):
     predict_parser.add_argument("--simulated", default=str(ROOT / "build/signoff/nand2_comparator/spec/values.csv"),
                                 help="a sign-off values.csv with the latest ngspice figures")
     arguments = parser.parse_args(argv)
+
+    if arguments.command in ("size", "layout-factor"):
+        try:
+            return (size if arguments.command == "size" else layout_factor)(arguments)
+        except (SpecError, SizingError, FigureError, model.ModelError, refine.RunFailed,
+                sizer.SizingFailed, ValueError) as error:
+            print(f"lapse: {error}", file=sys.stderr)
+            return 1
 
     try:
         spec = load_spec(arguments.spec)

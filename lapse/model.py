@@ -8,6 +8,7 @@ and the device law are sympy expressions turned into numpy functions, with the
 constants of lapse/kit/sky130_devices.json.
 """
 
+import json
 import math
 from dataclasses import dataclass
 
@@ -15,6 +16,7 @@ import numpy as np
 import sympy as sp
 
 from lapse.kit import sky130
+from lapse.kit.characterise import TABLE as DEFAULT_CONSTANTS
 from lapse.kit.characterise import device_constants, load_device_constants
 
 # Device law
@@ -156,14 +158,30 @@ class Device:
         is a drain, as the schematic's ad and pd give it."""
         c = self.constants
         junction = max(c["cd_off_f_per_um"] - c["cgdo_f_per_um"], 0.0) * self.w
-        return self.overlap_cap() + junction * ((self.nf + 1) // 2) / self.nf
+        # a fractional count, from the sizing loop's smooth steps, takes the mean share
+        drains = (self.nf + 1) // 2 if float(self.nf).is_integer() else (self.nf + 1) / 2
+        return self.overlap_cap() + junction * drains / self.nf
+
+
+_DEFAULT_TABLE = {}
+
+
+def _default_table():
+    """The committed constants, read once for each change of the file."""
+    path = DEFAULT_CONSTANTS
+    stamp = path.stat().st_mtime_ns if path.exists() else None
+    if _DEFAULT_TABLE.get("stamp") != stamp or "table" not in _DEFAULT_TABLE:
+        _DEFAULT_TABLE.clear()
+        _DEFAULT_TABLE["table"] = load_device_constants()
+        _DEFAULT_TABLE["stamp"] = stamp
+    return _DEFAULT_TABLE["table"]
 
 
 def devices(sizing, process, temp_c, table=None, shifts=None):
     """Every device of one half by role, at one process and temperature; shifts adds a
     threshold shift (V) to the named devices."""
     if table is None:
-        table = load_device_constants()
+        table = _default_table()
     shifts = shifts or {}
     unknown = set(shifts) - {f"{gate}.{role}" for gate, roles in ROLES.items() for role in roles}
     if unknown:
@@ -237,7 +255,19 @@ def switching_threshold(d, vdd):
     def excess(v):
         return _stack(d["I2.n_a"], d["I2.n_e"], v, vdd, v) - d["I2.p_a"].current(vdd - v, vdd - v)
 
-    return _bisect(excess, 0.0, vdd)
+    # Two vectorised grids, the second inside the first one's bracket, then a straight
+    # line between the last two points: the same root as a long bisection to a few uV.
+    low, high = 0.0, vdd
+    for _ in range(2):
+        grid = np.linspace(low, high, GRID_POINTS)
+        values = excess(grid)
+        above = np.nonzero(values > 0)[0]
+        if len(above) == 0 or above[0] == 0:
+            return math.nan
+        index = int(above[0])
+        low, high = float(grid[index - 1]), float(grid[index])
+    fraction = -values[index - 1] / (values[index] - values[index - 1])
+    return low + fraction * (high - low)
 
 
 def metastable_level(d, vdd):
@@ -247,6 +277,25 @@ def metastable_level(d, vdd):
         return d["I6.n_out"].current(v, v) - d["I6.p_out"].current(vdd - v, vdd - v)
 
     return _bisect(excess, 0.0, vdd)
+
+
+_TABLES = {}
+TABLE_CACHE_SIZE = 64
+
+
+def _cached(key, build):
+    """A table that depends only on the devices and the supply, built once for each; the
+    sizing loop asks for the same ones many times."""
+    key = tuple(_device_key(part) if isinstance(part, Device) else part for part in key)
+    if key not in _TABLES:
+        if len(_TABLES) >= TABLE_CACHE_SIZE:
+            _TABLES.clear()
+        _TABLES[key] = build()
+    return _TABLES[key]
+
+
+def _device_key(device):
+    return (device.kind, device.w, device.l, device.nf, json.dumps(device.constants, sort_keys=True))
 
 
 class _Table:
@@ -319,13 +368,20 @@ def race(d, vdd, vin, cload):
     overdrive = max(vdd - mid - clock.vt - clock.constants["body"] * mid, 0.05)
     tracking = caps["mid"] + clock.gate_cap()
 
-    def a_current(index, a):
-        a = max(a, 0.0)
-        lift = min(source.current(vin, a) * clock.resistance(vdd), a)
+    def a_net(a):
+        a = np.maximum(a, 0.0)
+        lift = np.minimum(source.current(vin, a) * clock.resistance(vdd), a)
         pull = source.linear_current(vin, a - lift)
         net = -(pull - fight_device.linear_current(vdd - vin, vdd - a))
-        share = min(max((mid + overdrive - a) / overdrive, 0.0), 1.0)
+        share = np.clip((mid + overdrive - a) / overdrive, 0.0, 1.0)
         return net * caps["A"] / (caps["A"] + share * tracking)
+
+    # A's current depends on A alone, so it is tabulated once and read by interpolation
+    a_levels = np.linspace(0.0, vdd + v_ft, 4 * GRID_POINTS)
+    a_currents = a_net(a_levels)
+
+    def a_current(index, a):
+        return float(np.interp(a, a_levels, a_currents))
 
     a_wave = _trajectory(caps["A"], vdd + v_ft, a_current, times)
     t_a = _crossing(times, a_wave, v_m2, True)
@@ -335,12 +391,18 @@ def race(d, vdd, vin, cload):
     # C rises through I2's pMOS while A keeps falling, against I2's nMOS stack
     pmos, top, bottom = d["I2.p_a"], d["I2.n_a"], d["I2.n_e"]
     grid = np.linspace(0.0, vdd, GRID_POINTS)
-    a_grid, c_grid = np.meshgrid(grid, grid, indexing="ij")
-    c_table = _Table(grid, grid, pmos.linear_current(vdd - a_grid, vdd - c_grid)
-                     - _stack(top, bottom, a_grid, vdd, c_grid))
+
+    def c_values():
+        a_grid, c_grid = np.meshgrid(grid, grid, indexing="ij")
+        return (pmos.linear_current(vdd - a_grid, vdd - c_grid)
+                - _stack(top, bottom, a_grid, vdd, c_grid))
+
+    c_table = _Table(grid, grid, _cached(("C", vdd, pmos, top, bottom), c_values))
+
+    a_seen = np.interp(t_a + times, times, a_wave)
 
     def c_current(index, c):
-        return c_table(float(np.interp(t_a + times[index], times, a_wave)), c)
+        return c_table(float(a_seen[index]), c)
 
     c_wave = _trajectory(caps["C"], 0.0, c_current, times)
     t_c = _crossing(times, c_wave, v_l, False)
@@ -352,16 +414,20 @@ def race(d, vdd, vin, cload):
 
     # Both outputs fall together here, so each bottom nMOS sees the other output at about
     # its own level.
-    gate_grid, out_grid = np.meshgrid(grid, grid, indexing="ij")
-    out_table = _Table(grid, grid, _stack(upper, lower, gate_grid, out_grid, out_grid))
+    def out_values():
+        gate_grid, out_grid = np.meshgrid(grid, grid, indexing="ij")
+        return _stack(upper, lower, gate_grid, out_grid, out_grid)
+
+    out_table = _Table(grid, grid, _cached(("out", vdd, upper, lower), out_values))
+
+    c_seen = np.interp(t_c + times, times, c_wave)
 
     def out_current(index, out):
-        return -out_table(float(np.interp(t_c + times[index], times, c_wave)), out)
+        return -out_table(float(c_seen[index]), out)
 
     out_wave = _trajectory(caps["out"], vdd, out_current, times)
     # Regeneration starts where the falling outputs meet the rising C and D: from there
     # on the cross-coupled bottom nMOS, not the top one, sets each output's current.
-    c_seen = np.interp(t_c + times, times, c_wave)
     t_out = _crossing(times, out_wave - c_seen, 0.0, True)
     if not math.isfinite(t_out):
         return {**result, **inf, "t_A": t_a, "t_C": t_c}
@@ -546,3 +612,36 @@ def area(sizing):
         height = max(height, rows)
         width += 2 * max(gate["nmos"]["l"], gate["pmos"]["l"]) + GATE_PITCH_OVERHEAD_UM
     return width * (height + RAILS_UM)
+
+
+RESET_LEVEL = 0.99
+RESET_STOP_S = 3e-9
+
+
+def reset_time(sizing, process, temp_c, vdd, cload, table=None):
+    """Time from CLKN falling until the output that was low is back at 99% of VDD (s).
+    E rises through I5's CLKN pMOS, C then falls through I2's nMOS stack with A high,
+    and the low output rises through I6's pMOS on C."""
+    d = devices(sizing, process, temp_c, table)
+    caps = node_caps(d, cload)
+    times = np.linspace(0.0, RESET_STOP_S, TIME_STEPS + 1)
+    grid = np.linspace(0.0, vdd, GRID_POINTS)
+
+    e_levels = grid
+    e_currents = d["I4.p_clkn"].linear_current(vdd, vdd - e_levels)
+    e_wave = _trajectory(caps["E"], 0.0, lambda index, e: float(np.interp(e, e_levels, e_currents)),
+                         times)
+
+    pull_up, top, bottom = d["I2.p_e"], d["I2.n_a"], d["I2.n_e"]
+    e_grid, c_grid = np.meshgrid(grid, grid, indexing="ij")
+    c_table = _Table(grid, grid, pull_up.linear_current(vdd - e_grid, vdd - c_grid)
+                     - _stack(top, bottom, vdd, e_grid, c_grid))
+    c_wave = _trajectory(caps["C"], vdd, lambda index, c: c_table(float(e_wave[index]), c), times)
+
+    pmos, upper, lower = d["I6.p_c"], d["I6.n_c"], d["I6.n_out"]
+    gate_grid, out_grid = np.meshgrid(grid, grid, indexing="ij")
+    out_table = _Table(grid, grid, pmos.linear_current(vdd - gate_grid, vdd - out_grid)
+                       - _stack(upper, lower, gate_grid, vdd, out_grid))
+    out_wave = _trajectory(caps["out"], 0.0, lambda index, out: out_table(float(c_wave[index]), out),
+                           times)
+    return _crossing(times, out_wave, RESET_LEVEL * vdd, False)

@@ -10,8 +10,8 @@ from lapse import cli, model
 from lapse.kit import sky130
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZING = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())
 CASES = Path(__file__).resolve().parent / "cases"
+SIZING = json.loads((CASES / "sizing_hand.json").read_text())
 TT = ("tt", 27, 1.8)
 CLOAD = 10e-15
 

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -7,9 +8,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lapse import benches
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/transient.spice"
+CLOCK = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())["clock"]
 VDD = 1.8
+# the deck's first CLK edge comes one reset phase in, and each decision one period later
+RESET = CLOCK["reset_ns"] * 1e-9
+PERIOD = CLOCK["period_ns"] * 1e-9
 
 
 def _crossing(time, wave, level, start, stop, falling):
@@ -40,8 +47,9 @@ def test_delay_matches_the_saved_waveform(tt_run):
     figures, data = tt_run
     time = data["time"]
     delays = []
-    # CLK rises at 3 ns for the positive sign (OUTP falls) and at 5 ns for the negative one
-    for clock_edge, output in ((3e-9, "voutp"), (5e-9, "voutm")):
+    # CLK rises one period after the first edge for the positive sign (OUTP falls), and
+    # two periods after it for the negative one
+    for clock_edge, output in ((RESET + PERIOD, "voutp"), (RESET + 2 * PERIOD, "voutm")):
         clock = _crossing(time, data["vclk"], VDD / 2, clock_edge - 0.25e-9, clock_edge + 0.25e-9, False)
         out = _crossing(time, data[output], VDD / 2, clock, clock + 0.98e-9, True)
         delays.append((out - clock) * 1e12)
@@ -52,7 +60,9 @@ def test_delay_matches_the_saved_waveform(tt_run):
 def test_energy_matches_the_saved_waveform(tt_run):
     figures, data = tt_run
     time = data["time"]
-    window = (time >= 2.75e-9) & (time <= 4.75e-9)
+    # from a quarter of a reset before the positive decision, for one period
+    start = RESET + PERIOD - RESET / 4
+    window = (time >= start) & (time <= start + PERIOD)
     t = time[window]
     supply = np.trapezoid(-data["iVsupply"][window], t)
     clocks = sum(np.trapezoid(np.clip(-data[name][window], 0, None), t)
@@ -61,3 +71,14 @@ def test_energy_matches_the_saved_waveform(tt_run):
     assert figures["energy_fj"] == pytest.approx(energy, rel=0.01)
     # supply charge alone must not pass for the whole
     assert VDD * supply * 1e15 < 0.95 * figures["energy_fj"]
+
+
+def test_outputs_that_never_fall_give_the_no_decision_delay(tmp_path):
+    deck = benches.render_bench("transient", CLOCK, netlist=str(ROOT / "tests/cases/stuck_comparator.spice"))
+    (tmp_path / "transient.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "transient.spice"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
+    assert float(figures["decided"]) == 0
+    assert float(figures["delay_ps"]) == 1e6

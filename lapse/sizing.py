@@ -1,0 +1,418 @@
+"""Sizing of the comparator on the equation model.
+
+The gate sizes and the clock phase split are solved with scipy's COBYLA so that every
+binding row, scaled by its correction factor, keeps the spec's margin at the corners the
+model finds worst, while the energy at its worst corner and the area are made small.
+Pairs share one entry, and every size is snapped to the kit grid at the end.
+"""
+
+import copy
+import dataclasses
+import math
+import multiprocessing
+import os
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import minimize
+from scipy.stats import qmc
+
+from lapse import model
+
+# Free sizes (um) and phases (ns), each with its range. Every other length is the minimum.
+# The ranges span the sizes at which the model was held against ngspice, from the
+# planning point to the hand sizing. Outside them it is not trusted: at 0.45 um for I2's
+# nMOS and 5.6 um for its pMOS the model put the delay at tt 42% under ngspice.
+VARIABLES = (
+    ("input_w", 1.0, 12.0),
+    ("input_l", 0.15, 0.6),
+    ("input_pmos_w", 0.42, 1.0),
+    ("i2_nmos_w", 0.6, 2.0),
+    ("i2_pmos_w", 0.6, 4.0),
+    ("i4_w", 0.6, 2.0),
+    ("i6_nmos_w", 0.6, 3.0),
+    ("i6_pmos_w", 0.6, 3.0),
+    ("evaluate", 0.3, 0.8),
+    ("hold", 0.3, 0.8),
+)
+# widest finger drawn by the layout generator's rows
+FINGER_MAX_UM = 2.0
+MODEL_ROWS = ("delay", "decision", "offset_sigma", "offset_3sigma", "area")
+# rows that the offset bench measures at the typical corner only
+TYPICAL_ROWS = ("offset_sigma", "offset_3sigma")
+SOLVE_EVALUATIONS = 200
+WORST_CORNERS = 1
+REPAIRS = 4
+FEASIBLE_INSIDE = 0.01
+# a power of two, as the Sobol sequence wants; its first point, the corner of the range, is dropped
+SEARCH_POINTS = 32
+CONFIDENCE_Z = 1.645
+RESERVE_STEP = 0.005
+
+
+class SizingFailed(RuntimeError):
+    pass
+
+
+@dataclass
+class Problem:
+    """What one solve needs: the spec, the corrections so far and the corners to hold."""
+    spec: object
+    residual_v: float
+    held: dict
+    energy_corner: str
+    corrections: dict = field(default_factory=dict)
+    # ratio of ngspice to the model seen at one corner, by (row, corner), held there in
+    # place of the row's factor
+    observed: dict = field(default_factory=dict)
+    # slack the solver must leave beyond the margin, raised when the snapped sizing misses
+    reserve: float = 0.0
+
+    def correction(self, row, corner=None):
+        return self.observed.get((row, corner), self.corrections.get(row, 1.0))
+
+
+def _fingers(width):
+    return max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
+
+
+def _device(kind, width, length, kit):
+    fingers = _fingers(width)
+    w, l, nf = kit.snap_device(kind, width, length, fingers)
+    return {"w": w, "l": l, "nf": nf}
+
+
+def _loose_device(width, length):
+    """A device off the grid, for the solver's smooth steps. Its finger count runs
+    smoothly too, so that the area has no steps."""
+    return {"w": float(width), "l": float(length), "nf": max(1.0, float(width) / FINGER_MAX_UM)}
+
+
+def build_sizing(values, spec, snap=True):
+    """A sizing dict from the named variables; with snap, on the kit grid."""
+    minimum = spec.kit.DEVICES["nmos"]["l_min_um"]
+
+    def device(kind, width, length=minimum):
+        return _device(kind, width, length, spec.kit) if snap else _loose_device(width, length)
+
+    gates = {
+        "I0": {"nmos": device("nmos", values["input_w"], values["input_l"]),
+               "pmos": device("pmos", values["input_pmos_w"])},
+        "I2": {"nmos": device("nmos", values["i2_nmos_w"]), "pmos": device("pmos", values["i2_pmos_w"])},
+        "I4": {"nmos": device("nmos", values["i4_w"]), "pmos": device("pmos", values["i4_w"])},
+        "I6": {"nmos": device("nmos", values["i6_nmos_w"]), "pmos": device("pmos", values["i6_pmos_w"])},
+    }
+    for first, second in (("I0", "I1"), ("I2", "I3"), ("I4", "I5"), ("I6", "I7")):
+        gates[second] = copy.deepcopy(gates[first])
+    return {"cell": spec.topology, "grid_um": spec.kit.GRID_UM,
+            "clock": clock_split(values["evaluate"], values["hold"], spec, snap),
+            "gates": {name: gates[name] for name in sorted(gates)}}
+
+
+def clock_split(evaluate_ns, hold_ns, spec, snap=True):
+    """Phases (ns) in whole picoseconds when snapped; reset takes what is left of the period."""
+    period = round(spec.period / 1e-12) / 1000
+    overlap = round(spec.phases["overlap"] / 1e-12) / 1000
+    if snap:
+        evaluate_ns, hold_ns = round(evaluate_ns * 1000) / 1000, round(hold_ns * 1000) / 1000
+    reset = round((period - evaluate_ns - overlap - hold_ns) * 1000) / 1000 if snap else (
+        period - evaluate_ns - overlap - hold_ns)
+    return {"period_ns": period, "evaluate_ns": evaluate_ns, "overlap_ns": overlap,
+            "hold_ns": hold_ns, "reset_ns": reset, "edge_ps": round(spec.phases["edge"] / 1e-12)}
+
+
+def values_of(sizing):
+    """The named variables of an existing sizing."""
+    gates, clock = sizing["gates"], sizing["clock"]
+    return {"input_w": gates["I0"]["nmos"]["w"], "input_l": gates["I0"]["nmos"]["l"],
+            "input_pmos_w": gates["I0"]["pmos"]["w"],
+            "i2_nmos_w": gates["I2"]["nmos"]["w"], "i2_pmos_w": gates["I2"]["pmos"]["w"],
+            "i4_w": gates["I4"]["nmos"]["w"],
+            "i6_nmos_w": gates["I6"]["nmos"]["w"], "i6_pmos_w": gates["I6"]["pmos"]["w"],
+            "evaluate": clock["evaluate_ns"], "hold": clock["hold_ns"]}
+
+
+def predict(spec, sizing, corner, residual_v, rows):
+    """The model's figure of each named row at one corner, in the row's unit; also the
+    phase figures (ps) that the split must hold: A and C of the later side, and reset."""
+    found = {}
+    process, temp, vdd = corner.process, corner.temp, corner.vdd
+    if {"delay"} & set(rows):
+        found["delay"] = model.timing(sizing, process, temp, vdd, spec.vcm, spec.input_delay,
+                                      spec.cload)["delay"] / 1e-12
+    if {"decision", "evaluate", "window"} & set(rows):
+        decision = model.timing(sizing, process, temp, vdd, spec.vcm, 1e-3, spec.cload)
+        found["decision"] = decision["decision"] / 1e-12
+        later = model.race(model.devices(sizing, process, temp), vdd, spec.vcm - 0.5e-3, spec.cload)
+        found["evaluate"] = (later["t_A"] + later["t_C"]) / 1e-12
+    if {"offset_sigma", "offset_3sigma"} & set(rows):
+        try:
+            sigma, _ = model.offset_sigma(sizing, process, temp, vdd, spec.vcm, spec.cload, residual_v)
+        except model.ModelError:
+            # a race that does not fire has no offset to refer
+            sigma = math.inf
+        found["offset_sigma"] = sigma / 1e-3
+        found["offset_3sigma"] = 3 * sigma / 1e-3
+    if "area" in rows:
+        found["area"] = model.area(sizing)
+    if "energy" in rows:
+        on_time = (sizing["clock"]["evaluate_ns"] + sizing["clock"]["overlap_ns"]) * 1e-9
+        found["energy"] = model.energy(sizing, process, temp, vdd, spec.vcm, spec.cload, on_time) / 1e-15
+    if "reset" in rows:
+        found["reset"] = model.reset_time(sizing, process, temp, vdd, spec.cload) / 1e-12
+    return found
+
+
+def row(spec, name):
+    for item in spec.rows:
+        if item.name == name:
+            return item
+    raise KeyError(name)
+
+
+def limit(spec, name):
+    """The bound a figure must stay under, less the spec's margin; offset_3sigma is held
+    by its size. A row judged on mismatch samples keeps the one-sided 95% confidence of
+    a sigma drawn from that many samples in hand where that is more than the margin,
+    because another draw of the same count can land that much higher (19% for 40)."""
+    item = row(spec, name)
+    bound = item.max * (1 - spec.margin)
+    if item.samples:
+        bound = min(bound, item.max / sigma_confidence(item.samples))
+    return bound
+
+
+def sigma_confidence(samples):
+    """Upper one-sided 95% bound of a sampled sigma over the sampled value, to first order."""
+    return 1 + CONFIDENCE_Z / math.sqrt(2 * (samples - 1))
+
+
+def slacks(problem, sizing, held=None):
+    """Every constraint as a fraction of its bound, positive where it is met, with the
+    names that go with them; infinite figures count as far over. held may bring the
+    model's figures at each held corner, worked out already."""
+    spec = problem.spec
+    names, values = [], []
+    clock = sizing["clock"]
+    window = (clock["evaluate_ns"] + clock["overlap_ns"] + clock["hold_ns"]) * 1000
+    period = clock["period_ns"] * 1000
+    for corner_name, rows in problem.held.items():
+        if held is None:
+            figures = predict(spec, sizing, spec.corner(corner_name), problem.residual_v, rows)
+        else:
+            figures = held[corner_name]
+        for name in rows:
+            # phase figures are scaled by the period, so that a phase squeezed to nothing
+            # still gives a negative slack
+            scale = period
+            if name in MODEL_ROWS:
+                bound = scale = limit(spec, name)
+                figure = figures[name] * problem.correction(name, corner_name)
+            elif name == "evaluate":
+                bound, figure = clock["evaluate_ns"] * 1000 * (1 - spec.margin), figures["evaluate"]
+            elif name == "window":
+                bound = window * (1 - spec.margin)
+                figure = figures["decision"] * problem.correction("decision", corner_name)
+            elif name == "reset":
+                bound = clock["reset_ns"] * 1000 * (1 - spec.margin)
+                figure = figures["reset"] * problem.correction("reset")
+            else:
+                continue
+            names.append(f"{name}@{corner_name}")
+            met = (bound - figure) / scale - problem.reserve
+            values.append(met if math.isfinite(figure) else -10.0)
+    return names, np.array(values)
+
+
+def objective(problem, sizing, figures=None):
+    """Energy at its worst corner and area, each over its limit."""
+    spec = problem.spec
+    if figures is None:
+        figures = predict(spec, sizing, spec.corner(problem.energy_corner), problem.residual_v,
+                          ("energy", "area"))
+    energy = figures["energy"] * problem.correction("energy")
+    return energy / row(spec, "energy").max + figures["area"] / row(spec, "area").max
+
+
+def _to_unit(values):
+    return np.array([(math.log(values[name]) - math.log(low)) / (math.log(high) - math.log(low))
+                     for name, low, high in VARIABLES])
+
+
+def _from_unit(x):
+    x = np.clip(x, 0.0, 1.0)
+    return {name: math.exp(math.log(low) + float(value) * (math.log(high) - math.log(low)))
+            for value, (name, low, high) in zip(x, VARIABLES)}
+
+
+def worst_corners(spec, sizing, residual_v, corrections, count=WORST_CORNERS, observed=None):
+    """For each row the model can judge, the corners where it comes closest to its bound,
+    worst first, with the model's figures at every corner. The ranking takes each corner's
+    observed ratio to ngspice where there is one, and the row's factor elsewhere."""
+    observed = observed or {}
+    table = {}
+    for corner in spec.corners:
+        table[corner.name] = predict(spec, sizing, corner, residual_v,
+                                     ("delay", "decision", "energy", "reset", "area"))
+    typical = spec.corners[0].name
+    table[typical].update(predict(spec, sizing, spec.corners[0], residual_v, TYPICAL_ROWS))
+    picks = {}
+    for name in ("delay", "decision", "energy", "reset"):
+        def corrected(corner):
+            return table[corner][name] * observed.get((name, corner), corrections.get(name, 1.0))
+
+        ranked = sorted(table, key=lambda corner: -corrected(corner))
+        picks[name] = ranked[:count]
+    for name in TYPICAL_ROWS:
+        picks[name] = [typical]
+    return picks, table
+
+
+def corner_plan(picks):
+    """The rows to hold at each corner during a solve, and the energy's corner."""
+    plan = {}
+    for name, corners in picks.items():
+        if name == "energy":
+            continue
+        for corner in corners:
+            rows = plan.setdefault(corner, [])
+            extra = {"delay": ["delay"], "decision": ["decision", "window", "evaluate"],
+                     "reset": ["reset"]}.get(name, [name])
+            rows.extend(item for item in extra if item not in rows)
+    first = next(iter(plan))
+    plan[first].append("area")
+    return plan, picks["energy"][0]
+
+
+_WORKER_SPEC = {}
+
+
+def _start_worker(spec_path):
+    from lapse.spec import load_spec
+    _WORKER_SPEC["spec"] = load_spec(spec_path)
+
+
+def _predict_task(task):
+    corner_name, rows, sizing, residual_v = task
+    spec = _WORKER_SPEC["spec"]
+    return predict(spec, sizing, spec.corner(corner_name), residual_v, rows)
+
+
+def model_pool(spec, tasks):
+    """Worker processes for the corners of one solve; each loads the spec once, because a
+    Spec holds its kit module and does not pickle."""
+    count = max(1, min(tasks, len(os.sched_getaffinity(0))))
+    return ProcessPoolExecutor(max_workers=count, mp_context=multiprocessing.get_context("fork"),
+                               initializer=_start_worker, initargs=(str(spec.path),))
+
+
+class _Evaluator:
+    """Figures of the last point asked for, so that the objective and the constraints of
+    one step share one model evaluation; the corners are worked out in parallel when a
+    pool is given."""
+
+    def __init__(self, problem, pool=None):
+        self.problem = problem
+        self.pool = pool
+        self.key = None
+        self.count = 0
+
+    def _figures(self, sizing):
+        problem = self.problem
+        tasks = [(name, tuple(rows), sizing, problem.residual_v) for name, rows in problem.held.items()]
+        tasks.append((problem.energy_corner, ("energy", "area"), sizing, problem.residual_v))
+        if self.pool is None:
+            spec = problem.spec
+            results = [predict(spec, sizing, spec.corner(name), residual, rows)
+                       for name, rows, sizing, residual in tasks]
+        else:
+            results = list(self.pool.map(_predict_task, tasks))
+        held = {task[0]: figures for task, figures in zip(tasks[:-1], results[:-1])}
+        return held, results[-1]
+
+    def _update(self, x):
+        key = tuple(np.round(x, 12))
+        if key != self.key:
+            self.key = key
+            sizing = build_sizing(_from_unit(x), self.problem.spec, snap=False)
+            held, energy = self._figures(sizing)
+            self.names, self.slack = slacks(self.problem, sizing, held)
+            self.cost = objective(self.problem, sizing, energy)
+            self.count += 1
+
+    def cost_of(self, x):
+        self._update(x)
+        return self.cost
+
+    def slack_of(self, x):
+        self._update(x)
+        return self.slack
+
+
+def _first_point(evaluator, start, bounds):
+    """The best of start and a fixed Sobol set over the bounds: the cheapest point that
+    holds every row, or else the one that comes closest. COBYLA started far from the
+    offset bound stalls before it gets there."""
+    low, high = np.array(bounds).T
+    sobol = qmc.Sobol(len(VARIABLES), scramble=False).random(SEARCH_POINTS)[1:]
+    points = [start, *(low + sobol * (high - low))]
+
+    def rank(x):
+        slack = evaluator.slack_of(x)
+        return (0, evaluator.cost_of(x)) if slack.min() >= 0 else (1, -float(slack.min()))
+
+    return min(points, key=rank)
+
+
+def reach_bounds(start, reach):
+    """Bounds in the solver's unit space: the whole range, or within a factor reach of
+    start for each variable."""
+    if reach is None:
+        return [(0.0, 1.0)] * len(VARIABLES)
+    return [(max(0.0, value - math.log(reach) / math.log(high / low)),
+             min(1.0, value + math.log(reach) / math.log(high / low)))
+            for value, (_, low, high) in zip(start, VARIABLES)]
+
+
+def solve(problem, start_values, evaluations=SOLVE_EVALUATIONS, reach=None):
+    """The sizing that meets the held rows at least cost, from start_values, on the grid.
+    With reach, each variable stays within that factor of its start, where the ratios
+    that ngspice showed at the start still hold."""
+    start = np.clip(_to_unit(start_values), 0.0, 1.0)
+    bounds = reach_bounds(start, reach)
+    with model_pool(problem.spec, len(problem.held) + 1) as pool:
+        evaluator = _Evaluator(problem, pool)
+        start = _first_point(evaluator, start, bounds)
+        if evaluator.slack_of(start).min() < 0:
+            # reach the held rows first, a little inside them, then lower the cost
+            def shortfall(x):
+                return float(np.sum(np.minimum(evaluator.slack_of(x) - FEASIBLE_INSIDE, 0.0) ** 2))
+
+            start = minimize(shortfall, start, method="COBYLA", bounds=bounds,
+                             options={"maxiter": evaluations, "rhobeg": 0.1, "tol": 1e-4,
+                                      "f_target": 1e-12}).x
+        result = minimize(evaluator.cost_of, start, method="COBYLA", bounds=bounds,
+                          constraints=[{"type": "ineq", "fun": evaluator.slack_of}],
+                          options={"maxiter": evaluations, "rhobeg": 0.1, "tol": 1e-4, "catol": 1e-4})
+    return build_sizing(_from_unit(result.x), problem.spec), evaluator.count
+
+
+def solve_on_grid(problem, start_values, evaluations=SOLVE_EVALUATIONS, attempts=REPAIRS, reach=None):
+    """solve, then again with more reserve while the snapped sizing misses a held row.
+    Returns the sizing, the model evaluations spent and the slack left."""
+    spent = 0
+    reserve = problem.reserve
+    start = dict(start_values)
+    for _ in range(attempts):
+        trial = dataclasses.replace(problem, reserve=reserve)
+        found, count = solve(trial, start, evaluations, reach)
+        spent += count
+        names, slack = slacks(problem, found)
+        if slack.min() >= 0:
+            return found, spent, dict(zip(names, slack))
+        reserve += -float(slack.min()) + RESERVE_STEP
+        start = values_of(found)
+    raise SizingFailed(
+        "the model finds no sizing that holds every row: "
+        + ", ".join(f"{name} {value:+.3f}" for name, value in zip(names, slack) if value < 0))

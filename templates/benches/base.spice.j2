@@ -1,0 +1,33 @@
+{% block title %}{% endblock %}
+{% if banner %}
+* {{ banner }}
+{% endif %}
+
+* include
+{{ models }}
+.include {{ netlist }}
+{% if temp is not none %}
+.temp {{ temp }}
+{% endif %}
+
+* options
+.option method=gear
+{% for line in options %}
+{{ line }}
+{% endfor %}
+
+* parameters
+.param vdd={{ vdd }}
+{% block parameters %}
+.param vcm=0.9
+.param cload=10f
+{% endblock %}
+
+* clock phases, between 50% crossings
+.param teval={{ teval }}
+.param tover={{ tover }}
+.param thold={{ thold }}
+.param treset={{ treset }}
+.param tedge={{ tedge }}
+.param tper='teval+tover+thold+treset'
+{% block body %}{% endblock %}

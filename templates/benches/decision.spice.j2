@@ -1,0 +1,288 @@
+{% extends "benches/base.spice.j2" %}
+{% block title %}
+nand2_comparator decision: time to a correct, held decision at 1 mV beyond the offset
+{% endblock %}
+{% block parameters %}
+.param cload=10f
+* Sign-off gives vcm = 0.9 V for the decision row and no vcm for the vcm_range row, and
+* runs this deck once for each. So a run with a common mode measures resolve_ps there,
+* and a run without one (vcm = 0) measures resolve_vcm_ps at 0.7 and 1.1 V, and neither
+* repeats the other's work.
+.param vcm=0
+{% endblock %}
+{% block body %}
+* The operating point is the reset state, so the first CLK edge comes tlead after the
+* start and no simulated reset precedes it.
+.param tlead=100p
+
+* offset search, as in the offset bench
+.param vrange=400m
+.param nsteps=13
+.param vsplit=1m
+
+* pattern: eight cycles ++--+--+ at this much beyond the offset
+.param vbeyond=1m
+.param ncycles=8
+* the pattern changes early in each reset, after CLKN has fallen
+.param tswap='tlead-treset+treset/4'
+
+* sources
+* CLK of cycle k rises at tlead + k*tper, and CLKN falls teval + tover + thold later,
+* which closes the cycle; its reset fills the rest of the period.
+Vsupply vdd 0 {vdd}
+Vclock clk 0 pulse(0 {vdd} {tlead-tedge/2} {tedge} {tedge} {teval+tover-tedge} {tper})
+Vclockn clkn 0 pulse(0 {vdd} {tlead+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
+Vcommon common 0 dc {vcm}
+Vdiff diff 0 dc 0
+Vamplitude amplitude 0 dc 0
+Vpattern pattern 0 pwl(0 1 {2*tper+tswap} 1 {2*tper+tswap+tedge} -1 {4*tper+tswap} -1
++ {4*tper+tswap+tedge} 1 {5*tper+tswap} 1 {5*tper+tswap+tedge} -1 {7*tper+tswap} -1
++ {7*tper+tswap+tedge} 1)
+Binp inp 0 v = v(common) + (v(diff) + v(amplitude)*v(pattern))/2
+Binm inm 0 v = v(common) - (v(diff) + v(amplitude)*v(pattern))/2
+
+* DUT
+xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+Cloadp outp 0 {cload}
+Cloadm outm 0 {cload}
+
+* The control block cannot read .param values, so the ones it needs are copied here.
+.csparam vdd='vdd'
+.csparam vcm='vcm'
+.csparam tper='tper'
+.csparam tlead='tlead'
+.csparam tedge='tedge'
+.csparam twindow='teval+tover+thold'
+.csparam tstep='tlead+teval+tover+thold'
+.csparam tsample='tlead+teval+tover+thold-tedge'
+.csparam vrange='vrange'
+.csparam nsteps='nsteps'
+.csparam vsplit='vsplit'
+.csparam vbeyond='vbeyond'
+.csparam ncycles='ncycles'
+
+* control
+.control
+set num_threads=1
+
+* State lives in the const plot: every tran opens a plot of its own, and names in
+* other plots fall back to const.
+setplot const
+let vhalf = vdd/2
+* the pattern's signs, 1 for plus and 0 for minus
+compose positive values 1 1 0 0 1 0 0 1
+let tpattern = tlead + (ncycles - 1)*tper + twindow + 20e-12
+let resolve_worst = 0
+let reset_level = vdd
+let main = 0
+compose modes values 0.7 1.1
+let nmodes = 2
+if vcm gt 0
+  let main = 1
+  let nmodes = 1
+end
+
+let mode = 0
+while mode lt nmodes
+  setplot const
+  if main eq 1
+    let vc = vcm
+  else
+    let vc = modes[$&mode]
+  end
+  let mode = mode + 1
+  alter vcommon dc = $&vc
+  alter vamplitude dc = 0
+
+  * offset by bisection, one period a step from the reset state
+  let low = -vrange
+  let high = vrange
+  let step = 0
+  let laststep = nsteps + 1
+  let found = 1
+  while step le laststep
+    if step eq 0
+      let vd = -vrange
+    end
+    if step eq 1
+      let vd = vrange
+    end
+    if step gt 1
+      let vd = (low + high)/2
+    end
+    alter vdiff dc = $&vd
+    tran 5p $&tstep
+    set run = $curplot
+    meas tran outp_end find v(outp) at=$&tsample
+    meas tran outm_end find v(outm) at=$&tsample
+    setplot const
+    let outp_end = {$run}.outp_end
+    let outm_end = {$run}.outm_end
+    destroy $run
+
+    let decision = 0
+    if outp_end lt vhalf and outm_end gt vhalf
+      let decision = 1
+    end
+    if outm_end lt vhalf and outp_end gt vhalf
+      let decision = -1
+    end
+    let side = 0
+    if outm_end - outp_end gt vsplit
+      let side = 1
+    end
+    if outp_end - outm_end gt vsplit
+      let side = -1
+    end
+
+    * Both outputs still near VDD is no decision at all (the race never fired), not a
+    * balanced latch, and the search cannot go on from it.
+    let fired = 1
+    if outp_end gt 0.9*vdd and outm_end gt 0.9*vdd
+      let fired = 0
+    end
+
+    * An end of the range that does not decide, or decides wrongly, leaves no offset to
+    * start from, and this common mode scores the full period.
+    if step lt 2
+      if decision ne 2*step - 1
+        echo vcm $&vc: no decision or the wrong one at vdiff $&vd
+        let found = 0
+        break
+      end
+    end
+    if fired eq 0
+      echo vcm $&vc: no decision at vdiff $&vd
+      let found = 0
+      break
+    end
+    if step gt 1
+      if side eq 1
+        let high = vd
+      end
+      if side eq -1
+        let low = vd
+      end
+      if side eq 0
+        let low = vd
+        let high = vd
+        let step = laststep
+      end
+    end
+    let step = step + 1
+  end
+
+  * eight clocked cycles, 1 mV beyond the offset in the sign of the pattern
+  let resolve = tper
+  if found eq 1
+    let offset = (low + high)/2
+    let offset_mv = offset/1e-3
+    echo vcm $&vc offset_mV $&offset_mv
+    alter vdiff dc = $&offset
+    alter vamplitude dc = $&vbeyond
+    tran 5p $&tpattern
+    set run = $curplot
+    if main eq 1
+      wrdata decision.dat v(clk) v(clkn) v(outp) v(outm)
+    end
+    setplot const
+
+    * Cycle k is correct when the output of its sign is below VDD/2 and the other above
+    * when CLKN falls. Its time runs from CLK rising to the last crossing into that state.
+    * Both outputs must have been reset above VDD/2 when CLK rose; otherwise, or when
+    * the end state is wrong, the cycle scores the full period.
+    let resolve = 0
+    let slot = 0
+    while slot lt ncycles
+      let tclk = tlead + slot*tper
+      let treset_end = tclk - tedge/2
+      let tend = tclk + twindow
+      setplot $run
+      meas tran p_start find v(outp) at=$&tclk
+      meas tran m_start find v(outm) at=$&tclk
+      meas tran p_reset find v(outp) at=$&treset_end
+      meas tran m_reset find v(outm) at=$&treset_end
+      meas tran p_end find v(outp) at=$&tend
+      meas tran m_end find v(outm) at=$&tend
+      meas tran p_min min v(outp) from=$&tclk to=$&tend
+      meas tran m_min min v(outm) from=$&tclk to=$&tend
+      setplot const
+      let sign = 2*positive[$&slot] - 1
+      if sign gt 0
+        let low_start = {$run}.p_start
+        let low_end = {$run}.p_end
+        let high_start = {$run}.m_start
+        let high_end = {$run}.m_end
+        let high_min = {$run}.m_min
+      else
+        let low_start = {$run}.m_start
+        let low_end = {$run}.m_end
+        let high_start = {$run}.p_start
+        let high_end = {$run}.p_end
+        let high_min = {$run}.p_min
+      end
+      * lowest output left by the reset when CLK starts to rise
+      if main eq 1
+        let p_reset = {$run}.p_reset
+        let m_reset = {$run}.m_reset
+        if p_reset lt reset_level
+          let reset_level = p_reset
+        end
+        if m_reset lt reset_level
+          let reset_level = m_reset
+        end
+      end
+      let slot_time = tper
+      if low_start gt vhalf and high_start gt vhalf and low_end lt vhalf and high_end gt vhalf
+        setplot $run
+        if sign gt 0
+          meas tran t_low when v(outp)=$&vhalf fall=last from=$&tclk to=$&tend
+        else
+          meas tran t_low when v(outm)=$&vhalf fall=last from=$&tclk to=$&tend
+        end
+        setplot const
+        let t_settle = {$run}.t_low
+        if high_min lt vhalf
+          setplot $run
+          if sign gt 0
+            meas tran t_high when v(outm)=$&vhalf rise=last from=$&tclk to=$&tend
+          else
+            meas tran t_high when v(outp)=$&vhalf rise=last from=$&tclk to=$&tend
+          end
+          setplot const
+          let t_high = {$run}.t_high
+          if t_high gt t_settle
+            let t_settle = t_high
+          end
+        end
+        let slot_time = t_settle - tclk
+      end
+      let slot_ps = slot_time/1e-12
+      echo vcm $&vc cycle $&slot sign $&sign time_ps $&slot_ps
+      if slot_time gt resolve
+        let resolve = slot_time
+      end
+      let slot = slot + 1
+    end
+    destroy $run
+  end
+
+  if resolve gt resolve_worst
+    let resolve_worst = resolve
+  end
+end
+
+if main eq 1
+  let resolve_ps = resolve_worst/1e-12
+  echo resolve_ps = $&resolve_ps
+  let reset_level_pct = 100*reset_level/vdd
+  echo reset_level_pct = $&reset_level_pct
+else
+  let resolve_vcm_ps = resolve_worst/1e-12
+  echo resolve_vcm_ps = $&resolve_vcm_ps
+end
+quit 0
+.endc
+
+.end
+{% endblock %}

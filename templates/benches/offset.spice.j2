@@ -1,0 +1,151 @@
+{% extends "benches/base.spice.j2" %}
+{% block title %}
+nand2_comparator offset: input-referred offset of one mismatch sample by bisection
+{% endblock %}
+{% block body %}
+* The operating point is the reset state, so the first CLK edge comes tlead after the
+* start and no simulated reset precedes it.
+.param tlead=100p
+
+* search range and steps
+* The range is wide on purpose: a sample whose offset lies outside it is an error, never
+* a clamped value, and a fault that halves I0's nMOS moves the offset by about 70 mV.
+.param vrange=400m
+.param nsteps=13
+.param vsplit=1m
+
+* sources
+* Every step is one decision from the reset state: CLK rises at tlead, and the outputs
+* are read just before CLKN falls.
+Vsupply vdd 0 {vdd}
+Vclock clk 0 pulse(0 {vdd} {tlead-tedge/2} {tedge} {tedge} {teval+tover-tedge} {tper})
+Vclockn clkn 0 pulse(0 {vdd} {tlead+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
+Vinp inp 0 dc {vcm}
+Vinm inm 0 dc {vcm}
+
+* DUT
+xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+Cloadp outp 0 {cload}
+Cloadm outm 0 {cload}
+
+* The control block cannot read .param values, so the ones it needs are copied here.
+.csparam vdd='vdd'
+.csparam vcm='vcm'
+.csparam tstep='tlead+teval+tover+thold'
+.csparam tsample='tlead+teval+tover+thold-tedge'
+.csparam vrange='vrange'
+.csparam nsteps='nsteps'
+.csparam vsplit='vsplit'
+
+* control
+.control
+set num_threads=1
+
+* Search state lives in the const plot: every tran opens a plot of its own, and names
+* in other plots fall back to const.
+setplot const
+let vhalf = vdd/2
+let low = -vrange
+let high = vrange
+let step = 0
+let laststep = nsteps + 1
+let failed = 0
+
+* Steps 0 and 1 check the ends of the range; the next nsteps halve it.
+while step le laststep
+  if step eq 0
+    let vd = -vrange
+  end
+  if step eq 1
+    let vd = vrange
+  end
+  if step gt 1
+    let vd = (low + high)/2
+  end
+
+  * one period at this input
+  let vp = vcm + vd/2
+  let vm = vcm - vd/2
+  alter vinp dc = $&vp
+  alter vinm dc = $&vm
+  tran 5p $&tstep
+  set run = $curplot
+  meas tran outp_end find v(outp) at=$&tsample
+  meas tran outm_end find v(outm) at=$&tsample
+  setplot const
+  let outp_end = {$run}.outp_end
+  let outm_end = {$run}.outm_end
+  destroy $run
+
+  * A decision has one output below VDD/2 and the other above; OUTP falls when VINP is
+  * the higher input. Near the trip point the latch may not have resolved by the
+  * sample, so the bisection follows the lower output, and only a split under vsplit
+  * counts as balanced.
+  let decision = 0
+  if outp_end lt vhalf and outm_end gt vhalf
+    let decision = 1
+  end
+  if outm_end lt vhalf and outp_end gt vhalf
+    let decision = -1
+  end
+  let side = 0
+  if outm_end - outp_end gt vsplit
+    let side = 1
+  end
+  if outp_end - outm_end gt vsplit
+    let side = -1
+  end
+
+  * Both outputs still near VDD is no decision at all (the race never fired), not a
+  * balanced latch, and the search cannot go on from it.
+  let fired = 1
+  if outp_end gt 0.9*vdd and outm_end gt 0.9*vdd
+    let fired = 0
+  end
+  echo step $&step vdiff $&vd outp $&outp_end outm $&outm_end decision $&decision
+
+  * The range ends must decide, each with its own sign; otherwise the offset lies outside
+  * the range, or the comparator does not work, and the run is an error.
+  if step lt 2
+    if decision ne 2*step - 1
+      echo error: no decision or the wrong one at the end of the search range, vdiff $&vd
+      let failed = 1
+      break
+    end
+  end
+
+  if fired eq 0
+    echo error: no decision at vdiff $&vd
+    let failed = 1
+    break
+  end
+
+  * A balanced step sits on the trip point, and the search keeps that input.
+  if step gt 1
+    if side eq 1
+      let high = vd
+    end
+    if side eq -1
+      let low = vd
+    end
+    if side eq 0
+      let low = vd
+      let high = vd
+      let step = laststep
+    end
+  end
+  let step = step + 1
+end
+
+if failed eq 0
+  let offset_mv = 1e3*(low + high)/2
+  let resolution_mv = 1e3*(high - low)/2
+  echo offset_mV = $&offset_mv
+  echo resolution_mV = $&resolution_mv
+  quit 0
+end
+quit 1
+.endc
+
+.end
+{% endblock %}

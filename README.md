@@ -12,9 +12,15 @@ described in `doc/nand2_comparator.rst`.
 Two commands do all the set-up on a fresh machine:
 
 ```
-make          # virtual environment, schematics, xschem netlist, Magic layout and GDS
+make          # virtual environment, lapse size, schematics, xschem netlist, Magic layout and GDS
 make test     # the tests
 ```
+
+`make` starts with `lapse size specs/nand2_comparator.yaml`, which sizes the comparator on
+the equation model, refines the sizing with batches of ngspice runs and writes
+`designs/nand2_comparator/sizing.json`, the schematics, symbols and the five sign-off
+benches, with its report in `build/size/report.md` (`doc/sizing.rst`). It takes about
+five minutes on 8 cores.
 
 `make signoff` then runs the project's sign-off, `signoff run
 signoff/nand2_comparator.toml`. CI (`.ci/run`) does all three and prints the open items.
@@ -31,7 +37,7 @@ make characterise   # the device constants from single-device ngspice runs, abou
 
 | tool | used for |
 |---|---|
-| Python 3.11 with the packages pinned in `requirements.txt` (numpy, sympy, PyYAML, Jinja2, pytest) | specification reader, equation model, schematic generation, tests |
+| Python 3.11 with the packages pinned in `requirements.txt` (numpy, scipy, sympy, spicelib, tqdm, PyYAML, Jinja2, pytest) | specification reader, equation model, sizing and its refinement over batches of ngspice runs, schematic and bench generation, tests |
 | xschem | SPICE netlist from the generated schematics |
 | Magic with the sky130A tech files | layout from the kit's device generators |
 | ngspice | testbenches and studies |
@@ -46,12 +52,12 @@ yet, which CI prints on every run.
 
 | path | contents |
 |---|---|
-| `lapse/` | the Python package: specification reader, sizing checks, kit grid and constants, device characterisation, equation model, schematic generator, the `lapse` command |
+| `lapse/` | the Python package: specification reader, sizing checks, kit grid and constants, device characterisation, equation model, sizing on the model, refinement on ngspice, schematic and bench generators, the `lapse` command |
 | `specs/` | the YAML specification of each block |
-| `templates/` | Jinja2 templates of the xschem schematics and symbols |
-| `designs/nand2_comparator/` | `sizing.json` and the generated schematics, symbols and netlist |
+| `templates/` | Jinja2 templates of the xschem schematics, symbols and sign-off benches |
+| `designs/nand2_comparator/` | `sizing.json` and the schematics and symbols that `lapse size` writes, the netlist, and the measured terms that the sizing reads (`measured.json`, `layout_factor.json`) |
 | `layout/` | the Magic Tcl layout generator |
-| `benches/` | ngspice testbenches that sign-off runs |
+| `benches/` | ngspice testbenches that sign-off runs; all but `slope.spice` are written by `lapse size` from `templates/benches/` at the sized clock |
 | `signoff/` | sign-off configuration, the specification's limits, `pending` |
 | `doc/` | design notes, the equation model |
 | `studies/` | runs outside sign-off behind choices of the design, each with its Makefile and results |
@@ -86,6 +92,7 @@ README that gives its results and the command that made them.
 | `studies/held_overlap` | how much of the 50 ps clock overlap the hold ring needs after a large input |
 | `studies/corner_sections` | which device each process section of the kit makes fast or slow, and the current of the input stack at its old and new size |
 | `studies/offset_budget` | how much offset each device's threshold mismatch gives at the input |
+| `studies/generic_optimiser` | what scipy's differential evolution on ngspice at tt reaches with a fixed budget of runs, checked at every locked corner |
 
 ## Faults
 
