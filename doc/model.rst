@@ -137,7 +137,7 @@ closed form. A winner that leads by more than the output fall itself simply fall
 alone, and that may decide first.
 
 The decision time is t0 + tlatch, the moment the outputs are VDD/2 apart. The delay row
-measures something else, the leading output crossing VDD/2. With the committed sizing
+measures something else, the leading output crossing VDD/2. With the hand sizing
 V_ML lies below VDD/2 at every corner (0.81 V at tt), so both outputs cross VDD/2 while
 they still fall together, and the delay is the earlier of the decision time and that
 crossing of the common level.
@@ -147,7 +147,9 @@ Offset
 
 Each device of I0 to I3 is referred to the input by its time gain: the shift of its
 half's t0 for a threshold shift of that device, over the shift that the input gives.
-The model finds the gains by moving each threshold by 1 mV. The kit's threshold mismatch
+The model finds the gains by moving each threshold by 5 mV. With 1 mV, a shift well
+under one 2 ps step of the race, the input device's own gain came out anywhere from 0.9
+to 1.4 as its width moved by 20 nm, and the sizing loop chased that noise. The kit's threshold mismatch
 (``lapse/kit/sky130.py``, Pelgrom with the kit's small-geometry factors for the nMOS)
 gives each device's sigma, and
 
@@ -157,7 +159,7 @@ gives each device's sigma, and
 
 where the factor 2 counts I1 and I3. The gates I4 to I7 are not scaled. Their share is
 one measured term, sigma_res = 1.75 mV, in ``designs/nand2_comparator/measured.json``,
-taken from the offset budget study at the committed sizing (``studies/offset_budget``,
+taken from the offset budget study at the hand sizing (``studies/offset_budget``,
 the devices of I4 to I7 of both halves added as squares).
 
 Energy, kickback, common mode and area
@@ -191,7 +193,9 @@ columns for each of the eight gates.
 Worked example
 --------------
 
-At tt, 27 C, 1.8 V with 10 mV at the input and 10 fF loads, the committed sizing gives
+The figures of this section and the next are for the hand sizing that the block was
+first signed off with (``tests/cases/sizing_hand.json``), on which the model was built.
+At tt, 27 C, 1.8 V with 10 mV at the input and 10 fF loads, it gives
 these figures (``lapse.model.timing`` and ``race``):
 
 .. list-table::
@@ -223,10 +227,10 @@ higher up, where tau is shorter, and the model finds tlatch = 74.6 ps, a decisio
 of 269.1 ps against 283.0 ps in ngspice. The common level of the outputs passes
 VDD/2 first, so the predicted delay is 237.0 ps, against 227.7 ps.
 
-The offset at the same point: the input nMOS has a time gain of 0.99, the clock nMOS
--0.14, the input pMOS -0.05, I2's pMOS on A 0.23 and I2's top nMOS -0.03. With the
+The offset at the same point: the input nMOS has a time gain of 1.02, the clock nMOS
+-0.15, the input pMOS -0.05, I2's pMOS on A 0.24 and I2's top nMOS -0.03. With the
 kit's sigmas (1.90 mV for the 8 / 0.5 um nMOS, 7.56 mV for the 4 / 0.15 um pMOS) and the
-residual this gives 4.25 mV, against 4.17 mV over 40 samples of the extracted netlist
+residual this gives 4.39 mV, against 4.17 mV over 40 samples of the extracted netlist
 in the sign-off run and 4.59 mV on the schematic.
 
 Against ngspice
@@ -236,7 +240,7 @@ Against ngspice
 committed schematic netlist with the same model library: one decision at each of 1, 10
 and 100 mV, each after one of the other sign. It holds the uncorrected model to the
 change of the decision time with the input within 30%, and to the delay at 10 mV within
-25%. The figures below are from its run of 2026-12-25
+25%. The figures below are from its run of 2026-12-25 on the hand sizing
 (``build/prediction/report.json``).
 
 .. list-table::
@@ -293,9 +297,9 @@ log term, the model's decision time moves by 4 ps from 1 to 10 mV at tt instead 
 
 The same test shifts the threshold of I2's pMOS on A by 20 mV and bisects the offset with
 ``benches/offset.spice`` at two sizes of I0. The time gain of that device is 0.229 in
-the model against 0.293 in ngspice at the committed I0 (-22%), and 0.174 against 0.181
-with the first sizing's I0 of 3 / 0.15 um (-4%), ``build/prediction/gains.json`` of the
-same run.
+the model against 0.293 in ngspice at the hand sizing's I0 (-22%), and 0.174 against
+0.181 with the first sizing's I0 of 3 / 0.15 um (-4%), ``build/prediction/gains.json``
+of the same run. With the 5 mV step the model gives 0.240 and 0.175.
 
 Limits of the model
 -------------------
@@ -309,5 +313,6 @@ test allows 25%), most of the miss in the supply charge. The kickback onto a flo
 at the rising CLK edge and -42.1 mV at the falling one, against +18.8 and -52.2 mV in
 the model (the test allows 30%). That node is an ideal capacitor, not the column of
 MIM cells that the kickback row will be judged on. The area estimate
-(291.2 um2) is within 3% of the drawn block at the committed sizing (284.3 um2 from the
-generator, 285.96 um2 in the sign-off run) and has been checked at no other sizing.
+(291.2 um2) is within 3% of the drawn block at the hand sizing (284.3 um2 from the
+generator, 285.96 um2 in the sign-off run), and at LAPSE's sizing it gives 206.7 um2
+against 214.6 um2 from the generator (-4%).

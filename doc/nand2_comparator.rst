@@ -59,14 +59,14 @@ different transistors of their gates. A NAND2 is not symmetric in its inputs, an
 printed wiring gives a systematic offset. We wire I3 as NAND(B, F). The study in
 ``studies/printed_netlist`` (``make -C studies/printed_netlist -j3``, schematic level)
 measured the offset by bisection, first with the first sizing, when the wiring was
-chosen, and again with the committed one:
+chosen, and again with the hand sizing:
 
 .. list-table:: Systematic offset of the printed I3 wiring (the built wiring gives 0.00 mV)
    :header-rows: 1
 
    * - corner
      - first sizing (mV)
-     - committed sizing (mV)
+     - hand sizing (mV)
    * - tt, 27 C, 1.8 V
      - -25.9
      - -13.7
@@ -88,13 +88,15 @@ In I6 and I7, C and D take the top nMOS and the cross-coupled output the bottom 
 bottom device's gate is high during reset, so it grounds the stack node and the latch
 keeps no charge from the last decision. The same study found this order faster than the
 reverse at tt: 228 against 238 ps with the first sizing, 227 against 232 ps with the
-committed one.
+hand sizing.
 
 Clock phases
 ------------
 
 CLKN is a port of its own, not the complement of CLK. Each 2 ns period at 500 MHz has
-four parts, and the benches drive both clocks from sources with 20 ps edges.
+four parts, and the benches drive both clocks from sources with 20 ps edges. The split
+is sized with the gates by ``lapse size`` (``doc/sizing.rst``) and written into
+``sizing.json`` and the benches. The hand sizing ran 500, 50, 450 and 1000 ps.
 
 .. list-table:: Clock phases (times between 50% crossings)
    :header-rows: 1
@@ -107,7 +109,7 @@ four parts, and the benches drive both clocks from sources with 20 ps edges.
    * - evaluate
      - 1
      - 0
-     - 0.5 ns
+     - 376 ps
      - A and B discharge, C and D rise, the output latch starts to regenerate
    * - overlap
      - 1
@@ -117,12 +119,12 @@ four parts, and the benches drive both clocks from sources with 20 ps edges.
    * - hold
      - 0
      - 1
-     - 0.45 ns
+     - 441 ps
      - A = B = 1, the ring holds C = D = 1, the latch finishes and keeps the decision
    * - reset
      - 0
      - 0
-     - 1.0 ns
+     - 1133 ps
      - E = F = 1, C = D = 0, both outputs return to 1
 
 The outputs are valid from the decision until CLKN falls. CLKN must rise before CLK
@@ -130,7 +132,7 @@ falls. With a large input one of C and D is still low at the end of evaluation, 
 ring must close from (1, 0) or (0, 1) before B or A rises again. The schematic study
 ``studies/held_overlap`` (``make -C studies/held_overlap -j8``) ran the ``held`` bench at
 all 21 locked corners with the overlap cut from 50 ps to 0, -50, -80 and -120 ps
-(negative: CLK falls first). With the committed sizing every decision was held down to
+(negative: CLK falls first). With the hand sizing every decision was held down to
 -50 ps, and the first were lost at -80 ps at fs, 125 C, 1.98 V, so the 50 ps overlap leaves
 over 100 ps of margin. With the first sizing the margin was 60 ps. The ``held`` bench keeps
 this case in sign-off on the extracted netlist (see Sign-off figures).
@@ -163,11 +165,11 @@ Ports
 Sizes
 -----
 
-The sizing is ``designs/nand2_comparator/sizing.json``, chosen by hand (see Resizing) and
-to be replaced by LAPSE's own sizing. W is the total over all fingers, and every size sits
-on the 5 nm grid with each finger at least 0.42 um wide. Both nMOS of a gate share one
-size, and so do both pMOS, so the clock device of I0 and I1 is as large as the input
-device.
+The sizing is ``designs/nand2_comparator/sizing.json``, written by ``lapse size``
+(``doc/sizing.rst``) in place of the hand sizing of the first block (see Resizing). W is
+the total over all fingers, and every size sits on the 5 nm grid with each finger at
+least 0.42 um wide. Both nMOS of a gate share one size, and so do both pMOS, so the clock
+device of I0 and I1 is as large as the input device.
 
 .. list-table:: Device sizes (um)
    :header-rows: 1
@@ -176,17 +178,17 @@ device.
      - nMOS W / L / fingers
      - pMOS W / L / fingers
    * - I0, I1
-     - 8.0 / 0.5 / 4
-     - 1.0 / 0.15 / 1
+     - 5.18 / 0.43 / 2
+     - 0.955 / 0.15 / 1
    * - I2, I3
-     - 1.0 / 0.15 / 1
-     - 4.0 / 0.15 / 2
+     - 0.86 / 0.15 / 1
+     - 3.68 / 0.15 / 2
    * - I4, I5
-     - 1.0 / 0.15 / 1
-     - 1.0 / 0.15 / 1
+     - 0.77 / 0.15 / 1
+     - 0.77 / 0.15 / 1
    * - I6, I7
-     - 2.0 / 0.15 / 1
-     - 2.0 / 0.15 / 1
+     - 1.57 / 0.15 / 1
+     - 1.54 / 0.15 / 1
 
 Resizing
 --------
@@ -238,8 +240,8 @@ into a larger voltage difference at the latch.
 
 Every attempt was built from a scratch copy of its sizing and run with ``signoff sim``
 (``--schematic`` for schematic figures, ``offset --samples 40`` for the offset) on
-2026-12-25. The committed sizing is attempt 3, and its figures below come from the
-sign-off run of the committed design.
+2026-12-25. The hand sizing is attempt 3. Its sign-off figures came from the
+sign-off run of that design at commit 5d82378.
 
 Attempt 2 decided slowly after a change of sign (984 ps against 366 ps for a repeated
 sign at the same corner). Its larger clock device dumps its channel charge onto A and B
@@ -286,38 +288,43 @@ generator's own Tcl, and no kit cell is used.
   ports are labelled in the top cell: the supplies on their metal1 rails, the signals on
   metal2.
 
-With the committed sizing the generator reports a block of 17.94 by 15.85 um (284.3 um2),
-and the area row of sign-off finds 285.96 um2 for the bounding box of the cell. The four
-fingers of each input device stack as four rows, which sets the height. The generator
+With the hand sizing the generator reported a block of 17.94 by 15.85 um (284.3 um2), in
+which the four fingers of each input device stacked as four rows and set the height.
+With LAPSE's sizing it reports 17.66 by 12.15 um (214.6 um2). The generator
 stops with exit status 1, and leaves no GDS, on a missing or garbled sizing file or on a
 size under the kit minimum (``tests/test_layout.py``).
 
 Sign-off figures
 ----------------
 
-All figures below come from the ``signoff run signoff/nand2_comparator.toml`` that
-``.ci/run`` made on a clean clone of the committed design on 2026-12-25, on the netlist
-extracted from the layout with resistance and capacitance
-(``build/signoff/nand2_comparator/spec/values.csv`` of that clone). The run ended in
-SIGNOFF PASS: DRC, LVS and extraction pass, every binding row is met, and the three
-planted faults are caught. The extracted wiring adds 53.9 fF in all.
+The figures below come from ``signoff run signoff/nand2_comparator.toml`` on LAPSE's
+sizing, run in the working tree on 2026-12-25 after ``make`` had rebuilt everything from
+``lapse size``, on the netlist extracted from the layout with resistance and capacitance
+(``build/signoff/nand2_comparator/spec/values.csv`` of that run). DRC, LVS and
+extraction pass and every row is met. In that run the ``tlatch_log`` fault stopped on
+the prediction test's kickback case at the falling CLK edge, which is now a listed miss.
 
 .. list-table:: Rows judged once
    :header-rows: 1
 
    * - row
      - figure
+     - hand sizing
      - limit
    * - area
+     - 216.16 um2
      - 285.96 um2
      - at most 300
    * - offset_sigma, 40 samples at tt
+     - 4.42 mV
      - 4.17 mV
      - at most 6
    * - offset_3sigma, mean minus and plus 3 sigma
-     - -12.67 and 12.33 mV (mean -0.17 mV)
+     - -12.92 and 13.58 mV (mean 0.33 mV)
+     - -12.67 and 12.33 mV
      - within 18
    * - memory at tt, ss -40 C 1.62 V, ss 125 C 1.62 V
+     - 0.000, 0.012, 0.024 mV
      - 0.000, 0.012, 0.024 mV
      - at most 0.2
 
@@ -331,154 +338,156 @@ planted faults are caught. The extracted wiring adds 53.9 fF in all.
      - energy (fJ), stretch 300
      - large decisions lost
    * - tt_27_1v80
-     - 332.7
-     - 432.2
+     - 343.0
+     - 445.6
      - 100.00
-     - 750.0
+     - 566.5
      - 0
    * - tt_m40_1v62
-     - 389.3
-     - 429.0
+     - 394.0
+     - 441.3
      - 99.99
-     - 571.7
+     - 440.3
      - 0
    * - tt_m40_1v98
-     - 345.8
-     - 428.6
+     - 362.0
+     - 442.6
      - 100.00
-     - 872.0
+     - 654.3
      - 0
    * - tt_125_1v62
-     - 342.9
-     - 374.1
+     - 352.5
+     - 405.7
      - 100.00
-     - 632.3
+     - 482.6
      - 0
    * - tt_125_1v98
-     - 320.5
-     - 402.0
+     - 344.2
+     - 365.6
      - 100.00
-     - 988.7
+     - 738.4
      - 0
    * - ss_m40_1v62
-     - 485.1
-     - 541.9
-     - 99.94
-     - 553.9
+     - 488.1
+     - 559.7
+     - 99.93
+     - 422.7
      - 0
    * - ss_m40_1v98
-     - 424.2
-     - 495.2
+     - 440.8
+     - 468.0
      - 100.00
-     - 821.0
+     - 620.3
      - 0
    * - ss_125_1v62
-     - 400.5
-     - 438.7
+     - 413.8
+     - 469.3
      - 99.97
-     - 609.6
+     - 464.7
      - 0
    * - ss_125_1v98
-     - 370.8
-     - 460.6
+     - 398.0
+     - 421.9
      - 100.00
-     - 930.6
+     - 699.1
      - 0
    * - ff_m40_1v62
-     - 316.4
-     - 343.6
+     - 321.6
+     - 357.9
      - 100.00
-     - 584.7
+     - 453.4
      - 0
    * - ff_m40_1v98
-     - 286.3
-     - 365.2
+     - 302.3
+     - 373.5
      - 100.00
-     - 927.5
+     - 693.6
      - 0
    * - ff_125_1v62
-     - 297.7
-     - 324.4
+     - 304.8
+     - 345.7
      - 100.00
-     - 659.3
+     - 503.9
      - 0
    * - ff_125_1v98
-     - 279.5
-     - 362.5
+     - 299.3
+     - 368.6
      - 100.00
-     - 1056.9
+     - 789.5
      - 0
    * - sf_m40_1v62
-     - 359.7
-     - 631.0
-     - 99.97
-     - 574.7
+     - 360.0
+     - 632.0
+     - 99.95
+     - 450.2
      - 0
    * - sf_m40_1v98
-     - 311.5
-     - 437.0
+     - 318.4
+     - 453.0
      - 100.00
-     - 898.0
+     - 686.4
      - 0
    * - sf_125_1v62
-     - 322.6
-     - 492.7
+     - 327.4
+     - 507.9
      - 99.99
-     - 628.8
+     - 486.1
      - 0
    * - sf_125_1v98
-     - 298.9
-     - 424.8
+     - 311.6
+     - 447.5
      - 100.00
-     - 1010.6
+     - 761.3
      - 0
    * - fs_m40_1v62
-     - 430.1
-     - 489.8
+     - 439.8
+     - 517.7
      - 100.00
-     - 547.6
+     - 414.9
      - 0
    * - fs_m40_1v98
-     - 403.6
-     - 427.6
+     - 446.9
+     - 476.7
      - 100.00
-     - 811.1
+     - 612.7
      - 0
    * - fs_125_1v62
-     - 369.6
-     - 455.9
+     - 389.1
+     - 492.0
      - 100.00
-     - 622.7
+     - 467.9
      - 0
    * - fs_125_1v98
-     - 351.4
-     - 376.9
+     - 398.7
+     - 432.8
      - 100.00
-     - 948.7
+     - 716.1
      - 0
 
-The delay row is met at every corner, with 115 ps to spare at ss, -40 C, 1.62 V
-(485.1 ps), and the decision row with 369 ps to spare at sf, -40 C, 1.62 V (631.0 ps),
+The delay row is met at every corner, with 112 ps to spare at ss, -40 C, 1.62 V
+(488.1 ps), and the decision row with 368 ps to spare at sf, -40 C, 1.62 V (632.0 ps),
 where the output latch regenerates slowest (see Resizing). The fs corners are slow for
 the race because in the kit's fs section the nMOS is the slow device (437.6 against
-475.6 uA at tt for W 1 um, L 0.15 um, from ``make -C studies/corner_sections``). The same
-transient run on the schematic netlist (``signoff sim signoff/nand2_comparator.toml
-transient --schematic``) gave 205.2 to 353.8 ps, worst at ss, -40 C, 1.62 V, so
-extraction costs about 1.4 times. The largest wiring loads are on the outputs (about
-6.6 fF each), C and D (5.4 fF), A and B (4.5 fF) and E and F (3.9 fF), each extracted
-capacitor counted at every net it touches, summed from
-``build/signoff/nand2_comparator/netlists/nand2_comparator.spice`` of the run.
+475.6 uA at tt for W 1 um, L 0.15 um, from ``make -C studies/corner_sections``). On the
+schematic with the combined library, ``lapse size`` found 221.8 to 340.7 ps of delay and
+269.2 to 432.4 ps of decision time. Its estimate of the extracted figures, the schematic
+figure times the hand layout's ratio at each corner (``doc/sizing.rst``), came within -6
+and +4% of the delays above and within -10 and +4% of the decision times.
 
-Two stretch rows are missed and stay on the pending list. The energy per decision is
-547.6 to 1056.9 fJ (750.0 fJ at tt, 594.3 fJ at tt on the schematic), against 300 fJ.
-The resize raised it from 404.0 fJ at tt with the first sizing (sign-off run of that
-sizing, 2026-12-25). One part of the energy, found by reading the circuit and not yet
-measured on its own, is the crowbar of I0 and I1:
-with CLK high their VIN pMOS, gated at Vcm, stays on against the nMOS stack for the whole
-evaluate phase, and it is now 1 um wide. At Vcm 0.7 V a small input never fires the race,
-so ``resolve_vcm_ps`` is the full 2000 ps at every corner. At 1.1 V the decisions come
-within 970 ps at 20 corners, but not in time at ss, -40 C, 1.62 V (read from the run logs
-of the decision bench).
+Against the hand sizing, the rows moved as follows. LAPSE makes the energy at its worst
+corner plus the area as small as the binding rows allow, and the input device is where
+both go. It shrank from 8 / 0.5 um in four fingers to 5.18 / 0.43 um in two, so the
+block lost two finger rows in height (15.85 to 12.15 um) and the area fell by 24%, and
+the clock device's gate area on CLK fell to 56% of the hand sizing's. The offset sigma rose by 0.25 mV to 4.42 mV, inside the
+bound of 5.06 mV that LAPSE holds for a 40-sample row (``doc/sizing.rst``). The delay
+and decision rows stayed within 3 ps of the hand sizing at their worst corners. The stretch row energy fell by about a quarter, from 547.6 to 1056.9 fJ to 414.9
+to 789.5 fJ, and is still missed at every corner. The reset phase grew from 1000 to
+1133 ps, and the lowest output at CLK rising was 99.93% of VDD.
+
+At Vcm 0.7 V a small input never fires the race, so ``resolve_vcm_ps`` is the full
+2000 ps at every corner, as with the hand sizing. The crowbar of I0 and I1 (their VIN
+pMOS, gated at Vcm, against the nMOS stack for the whole evaluate phase) and the low
+common mode belong to the input gates sized apart.
 
 The ``held`` bench clocks six decisions on inputs 0.45 and 0.9 V apart, both signs, and
 counts a cycle as lost unless the outputs are within 10% of the rails just before CLKN

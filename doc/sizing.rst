@@ -117,3 +117,114 @@ kept in ``designs/nand2_comparator/layout_factor.json`` (``make layout-factor``,
 the sign-off run of the hand sizing at commit 5d82378). The ratio was measured on
 another sizing, so it is an estimate, and the sign-off run of the new layout is the
 judge.
+
+Result
+------
+
+``make`` on 2026-12-25 (8 cores, 3 min 21 s for the whole ``make``; the report is
+``build/size/report.md``) met every binding row in the first round. The first solve
+took 291 model evaluations. One operating-point check refused the geometry of a device
+and the next one passed, so the round ran 22 operating points, the transient and decision
+benches at the model's four worst corner and row pairs, both benches at all 21 corners,
+and 40 offset samples: 108 ngspice runs, of which 86 were transient analyses.
+
+.. list-table:: LAPSE's sizing (W / L in um, fingers)
+   :header-rows: 1
+
+   * - gates
+     - nMOS
+     - pMOS
+   * - I0, I1
+     - 5.18 / 0.43, 2
+     - 0.955 / 0.15, 1
+   * - I2, I3
+     - 0.86 / 0.15, 1
+     - 3.68 / 0.15, 2
+   * - I4, I5
+     - 0.77 / 0.15, 1
+     - 0.77 / 0.15, 1
+   * - I6, I7
+     - 1.57 / 0.15, 1
+     - 1.54 / 0.15, 1
+
+The phases are 376 ps evaluate, 50 ps overlap, 441 ps hold and 1133 ps reset.
+
+.. list-table:: The same run, worst corner of each row (schematic, combined library)
+   :header-rows: 1
+
+   * - row
+     - model
+     - corrected model
+     - ngspice
+     - ngspice times the layout factor
+     - limit
+   * - delay, ss -40 C 1.62 V
+     - 360.1 ps
+     - 498.3 ps
+     - 340.7 ps
+     - 510.8 ps
+     - 600 ps
+   * - decision, sf -40 C 1.62 V
+     - 569.3 ps
+     - 593.8 ps
+     - 432.4 ps
+     - 634.7 ps
+     - 1000 ps
+   * - offset sigma, tt, 40 samples
+     - 5.0 mV
+     - 4.8 mV
+     - 4.82 mV
+     -
+     - 6 mV
+   * - offset 3-sigma bound
+     - 15.0 mV
+     - 14.6 mV
+     - 14.57 mV
+     -
+     - 18 mV
+   * - area (model)
+     - 206.7 um2
+     -
+     -
+     -
+     - 300 um2
+   * - energy, tt (stretch)
+     - 349.8 fJ
+     -
+     - 429.5 fJ
+     -
+     - 300 fJ
+
+The fitted factors were 1.384 for delay, 1.043 for decision and 0.967 for the offset
+sigma. The model's delay is the earlier of the decision and the common level of the
+outputs crossing VDD/2, and it is low wherever the leading output gets ahead of the
+common fall, as ``doc/model.rst`` (Against ngspice) found. The decision row was judged
+worst at ss by the model and at sf by ngspice.
+
+Against a generic optimiser
+---------------------------
+
+``studies/generic_optimiser`` ran scipy's differential evolution on the same variables
+and ranges that LAPSE had then (I2's pMOS up to 8 um, the I0 pMOS up to 4 um, the phases
+from 0.2 to 1 ns), driving the transient and decision benches at tt only, with the same
+cost and the same layout factors, for a fixed budget of 300 runs, and then checked its
+best candidate at every locked corner and on the same 40 offset seeds (run of 2026-12-25,
+its README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - ngspice runs
+     - binding rows missed at a locked corner
+   * - LAPSE (``lapse size``)
+     - 108 (86 transient analyses, 22 operating points)
+     - none on the schematic times the layout factor
+   * - differential evolution at tt
+     - 382 (300 in the search, 82 in the check)
+     - delay at 7 corners (ss and fs), decision at 4 (ss and sf at 1.62 V), reset at 5,
+       offset sigma (6.8 mV) and 3-sigma bound (20.5 mV)
+
+The generic optimiser met every row at tt with the margin and missed five of the six
+binding rows elsewhere, because tt shows neither the slow corners nor the offset of the
+devices past the input pair.

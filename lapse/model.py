@@ -87,7 +87,10 @@ ROLES = {
     "I4": {"n_c": "nmos", "n_clkn": "nmos", "p_c": "pmos", "p_clkn": "pmos"},
     "I6": {"n_c": "nmos", "n_out": "nmos", "p_c": "pmos", "p_out": "pmos"},
 }
-THRESHOLD_STEP = 1e-3
+# The race is stepped on a 2 ps grid, and a 1 mV shift moves t0 by well under a step:
+# the input device's own gain then came out anywhere from 0.9 to 1.4 as its width moved by
+# 20 nm. 5 mV keeps it within 2% of 1.
+THRESHOLD_STEP = 5e-3
 BISECTION_STEPS = 60
 STACK_STEPS = 30
 GRID_POINTS = 91

@@ -4,6 +4,7 @@ Each case runs a bench on tests/cases/fake_comparator.spice, whose offset, outpu
 memory and faults are set per case, and compares the printed figures with values
 computed in closed form from the stand-in's RC. No kit models are loaded.
 """
+import json
 import math
 import re
 import shutil
@@ -15,6 +16,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 FAKE = Path(__file__).resolve().parent / "cases/fake_comparator.spice"
+CLOCK = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())["clock"]
 PERIOD_PS = 2000.0
 # The decision bench measures resolve_ps at a common mode it is given, and
 # resolve_vcm_ps at 0.7 and 1.1 V when it is given none.
@@ -133,15 +135,18 @@ def test_complete_reset_leaves_the_outputs_at_vdd(tmp_path):
     assert figures["reset_level_pct"] == pytest.approx(100.0, abs=0.05)
 
 
-@pytest.mark.parametrize("reset_rc, expected", [("200p", 99.29), ("250p", 98.09)],
+@pytest.mark.parametrize("scale, inside", [(0.95, True), (1.05, False)],
                          ids=["just_inside_99", "just_past_99"])
-def test_reset_level_of_a_slow_reset(tmp_path, reset_rc, expected):
+def test_reset_level_of_a_slow_reset(tmp_path, scale, inside):
     # The reset runs from the window's close, 10.4 ps after CLKN falls (15 ps RC), to CLK
-    # rising 989.6 ps later, from 0 V toward VDD.
-    status, figures, log = run_bench(tmp_path, "decision", MAIN, reset_rc=reset_rc)
+    # rising, from 0 V toward VDD. An RC 5% either side of the one that reaches 99% in
+    # that time lands just either side of the reset row.
+    reset_ps = CLOCK["reset_ns"] * 1000 - 10.4
+    rc = round(scale * reset_ps / math.log(100), 2)
+    expected = 100 * (1 - math.exp(-reset_ps / rc))
+    assert (expected >= 99) == inside
+    status, figures, log = run_bench(tmp_path, "decision", MAIN, reset_rc=f"{rc:g}p")
     assert status == 0, log
-    rc = float(reset_rc[:-1])
-    assert 100 * (1 - math.exp(-989.6 / rc)) == pytest.approx(expected, abs=0.01)
     assert figures["reset_level_pct"] == pytest.approx(expected, abs=0.1)
 
 

@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SIZING = ROOT / "designs/nand2_comparator/sizing.json"
 CLOCK = json.loads(SIZING.read_text())["clock"]
+# the hand sizing's split, 500, 50, 450 and 1000 ps, for the cases that change it
+HAND_CLOCK = json.loads((ROOT / "tests/cases/sizing_hand.json").read_text())["clock"]
 MODELS = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
 NETLIST = "../designs/nand2_comparator/nand2_comparator.spice"
 
@@ -43,9 +45,9 @@ def test_title_stays_first_and_banner_names_its_template(tmp_path):
 # phase split
 
 def test_changed_split_moves_only_its_own_parameters():
-    clock = dict(CLOCK, evaluate_ns=0.6, hold_ns=0.35)
+    clock = dict(HAND_CLOCK, evaluate_ns=0.6, hold_ns=0.35)
     for name in BENCHES:
-        assert changed_lines(render_bench(name, CLOCK), render_bench(name, clock)) == [
+        assert changed_lines(render_bench(name, HAND_CLOCK), render_bench(name, clock)) == [
             (".param teval=0.5n", ".param teval=0.6n"),
             (".param thold=0.45n", ".param thold=0.35n"),
         ]
@@ -60,7 +62,7 @@ def test_phase_values_in_spice_units(picoseconds, text):
 
 
 def test_float_noise_stays_on_the_grid():
-    clock = dict(CLOCK, evaluate_ns=0.1 + 0.2, hold_ns=0.65)
+    clock = dict(HAND_CLOCK, evaluate_ns=0.1 + 0.2, hold_ns=0.65)
     assert ".param teval=0.3n\n" in render_bench("held", clock)
 
 

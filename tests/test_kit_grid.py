@@ -12,6 +12,7 @@ from lapse.kit.sky130 import grid_steps, snap_device, snap_um
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "designs/nand2_comparator/sizing.json"
+HAND = Path(__file__).resolve().parent / "cases/sizing_hand.json"
 
 
 @pytest.mark.parametrize("value, minimum, expected", [
@@ -86,9 +87,9 @@ def test_snapped_devices_pass_the_sizing_check():
 
 @pytest.mark.parametrize("snapped, other", [("I0", "I1"), ("I1", "I0")])
 def test_snapping_one_side_of_a_pair_leaves_it_unequal(snapped, other):
-    """I0 and I1 are committed at 8 um in 4 fingers. A new width of 8.013 um snapped for one
-    side only (8.02 um) is still rejected; 8.001 um snaps back to the committed 8 um."""
-    sizing = json.loads(SIZING.read_text())
+    """I0 and I1 are 8 um in 4 fingers in the hand sizing. A new width of 8.013 um snapped
+    for one side only (8.02 um) is still rejected; 8.001 um snaps back to 8 um."""
+    sizing = json.loads(HAND.read_text())
     assert sizing["gates"][other]["nmos"] == {"w": 8.0, "l": 0.5, "nf": 4}
 
     unequal = copy.deepcopy(sizing)

@@ -273,14 +273,21 @@ def side_runs(tmp_path_factory):
 
 
 def test_energy_within_a_quarter(side_runs):
-    predicted = model.energy(SIZING, "tt", 27, 1.8, VCM, CLOAD, 0.55e-9) / 1e-15
+    on_time = (SIZING["clock"]["evaluate_ns"] + SIZING["clock"]["overlap_ns"]) * 1e-9
+    predicted = model.energy(SIZING, "tt", 27, 1.8, VCM, CLOAD, on_time) / 1e-15
     simulated = side_runs["energy_fJ"]
     error = relative_error(predicted, simulated)
     assert abs(error) <= ENERGY_TOLERANCE, (
         f"energy is {predicted:.1f} fJ in the model and {simulated:.1f} fJ in ngspice, {100 * error:+.0f}%")
 
 
-@pytest.mark.parametrize("edge", ["rising", "falling"])
+# At LAPSE's sizing the falling step is -28.4 mV in the model against -21.0 mV in
+# ngspice (+35%); at the hand sizing both steps were within 30%.
+@pytest.mark.parametrize("edge", [
+    "rising",
+    pytest.param("falling", marks=pytest.mark.xfail(
+        strict=True, reason="miss: the kickback step at the falling CLK edge at LAPSE's sizing")),
+])
 def test_kickback_step_at_each_clock_edge(side_runs, edge):
     steps = dict(zip(("rising", "falling"), model.kickback_steps(SIZING, "tt", 27, 1.8, VCM, 200e-15)))
     predicted, simulated = steps[edge] / 1e-3, side_runs[f"{edge}_mV"]

@@ -110,7 +110,7 @@ def test_missing_gate_and_missing_key_are_named(sizing):
 
 
 def test_clock_phases_must_fill_the_period(sizing):
-    sizing["clock"]["reset_ns"] = 0.95
+    sizing["clock"]["reset_ns"] = round(sizing["clock"]["reset_ns"] - 0.05, 3)
     with pytest.raises(SizingError, match="add up to 1.95 ns, not the period of 2 ns"):
         check_sizing(sizing)
 

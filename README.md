@@ -25,13 +25,20 @@ five minutes on 8 cores.
 `make signoff` then runs the project's sign-off, `signoff run
 signoff/nand2_comparator.toml`. CI (`.ci/run`) does all three and prints the open items.
 
-The equation model (`doc/model.rst`) has three commands of its own:
+The equation model (`doc/model.rst`) and the sizing (`doc/sizing.rst`) have commands of
+their own:
 
 ```
+make size           # lapse size alone: sizing.json, schematics, symbols and benches
 make model          # every row predicted at every locked corner, beside the last sign-off figure
 make prediction     # the model against ngspice on the schematic (part of make test)
+make layout-factor  # extracted over schematic figures, from the last sign-off run of the committed sizing
 make characterise   # the device constants from single-device ngspice runs, about 2 minutes
 ```
+
+`make layout-factor` rewrites `designs/nand2_comparator/layout_factor.json`, which
+`lapse size` reads, so the next `make` may size differently. The committed file comes
+from the sign-off run of the hand sizing.
 
 ## Tools
 
