@@ -264,7 +264,8 @@ def test_model_corners_take_each_process_and_temperature_once(spec):
         ("ff", 125.0), ("ss", -40.0), ("tt", 27.0)]
 
 
-def test_refused_device_is_drawn_in_fewer_fingers(spec, monkeypatch):
+def refuse_once(monkeypatch):
+    """A batch runner whose first model check refuses I0's nMOS and whose next ones pass."""
     calls = []
 
     def run_batch(decks, folder, worker_count=None, progress=None):
@@ -274,6 +275,10 @@ def test_refused_device_is_drawn_in_fewer_fingers(spec, monkeypatch):
         return {name: {"model_check": 1.0} for name in decks}
 
     monkeypatch.setattr(refine, "run_batch", run_batch)
+
+
+def test_refused_device_is_drawn_in_fewer_fingers(spec, monkeypatch):
+    refuse_once(monkeypatch)
     fixed, spent = refine.settle_models(spec, SIZING, "unused")
     # three fingers of 2.665 um on the grid
     assert fixed["gates"]["I0"]["nmos"] == fixed["gates"]["I1"]["nmos"] == {"w": 7.995, "l": 0.5, "nf": 3}
@@ -285,15 +290,7 @@ def test_refused_single_finger_moves_to_the_next_bin_length(spec, monkeypatch):
     sizing = copy.deepcopy(SIZING)
     for gate in ("I0", "I1"):
         sizing["gates"][gate]["nmos"] = {"w": 2.0, "l": 0.725, "nf": 1}
-    calls = []
-
-    def run_batch(decks, folder, worker_count=None, progress=None):
-        calls.append(decks)
-        if len(calls) == 1:
-            raise refine.RunFailed(REFUSED)
-        return {name: {"model_check": 1.0} for name in decks}
-
-    monkeypatch.setattr(refine, "run_batch", run_batch)
+    refuse_once(monkeypatch)
     fixed, _ = refine.settle_models(spec, sizing, "unused")
     assert fixed["gates"]["I0"]["nmos"] == {"w": 2.0, "l": 0.5, "nf": 1}
 

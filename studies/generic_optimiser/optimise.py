@@ -14,7 +14,7 @@ import scipy
 from scipy.optimize import differential_evolution
 from scipy.stats import qmc
 
-from lapse import model, refine
+from lapse import cli, model, refine
 from lapse import sizing as sizer
 from lapse.kit import sky130
 from lapse.spec import load_spec
@@ -296,15 +296,7 @@ def report(outcome):
     """Markdown summary of the search and the check."""
     best, checked = outcome["best"], outcome["check"]
     sizing = best["sizing"]
-    lines = ["| gate | nMOS W / L (um), fingers | pMOS W / L (um), fingers |", "|---|---|---|"]
-    for first, second in (("I0", "I1"), ("I2", "I3"), ("I4", "I5"), ("I6", "I7")):
-        gate = sizing["gates"][first]
-        cells = [f"{gate[kind]['w']:g} / {gate[kind]['l']:g}, {gate[kind]['nf']}" for kind in ("nmos", "pmos")]
-        lines.append(f"| {first}, {second} | {cells[0]} | {cells[1]} |")
-    clock = sizing["clock"]
-    lines += ["", "| evaluate | overlap | hold | reset |", "|---|---|---|---|",
-              "| " + " | ".join(f"{clock[key] * 1000:g} ps" for key in
-                                ("evaluate_ns", "overlap_ns", "hold_ns", "reset_ns")) + " |", ""]
+    lines = [cli.sizing_table(sizing), ""]
 
     corners = checked["corners"]
 
