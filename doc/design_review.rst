@@ -65,9 +65,11 @@ section "Sign-off figures", unless another run is named.
      - high
      - The prediction test holds the uncorrected model to the change of the decision time
        from 1 to 10 mV and from 10 to 100 mV, within 30% of ngspice, at tt and at ss,
-       27 C, 1.62 V.
+       27 C, 1.62 V. ``lapse size`` checks every sizing it keeps with ngspice at all 21
+       corners, so a correction factor picks no sizing alone.
      - ``tests/test_prediction.py``, and the ``tlatch_log`` fault, which drops the log
-       term and must fail that test
+       term and must fail that test; ``tests/test_refine.py`` for the refinement, which
+       runs its mismatch samples only once every corner meets
    * - 6
      - Real source and clock loads are measured nowhere: kickback on the 200 fF column
        and the charge of the clock pins.

@@ -205,26 +205,28 @@ Against a generic optimiser
 ---------------------------
 
 ``studies/generic_optimiser`` ran scipy's differential evolution on the same variables
-and ranges that LAPSE had then (I2's pMOS up to 8 um, the I0 pMOS up to 4 um, the phases
-from 0.2 to 1 ns), driving the transient and decision benches at tt only, with the same
-cost and the same layout factors, for a fixed budget of 300 runs, and then checked its
-best candidate at every locked corner and on the same 40 offset seeds (run of 2026-12-25,
-its README).
+and ranges, driving the transient and decision benches at tt only, with the same cost
+and the same layout factors, for a fixed budget of 300 runs, and then checked its best
+candidate at every locked corner and on the same 40 offset seeds (run of 2026-12-25, its
+README).
 
 .. list-table::
    :header-rows: 1
 
-   * - 
+   * - sizing
      - ngspice runs
      - binding rows missed at a locked corner
    * - LAPSE (``lapse size``)
      - 108 (86 transient analyses, 22 operating points)
-     - none on the schematic times the layout factor
+     - none, on the schematic times the layout factor; none in the sign-off run of the
+       extracted layout
    * - differential evolution at tt
      - 382 (300 in the search, 82 in the check)
-     - delay at 7 corners (ss and fs), decision at 4 (ss and sf at 1.62 V), reset at 5,
-       offset sigma (6.8 mV) and 3-sigma bound (20.5 mV)
+     - delay at 7 corners (no decision at all at fs, -40 C, 1.98 V), decision at 2 fs
+       corners, and the offset 3-sigma bound (18.2 mV, with the sigma at 6.0 mV)
 
-The generic optimiser met every row at tt with the margin and missed five of the six
+The generic optimiser met every row at tt with the margin and missed three of the six
 binding rows elsewhere, because tt shows neither the slow corners nor the offset of the
-devices past the input pair.
+devices past the input pair. Its two runs of one candidate had not finished after 14
+minutes at tt (input nMOS 4.155 / 0.56 um in three fingers), a geometry inside the ranges
+that LAPSE has not met but could.

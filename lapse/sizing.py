@@ -36,7 +36,7 @@ VARIABLES = (
     ("evaluate", 0.3, 0.8),
     ("hold", 0.3, 0.8),
 )
-# widest finger drawn by the layout generator's rows
+# one finger for every 2 um of width, as the hand sizing drew its input devices
 FINGER_MAX_UM = 2.0
 MODEL_ROWS = ("delay", "decision", "offset_sigma", "offset_3sigma", "area")
 # rows that the offset bench measures at the typical corner only

@@ -112,36 +112,37 @@ README that gives its results and the command that made them.
 
 ## CI time
 
-`.ci/run` on a clean clone builds everything, runs `make test` and the whole `signoff
-run signoff/nand2_comparator.toml`. On 2026-12-25, at commit 666201d, it took 9.3
-minutes on all 8 cores of this machine, and the sign-off run in it 7.7 minutes. The
-sign-off run was timed again on two cores (`taskset -c 0,1 signoff run
-signoff/nand2_comparator.toml` in the working tree at commit 9ae13f2, the same design and
-benches; the later commits added two short ngspice runs to the prediction test that the
-`tlatch_log` fault runs). The seconds of each check are read from
-`build/signoff/nand2_comparator/report.json`, the whole run from `time`.
+`.ci/run` on a clean clone builds everything, which now starts with `lapse size`, runs
+`make test` and the whole `signoff run signoff/nand2_comparator.toml`. On 2026-12-25, at
+commit db55ec9, it was run on four cores (`taskset -c 0-3 bash .ci/run`, with the
+generic optimiser study running on the other four) and took 16.8 minutes of wall time
+and 2556 s of CPU (`/usr/bin/time`). The sign-off run in it took 10.5 minutes and 1884 s
+of CPU (`time`), and `lapse size` spent 108 ngspice runs. The seconds of each check are
+read from `build/signoff/nand2_comparator/report.json`.
 
-| check | 8 cores (s) | 2 cores (s) |
-|---|---|---|
-| drc | 3.2 | 3.2 |
-| lvs | 0.5 | 0.9 |
-| pex | 1.0 | 1.4 |
-| spec (transient, held, decision, offset and memory benches, extracted) | 237.5 | 837.7 |
-| faults (`short_ab`, `i0_halved`, `clk_swap_i4`, `tlatch_log`) | 221.9 | 475.6 |
-| lock, rebuilt, lef, goals | 0.0 | 0.0 |
-| whole sign-off run, wall clock | 460 | 1314 |
-| whole sign-off run, CPU (user) | 2389 | 2423 |
+| check | 4 cores (s) |
+|---|---|
+| drc | 3.3 |
+| lvs | 0.5 |
+| pex | 1.1 |
+| spec (transient, held, decision, offset and memory benches, extracted) | 342.7 |
+| faults (`short_ab`, `i0_halved`, `clk_swap_i4`, `tlatch_log`) | 288.5 |
+| lock, rebuilt, lef, goals | 0.0 |
+| whole sign-off run, wall clock | 632 |
+| whole `.ci/run`, wall clock | 1010 |
+| whole `.ci/run`, CPU (user and system) | 2556 |
 
-Both runs ended in SIGNOFF PASS. The clean clone has no shared lock folder beside it,
-so its lock check is N/A; in the working tree it passes. The whole of `.ci/run` was not
-run on two cores. `make test` took 83 s on 8 cores, most of it in single ngspice runs, so
-adding the build and the tests at about twice that to the measured sign-off run
-estimates it at about 25 minutes, inside the 60 minutes allowed. The same sign-off run
-took 822 s on 8 cores and 2115 s on 2 (3824 s of CPU) in an earlier session, on the same
-design with three faults, so the speed of the machine differs between sessions.
+The run ended in SIGNOFF PASS. The clean clone has no shared lock folder beside it, so
+its lock check is N/A. The whole of `.ci/run` was not run on two cores this time. By
+the plan's rule, 1.1 times the CPU over two, it comes to about 1406 s (23 minutes) on
+two cores, inside the 60 minutes allowed and the 50-minute target. Earlier figures, on
+the hand sizing at commit 666201d: 9.3 minutes on 8 cores for the whole run, and 1314 s
+for the sign-off run alone on two cores (`taskset -c 0,1`, at commit 9ae13f2).
 
 The `tlatch_log` fault runs `make prediction` on a clean and on a patched copy of the
-project, each of which builds its own virtual environment first: about 45 s on 8 cores.
+project, each of which builds its own virtual environment first. The `clk_swap_i4`
+fault rebuilds with `make schematics netlist layout`, not `make all`, so that it renders
+the patched topology from the committed sizing instead of sizing again.
 
 Beside the budget of the plan (CPU time):
 
@@ -158,6 +159,7 @@ Beside the budget of the plan (CPU time):
 | fault: A-B short | under 1 min | LVS only | 0 |
 | fault: dropped log, own test | 1 min | the prediction test, about 15 s wall and 30 s of CPU, on a clean and a patched copy | 2 |
 | DRC, LVS and extraction | a few min | 12.5 s on 8 cores | |
+| `lapse size` in `make` (not in the plan's table) | | the benches on the schematic, about 5 s a run on 8 cores, and operating points of single devices | 86 + 22 |
 
 Sign-off runs the decision bench once for the decision row, with Vcm 0.9 V, and once for
 the vcm_range row, with no common mode, because the two rows name different conditions.

@@ -33,54 +33,56 @@ make -C studies/generic_optimiser
 ```
 
 This runs `.venv/bin/python studies/generic_optimiser/optimise.py` from the project root
-and takes about 9 minutes on four cores. The netlists and runs go to
+and takes about 9 minutes on four cores when no run hangs. The netlists and runs go to
 `build/generic_optimiser`, which is cleared at the start, and every candidate's figures,
 the best sizing and the check go to `build/generic_optimiser/results.json`.
 
 ## Results
 
-From `.venv/bin/python studies/generic_optimiser/optimise.py`, started on Fri Dec 25 21:19:42 UTC 2026 (`date`) with scipy
-1.17.1 and ngspice-45. The best candidate (number 38) came from the second generation
-after the first, and no later generation improved on it.
+From `.venv/bin/python studies/generic_optimiser/optimise.py`, started on Fri Dec 25
+22:33:55 UTC 2026 with scipy 1.17.1 and ngspice-45, on the ranges of
+`lapse.sizing.VARIABLES` at commit db55ec9 (the ranges `lapse size` uses). The best
+candidate (number 117) came from the seventh generation after the first, and no later
+generation improved on it.
 
 | gate | nMOS W / L (um), fingers | pMOS W / L (um), fingers |
 |---|---|---|
-| I0, I1 | 3.09 / 0.44, 2 | 0.54 / 0.15, 1 |
-| I2, I3 | 1.005 / 0.15, 1 | 1.23 / 0.15, 1 |
-| I4, I5 | 0.965 / 0.15, 1 | 0.965 / 0.15, 1 |
-| I6, I7 | 0.83 / 0.15, 1 | 0.475 / 0.15, 1 |
+| I0, I1 | 2.92 / 0.465, 2 | 0.82 / 0.15, 1 |
+| I2, I3 | 0.745 / 0.15, 1 | 0.97 / 0.15, 1 |
+| I4, I5 | 0.635 / 0.15, 1 | 0.635 / 0.15, 1 |
+| I6, I7 | 1.76 / 0.15, 1 | 1.075 / 0.15, 1 |
 
-The clock is split into 351 ps evaluate, 50 ps overlap, 668 ps hold and 931 ps reset.
+The clock is split into 393 ps evaluate, 50 ps overlap, 651 ps hold and 906 ps reset.
 
 | row | limit | search at tt | check, worst | corners missed |
 |---|---|---|---|---|
-| delay, with layout | 600 ps | 506 ps | 781 ps at fs_m40_1v98 | all four ss, fs_m40_1v62, fs_m40_1v98, fs_125_1v98 |
-| decision, with layout | 1000 ps | 548 ps | no held decision at ss_m40_1v62 | ss_m40_1v62, ss_125_1v62, sf_m40_1v62, sf_125_1v62 |
-| reset level | min 99 % | 99.5 % | 92.6 % at sf_m40_1v62 | tt_m40_1v62, ss_m40_1v62, ss_125_1v62, sf_m40_1v62, sf_125_1v62 |
-| offset sigma | 6 mV | 5.0 mV (estimate) | 6.8 mV | tt_27_1v80 |
-| offset 3-sigma bound | 18 mV | 15.1 mV (estimate) | 20.5 mV | tt_27_1v80 |
-| area | 300 um2 | 162 um2 | 162 um2 | none |
-| energy (stretch) | 300 fJ | 284 fJ | 408 fJ at ff_125_1v98 | not judged |
+| delay, with layout | 600 ps | 488 ps | no decision at fs_m40_1v98 | tt_125_1v98, ss_m40_1v62, ss_m40_1v98, ss_125_1v98, fs_m40_1v62, fs_m40_1v98, fs_125_1v98 |
+| decision, with layout | 1000 ps | 595 ps | 3229 ps at fs_m40_1v98 | fs_m40_1v98, fs_125_1v98 |
+| reset level | min 99 % | 100.0 % | 99.8 % at ss_m40_1v62 | none |
+| offset sigma | 6 mV | 5.0 mV (estimate) | 6.00 mV | none, by 0.0003 mV |
+| offset 3-sigma bound | 18 mV | 15.1 mV (estimate) | 18.21 mV | tt_27_1v80 |
+| area | 300 um2 | 165 um2 | 165 um2 | none |
+| energy (stretch) | 300 fJ | 294 fJ | 424 fJ at ff_125_1v98 | not judged |
 
 | step | ngspice runs | failed |
 |---|---|---|
-| search at tt_27_1v80, 150 candidates | 300 | 40 |
+| search at tt_27_1v80, 150 candidates | 300 | 18 |
 | check at the 21 locked corners | 42 | 0 |
 | mismatch samples at tt_27_1v80 | 40 | 0 |
-| total | 382 | 40 |
+| total | 382 | 18 |
 
-The search did its job at tt, where 30 of the 150 candidates met every row with the margin,
-and the best of them is small (162 um2) and cheap (284 fJ). The check shows what tt alone
-could not see. At 1.62 V in the ss and sf corners the outputs are left short of 99 % of VDD
-when the reset ends, and the same four corners give no held decision within the period.
-The delay misses at every ss corner and at three of the four fs corners. Note that the
-reset level at tt was 99.5 %, so the reset row had almost nothing in hand, because it
-carries no margin. The offset misses too, because the estimate counts the input pair only.
-The other devices add about as much again in squares (the root of 6.8^2 - 5.0^2 is 4.6 mV),
-and the study "Offset budget" found the pMOS of I2 and I3 the largest of them in the hand
-sizing. So the baseline spends 382 runs on a sizing that misses five of the six binding
-rows. Of the 40 failed runs, 26 were transient runs and 14 were decision runs of the same
-candidates. In 14 candidates the kit's models stopped at their parameter check (a negative
-Dsub, Pclm or u0 in the bin of the input nMOS), and in the other 12 no output crossed
-VDD/2 within the bench's window at tt. `lapse size` was not run for this study, so its run count and figures
-are not in these tables.
+The search did its job at tt, where 32 of the 150 candidates met every row with the
+margin, and the best of them is small (165 um2) and cheap (294 fJ). The check shows what
+tt alone could not see. The delay misses at seven corners, and at fs, -40 C, 1.98 V no
+output fell at all. The offset estimate counts the input pair only, and the 40 samples
+put the sigma at the limit and the 3-sigma bound past it. So the baseline spends 382 runs
+on a sizing that misses three of the six binding rows. Of the 18 failed runs, 16 stopped
+at the kit's parameter check of the input nMOS (a negative Dsub, Pclm or u0 in its bin),
+and the two runs of candidate 141 (input nMOS 4.155 / 0.56 um in three fingers, whose bin
+gives a Pdibl1 of -0.34) had not finished after 14 minutes and were ended by their
+process ids, which the search counts as failed.
+
+An earlier run of the same script on the wider ranges that `lapse size` first had (I2's
+pMOS up to 8 um, the I0 pMOS up to 4 um, the phases from 0.2 to 1 ns) also spent 382 runs,
+and its best candidate missed delay at seven corners, decision at four, reset at five and
+both offset rows (6.8 and 20.5 mV).
