@@ -28,8 +28,8 @@ PHASES = (
     ("tedge", "edge_ps", 1),
 )
 
-# Phases from 100 ps up print in ns (0.45n), shorter ones in ps (50p), which is how the
-# decks were written by hand.
+# Phases from 100 ps up print in ns (0.45n), shorter ones in ps (50p), as the decks gave
+# them before they were generated.
 NANOSECOND_FROM_PS = 100
 
 
