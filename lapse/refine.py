@@ -418,13 +418,13 @@ def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_c
     samples = samples or sizer.row(spec, "offset_sigma").samples
     corrections, observed = {}, {}
     missed = {row_name: set() for row_name in ("delay", "decision", "reset")}
-    counts = {"runs": 0, "transients": 0, "checks": 0, "evaluations": 0}
+    counts = {"runs": 0, "transients": 0, "evaluations": 0}
     history = []
     typical = spec.corners[0]
 
-    def spend(results, transient=True):
+    def spend(results):
         counts["runs"] += len(results)
-        counts["transients" if transient else "checks"] += len(results)
+        counts["transients"] += len(results)
 
     def solved(start_sizing, place, reach=None):
         picks, _ = sizer.worst_corners(spec, start_sizing, residual_v, corrections, observed=observed)
@@ -437,7 +437,6 @@ def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_c
         counts["evaluations"] += spent
         found, checks = settle_models(spec, found, place / "models", worker_count)
         counts["runs"] += checks
-        counts["checks"] += checks
         return found
 
     sizing = solved(start, folder / "round1")
