@@ -4,6 +4,9 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# designs/xschemrc finds the kit's own xschemrc through PDK, which a new shell may lack
+PDK ?= sky130A
+export PDK
 DESIGN := designs/nand2_comparator
 TOP := nand2_comparator
 SPEC := specs/$(TOP).yaml

@@ -91,8 +91,10 @@ def netlist(sizing, folder):
     cells.mkdir(parents=True, exist_ok=True)
     (cells / "sizing.json").write_text(json.dumps(sizing, indent=2) + "\n")
     render.render(cells / "sizing.json", cells)
-    if not os.environ.get("PDK_ROOT") or not os.environ.get("PDK"):
-        raise RunFailed("xschem needs PDK_ROOT and PDK in the environment")
+    if not os.environ.get("PDK_ROOT"):
+        raise RunFailed("xschem needs PDK_ROOT in the environment")
+    # the kit's xschemrc is found through PDK, which a new shell may lack
+    environment = dict(os.environ, PDK=os.environ.get("PDK") or "sky130A")
     rc = folder / "xschemrc"
     rc.write_text("source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc\n"
                   f"append XSCHEM_LIBRARY_PATH :{cells.resolve()}\n")
@@ -102,7 +104,7 @@ def netlist(sizing, folder):
     result = subprocess.run(
         ["xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x", "--tcl",
          "set top_is_subckt 1; set undo_type memory", "-o", str(folder), str(cells / f"{top}.sch")],
-        capture_output=True, text=True, timeout=300)
+        capture_output=True, text=True, timeout=300, env=environment)
     path = folder / f"{top}.spice"
     if result.returncode != 0 or not path.is_file() or path.stat().st_size == 0:
         raise RunFailed(f"xschem wrote no netlist of {cells / (top + '.sch')}:\n"

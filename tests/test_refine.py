@@ -362,3 +362,18 @@ def test_refinement_stops_unmet_when_the_model_finds_no_sizing(spec, tmp_path, m
     # the first solve has the whole range, the next stays near the sizing that ran
     assert calls == [None, refine.REACH]
     assert set(outcome.final["with_layout"]["delay"]) == {corner.name for corner in spec.corners}
+
+
+def test_netlist_is_written_with_pdk_unset(tmp_path, monkeypatch):
+    # a new shell has PDK_ROOT but may lack PDK, which the kit's xschemrc needs
+    monkeypatch.delenv("PDK", raising=False)
+    path = refine.netlist(SIZING, tmp_path)
+    text = path.read_text()
+    assert ".subckt nand2_comparator VINP VINM CLK CLKN OUTP OUTM VDD VSS" in text
+    assert "sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4" in text
+
+
+def test_netlist_without_the_kit_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(refine.RunFailed, match="PDK_ROOT"):
+        refine.netlist(SIZING, tmp_path)
