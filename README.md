@@ -107,37 +107,43 @@ README that gives its results and the command that made them.
 |---|---|---|
 | `short_ab` | `tests/faults/short_ab.patch`, one metal2 track joining A and B in the layout | `lvs` |
 | `i0_halved` | `tests/faults/i0_halved.patch`, I0's nMOS at half width in the layout only | `spec:offset_3sigma` |
-| `clk_swap_i4` | `tests/faults/clk_swap_i4.patch`, CLK in place of CLKN at I4 in the topology and the layout | `spec:decision` |
+| `clk_swap_i4` | `tests/faults/clk_swap_i4.patch`, CLK in place of CLKN at I4 in the topology and the layout | `spec:held_large` |
 | `tlatch_log` | `tests/faults/drop_tlatch_log.patch`, the log term of tlatch dropped from `lapse/model.py` | `make prediction`, which must print "outside 30% of ngspice" |
 
 ## CI time
 
 `.ci/run` on a clean clone builds everything, which now starts with `lapse size`, runs
-`make test` and the whole `signoff run signoff/nand2_comparator.toml`. On 2026-12-25, at
-commit db55ec9, it was run on four cores (`taskset -c 0-3 bash .ci/run`, with the
-generic optimiser study running on the other four) and took 16.8 minutes of wall time
-and 2556 s of CPU (`/usr/bin/time`). The sign-off run in it took 10.5 minutes and 1884 s
-of CPU (`time`), and `lapse size` spent 108 ngspice runs. The seconds of each check are
-read from `build/signoff/nand2_comparator/report.json`.
+`make test` and the whole `signoff run signoff/nand2_comparator.toml`. On 2026-12-25 it
+was run twice with an empty HOME: at commit db55ec9 on four cores (`taskset -c 0-3 bash
+.ci/run`, with the generic optimiser study running on the other four), and at commit
+32706ad on all eight cores (the same design and benches; later commits changed
+documents, the study and one dead counter). Wall and CPU time of the whole run are from
+`/usr/bin/time`, those of the sign-off run from `time`, and the seconds of each check
+from `build/signoff/nand2_comparator/report.json`. `lapse size` spent 108 ngspice runs
+in each.
 
-| check | 4 cores (s) |
-|---|---|
-| drc | 3.3 |
-| lvs | 0.5 |
-| pex | 1.1 |
-| spec (transient, held, decision, offset and memory benches, extracted) | 342.7 |
-| faults (`short_ab`, `i0_halved`, `clk_swap_i4`, `tlatch_log`) | 288.5 |
-| lock, rebuilt, lef, goals | 0.0 |
-| whole sign-off run, wall clock | 632 |
-| whole `.ci/run`, wall clock | 1010 |
-| whole `.ci/run`, CPU (user and system) | 2556 |
+| check | 4 cores (s) | 8 cores (s) |
+|---|---|---|
+| drc | 3.3 | 4.3 |
+| lvs | 0.5 | 0.7 |
+| pex | 1.1 | 1.5 |
+| spec (transient, held, decision, offset and memory benches, extracted) | 342.7 | 205.4 |
+| faults (`short_ab`, `i0_halved`, `clk_swap_i4`, `tlatch_log`) | 288.5 | 151.6 |
+| lock, rebuilt, lef, goals | 0.0 | 0.0 |
+| whole sign-off run, wall clock | 632 | 358 |
+| whole sign-off run, CPU (user and system) | 1884 | 1986 |
+| whole `.ci/run`, wall clock | 1010 | 715 |
+| whole `.ci/run`, CPU (user and system) | 2556 | 2703 |
 
-The run ended in SIGNOFF PASS. The clean clone has no shared lock folder beside it, so
-its lock check is N/A. The whole of `.ci/run` was not run on two cores this time. By
-the plan's rule, 1.1 times the CPU over two, it comes to about 1406 s (23 minutes) on
-two cores, inside the 60 minutes allowed and the 50-minute target. Earlier figures, on
-the hand sizing at commit 666201d: 9.3 minutes on 8 cores for the whole run, and 1314 s
-for the sign-off run alone on two cores (`taskset -c 0,1`, at commit 9ae13f2).
+Both runs ended in SIGNOFF PASS. The clean clone has no shared lock folder beside it, so
+its lock check is N/A. The whole of `.ci/run` was not run on two cores this time. By the
+plan's rule, 1.1 times the CPU over two, the larger CPU figure gives about 1487 s
+(25 minutes) on two cores, inside the 60 minutes allowed and the 50-minute target.
+Earlier, on the hand sizing, the sign-off run alone took 1314 s on two cores
+(`taskset -c 0,1`, at commit 9ae13f2).
+
+In both runs the `clk_swap_i4` fault was judged on `spec:decision`; it now names
+`spec:held_large` (see Faults).
 
 The `tlatch_log` fault runs `make prediction` on a clean and on a patched copy of the
 project, each of which builds its own virtual environment first. The `clk_swap_i4`
@@ -155,7 +161,7 @@ Beside the budget of the plan (CPU time):
 | held, 21 corners (not in the plan) | | 9.7 s | 21 |
 | kickback, 21 corners | 4 min | not built yet | |
 | fault: I0 halved reruns offset | 9 min | as offset | 40 |
-| fault: CLK swap reruns decision | 14 min | as decision at 0.9 V | 21 |
+| fault: CLK swap reruns decision | 14 min | now reruns the held bench instead, as held | 21 |
 | fault: A-B short | under 1 min | LVS only | 0 |
 | fault: dropped log, own test | 1 min | the prediction test, about 15 s wall and 30 s of CPU, on a clean and a patched copy | 2 |
 | DRC, LVS and extraction | a few min | 12.5 s on 8 cores | |
