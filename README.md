@@ -142,8 +142,10 @@ plan's rule, 1.1 times the CPU over two, the larger CPU figure gives about 1487 
 Earlier, on the hand sizing, the sign-off run alone took 1314 s on two cores
 (`taskset -c 0,1`, at commit 9ae13f2).
 
-In both runs the `clk_swap_i4` fault was judged on `spec:decision`; it now names
-`spec:held_large` (see Faults).
+In both runs the `clk_swap_i4` fault was judged on `spec:decision`. It now names
+`spec:held_large` (see Faults), and a third run at commit f08a7d0, on 8 cores with PDK
+unset in the environment, took 12.4 minutes and 2702 s of CPU for the whole `.ci/run`,
+355 s for the sign-off run and 150.0 s for its faults, and ended in SIGNOFF PASS.
 
 The `tlatch_log` fault runs `make prediction` on a clean and on a patched copy of the
 project, each of which builds its own virtual environment first. The `clk_swap_i4`
