@@ -123,16 +123,17 @@ def size_table(spec, sizing, residual_v, outcome, layout_run, schematic_run):
              "|---|---|---|---|---|---|---|"]
     offset = outcome.offset or {}
     simulated = {"offset_sigma": offset.get("sigma"), "offset_3sigma": offset.get("bound")}
+    per_corner = {corner.name: predict(spec, sizing, residual_v, corner) for corner in spec.corners}
     for row in spec.rows:
         limit = " ".join(part for part in (
             f"min {row.min:g}" if row.min is not None else "",
             f"max {row.max:g}" if row.max is not None else "") if part) + f" {row.unit}"
         corners = [spec.corners[0]] if row.samples else spec.corners
         for corner in corners:
-            figure = predict(spec, sizing, residual_v, corner).get(row.name)
+            figure = per_corner[corner.name].get(row.name)
             factor = outcome.corrections.get(row.name)
             corrected = figure * factor if figure is not None and factor is not None else None
-            if row.name in refine.FIGURES and row.name != "reset":
+            if row.name in refine.FIGURES:
                 measured = schematic_run.get(row.name, {}).get(corner.name)
                 laid = layout_run.get(row.name, {}).get(corner.name)
             elif row.name in simulated:

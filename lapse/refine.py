@@ -319,7 +319,6 @@ def settle_models(spec, sizing, folder, worker_count=None):
                 width, length, fingers = spec.kit.snap_device(kind, size["w"], shorter[-1], 1)
             for name in _pair(gate):
                 sizing["gates"][name][kind] = {"w": width, "l": length, "nf": fingers}
-    return sizing, spent
 
 
 def _pair(gate):
@@ -372,8 +371,6 @@ class Outcome:
     met: bool
     corrections: dict
     offset: dict | None
-    predicted: dict
-    simulated: dict
     final: dict
 
 
@@ -519,8 +516,7 @@ def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_c
     last = history[-1]
     return Outcome(sizing=last["sizing"], rounds=history, runs=counts["runs"],
                    transients=counts["transients"], evaluations=counts["evaluations"],
-                   met=last["met"], corrections=dict(corrections), offset=last["offset"],
-                   predicted=last["predicted"], simulated=last["simulated"], final=final)
+                   met=last["met"], corrections=dict(corrections), offset=last["offset"], final=final)
 
 
 def _corner_slack(spec, simulated, table, corrections):

@@ -138,14 +138,13 @@ def predict(spec, sizing, corner, residual_v, rows):
     phase figures (ps) that the split must hold: A and C of the later side, and reset."""
     found = {}
     process, temp, vdd = corner.process, corner.temp, corner.vdd
-    if {"delay"} & set(rows):
+    if "delay" in rows:
         found["delay"] = model.timing(sizing, process, temp, vdd, spec.vcm, spec.input_delay,
                                       spec.cload)["delay"] / 1e-12
     if {"decision", "evaluate", "window"} & set(rows):
         decision = model.timing(sizing, process, temp, vdd, spec.vcm, 1e-3, spec.cload)
         found["decision"] = decision["decision"] / 1e-12
-        later = model.race(model.devices(sizing, process, temp), vdd, spec.vcm - 0.5e-3, spec.cload)
-        found["evaluate"] = (later["t_A"] + later["t_C"]) / 1e-12
+        found["evaluate"] = (decision["t_A_later"] + decision["t_C_later"]) / 1e-12
     if {"offset_sigma", "offset_3sigma"} & set(rows):
         try:
             sigma, _ = model.offset_sigma(sizing, process, temp, vdd, spec.vcm, spec.cload, residual_v)
@@ -231,8 +230,7 @@ def objective(problem, sizing, figures=None):
     if figures is None:
         figures = predict(spec, sizing, spec.corner(problem.energy_corner), problem.residual_v,
                           ("energy", "area"))
-    energy = figures["energy"] * problem.correction("energy")
-    return energy / row(spec, "energy").max + figures["area"] / row(spec, "area").max
+    return figures["energy"] / row(spec, "energy").max + figures["area"] / row(spec, "area").max
 
 
 def _to_unit(values):
@@ -325,7 +323,7 @@ class _Evaluator:
         if self.pool is None:
             spec = problem.spec
             results = [predict(spec, sizing, spec.corner(name), residual, rows)
-                       for name, rows, sizing, residual in tasks]
+                       for name, rows, _, residual in tasks]
         else:
             results = list(self.pool.map(_predict_task, tasks))
         held = {task[0]: figures for task, figures in zip(tasks[:-1], results[:-1])}

@@ -2,14 +2,13 @@
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from lapse import refine
 from lapse.kit.sky130 import vth_sigma_v
 
-CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_nmos_input_device():
@@ -35,7 +34,7 @@ def test_bad_input_fails(kind, w, l):
 
 
 # One mismatch draw of 200 equal devices of each size in a single ngspice run, through the
-# kit's continuous models (tests/cases/mismatch_tt.spice). Each device's threshold shift is
+# kit's continuous models with mismatch on, as lapse size draws its samples. Each device's threshold shift is
 # its current's departure from the mean over its own transconductance, so the sigma of the
 # draw is known to about 5%.
 
@@ -47,7 +46,7 @@ DRAW_DEVICES = {"nmos_8_0.5": ("nmos", 8.0, 0.5), "nmos_1_0.15": ("nmos", 1.0, 0
 
 def draw_deck():
     lines = ["Threshold mismatch of single devices, one draw",
-             f".include {CASES / 'mismatch_tt.spice'}", ".option seed=3",
+             refine.MISMATCH_MODELS.format(process="tt"), ".temp 27", ".option seed=3",
              "vdrain drain 0 1.8", "vgate gate 0 0.9", "vsupply vdd 0 1.8",
              "vdrain_p drain_p 0 0", "vgate_p gate_p 0 0.9"]
     for tag, (kind, w, l) in DRAW_DEVICES.items():

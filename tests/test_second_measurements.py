@@ -13,13 +13,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lapse import refine
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = ROOT / "designs/nand2_comparator/nand2_comparator.spice"
 
-# With the committed sizing the sample of seed 2 sits 5.7 mV off, far enough from zero
-# that a factor of 2 or a swapped sign moves it by more than the tolerance. The test
-# fails, and does not pick another seed, once a resize brings it within 3 mV.
+# With LAPSE's sizing the sample of seed 2 sits 6.2 mV off (5.7 mV with the hand sizing),
+# far enough from zero that a factor of 2 or a swapped sign moves it by more than the
+# tolerance. The test fails, and does not pick another seed, once a resize brings it
+# within 3 mV.
 SEED = 2
 
 
@@ -40,7 +43,7 @@ def figure(log, name):
 
 def test_offset_bisection_agrees_with_a_slow_ramp(tmp_path):
     (tmp_path / "models.spice").write_text(
-        (CASES / "mismatch_tt.spice").read_text() + f".option seed={SEED}\n")
+        refine.MISMATCH_MODELS.format(process="tt") + f"\n.temp 27\n.option seed={SEED}\n")
     shutil.copy(NETLIST, tmp_path / "comparator.spice")
 
     bench = (ROOT / "benches/offset.spice").read_text()

@@ -1,17 +1,0 @@
-* Kit models at tt, 27 C, with threshold mismatch drawn per device
-*
-* The combined library's mismatch sections do not load in ngspice 45, so the
-* continuous model files are included one by one, with MC_MM_SWITCH on and process
-* variation off. The sample is set by .option seed, which the test adds after this.
-.param MC_MM_SWITCH=1
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
-.temp 27
