@@ -299,7 +299,8 @@ The same test shifts the threshold of I2's pMOS on A by 20 mV and bisects the of
 ``benches/offset.spice`` at two sizes of I0. The time gain of that device is 0.229 in
 the model against 0.293 in ngspice at the hand sizing's I0 (-22%), and 0.174 against
 0.181 with the first sizing's I0 of 3 / 0.15 um (-4%), ``build/prediction/gains.json``
-of the same run. With the 5 mV step the model gives 0.240 and 0.175.
+of the same run. With the 5 mV step the model gives 0.240 and 0.175 (``make prediction``
+on the hand sizing, 2026-12-25).
 
 Limits of the model
 -------------------
@@ -315,4 +316,4 @@ the model (the test allows 30%). That node is an ideal capacitor, not the column
 MIM cells that the kickback row will be judged on. The area estimate
 (291.2 um2) is within 3% of the drawn block at the hand sizing (284.3 um2 from the
 generator, 285.96 um2 in the sign-off run), and at LAPSE's sizing it gives 206.7 um2
-against 214.6 um2 from the generator (-4%).
+against 214.6 um2 from the generator (-4%, ``make`` of 2026-12-25).

@@ -290,7 +290,7 @@ generator's own Tcl, and no kit cell is used.
 
 With the hand sizing the generator reported a block of 17.94 by 15.85 um (284.3 um2), in
 which the four fingers of each input device stacked as four rows and set the height.
-With LAPSE's sizing it reports 17.66 by 12.15 um (214.6 um2). The generator
+With LAPSE's sizing it reports 17.66 by 12.15 um (214.6 um2, ``make`` of 2026-12-25). The generator
 stops with exit status 1, and leaves no GDS, on a missing or garbled sizing file or on a
 size under the kit minimum (``tests/test_layout.py``).
 

@@ -42,7 +42,7 @@ equal. Both nMOS of a gate share one size, and so do both pMOS.
      - the phases; overlap stays at the spec's 50 ps and reset takes the rest of the 2 ns
 
 The ranges span the sizes at which the model was held against ngspice, from the planning
-point to the hand sizing. A first run with wider ranges (I2's pMOS up to 8 um, the I0
+point to the hand sizing. A first ``lapse size`` run of 2026-12-25 with wider ranges (I2's pMOS up to 8 um, the I0
 pMOS up to 4 um) found a sizing with 0.45 um for I2's nMOS, 5.6 um for its pMOS and
 3.6 um for I6's pMOS, at which the model put the delay at tt at 213 ps against 365 ps in
 ngspice, and at which the corners it called worst were not the ones ngspice found worst.
@@ -77,8 +77,9 @@ first minimises the shortfall alone and then the cost. If the snapped sizing mis
 condition, the solve runs again with that much more slack required. The first solve
 starts from the hand sizing that the block was first signed off with, at the spec's
 phases. From the planning point of the design note (I0 and I1 nMOS 3 / 0.15 um, every
-other device 1 um) COBYLA stalled with the offset sigma about 1.5 mV over its bound,
-although the model holds feasible sizings (I0 and I1 nMOS at 6 / 0.5 um, for one).
+other device 1 um) COBYLA stalled with the offset sigma 1 to 2 mV over its bound in the
+solver runs of 2026-12-25, although the model holds feasible sizings (I0 and I1 nMOS at
+6 / 0.5 um, for one).
 
 Refinement
 ----------
@@ -92,9 +93,10 @@ xschem as in the build.
 1. Before any bench runs, an operating point of every device of the sizing at each
    process and temperature of the locked corners checks that the kit's binned models
    accept the geometry. Some do not. nfet_01v8 at 5.685 / 0.45 um in three fingers stops
-   ngspice at fs, -40 C (a negative Pclm), because the bin is picked by the total width
-   and the parameters by the finger width. A refused device is drawn in one finger fewer
-   until the check passes.
+   ngspice at fs, -40 C with a negative Pclm, while the same width in one or two fingers
+   runs (single-device runs of 2026-12-25). A refused device is drawn in one finger fewer,
+   and at one finger at the next shorter length where the kit's bins meet, until the
+   check passes.
 2. The transient and decision benches run at the two corners the corrected model finds
    worst for delay, decision and reset, and at every corner that missed in an earlier
    round.

@@ -287,9 +287,8 @@ def failing_device(error_text):
 
 def settle_models(spec, sizing, folder, worker_count=None):
     """The sizing with each device the kit's binned models refuse at some corner drawn
-    in fewer, wider fingers. Some geometries land in a bin picked by the total width and
-    then take parameters from the finger width, which gives a negative coefficient (Pclm
-    of nfet_01v8 at fs, -40 C, for 5.685 / 0.45 um in three fingers), and ngspice stops.
+    in fewer, wider fingers. nfet_01v8 at 5.685 / 0.45 um in three fingers gets a negative
+    Pclm at fs, -40 C, and ngspice stops, while the same width in one or two fingers runs.
     Returns the sizing and the runs spent."""
     sizing = copy.deepcopy(sizing)
     spent = 0
