@@ -12,6 +12,9 @@ TOP := nand2_comparator
 SPEC := specs/$(TOP).yaml
 CELLS := nand2_i01 nand2_i23 nand2_i45 nand2_i67
 VIEWS := $(foreach cell,$(CELLS) $(TOP),$(DESIGN)/$(cell).sch $(DESIGN)/$(cell).sym)
+COLUMN := cim_column
+COLUMN_DESIGN := designs/$(COLUMN)
+COLUMN_VIEWS := $(COLUMN_DESIGN)/$(COLUMN).sch $(COLUMN_DESIGN)/$(COLUMN).sym
 
 .PHONY: all venv size schematics netlist views layout test prediction model layout-factor characterise signoff clean
 
@@ -32,33 +35,51 @@ size: venv
 	$(PYTHON) -m lapse.cli size $(SPEC)
 
 # Schematics and symbols from the sizing
-schematics: $(VIEWS)
+schematics: $(VIEWS) $(COLUMN_VIEWS)
 
 $(VIEWS) &: $(DESIGN)/sizing.json lapse/render.py lapse/topology.py lapse/design.py $(wildcard templates/*.j2) $(VENV)/.installed
 	$(PYTHON) -m lapse.render $(DESIGN)/sizing.json
 
+$(COLUMN_VIEWS) &: $(COLUMN_DESIGN)/column.json lapse/render.py lapse/design.py templates/cim_column.sch.j2 templates/block.sym.j2 $(VENV)/.installed
+	$(PYTHON) -m lapse.render --column $(COLUMN_DESIGN)/column.json
+
 # xschem needs its user folder, which an empty HOME lacks. The path comments are
 # dropped so that the netlist does not depend on where the clone sits.
-netlist: build/netlist/$(TOP).spice
+netlist: build/netlist/$(TOP).spice build/netlist/$(COLUMN).spice
 
-build/netlist/$(TOP).spice: $(VIEWS) designs/xschemrc
+define xschem_netlist
 	mkdir -p $(HOME)/.xschem build/xschem
 	xschem --rcfile designs/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1' \
-		-o build/xschem $(DESIGN)/$(TOP).sch
-	test -s build/xschem/$(TOP).spice
+		-o build/xschem $<
+	test -s build/xschem/$(notdir $@)
 	mkdir -p build/netlist
-	sed -e '/^\*\* s[cy][hm]_path:/d' build/xschem/$(TOP).spice > $@
+	sed -e '/^\*\* s[cy][hm]_path:/d' build/xschem/$(notdir $@) > $@
+endef
 
-# Committed copy of the netlist, which sign-off compares with the rebuilt one
-views: build/netlist/$(TOP).spice
+build/netlist/$(TOP).spice: $(DESIGN)/$(TOP).sch $(VIEWS) designs/xschemrc
+	$(xschem_netlist)
+
+build/netlist/$(COLUMN).spice: $(COLUMN_DESIGN)/$(COLUMN).sch $(COLUMN_VIEWS) designs/xschemrc
+	$(xschem_netlist)
+
+# Committed copies of the netlists, which sign-off compares with the rebuilt ones
+views: netlist
 	cp build/netlist/$(TOP).spice $(DESIGN)/$(TOP).spice
+	cp build/netlist/$(COLUMN).spice $(COLUMN_DESIGN)/$(COLUMN).spice
 
 # Magic layout and GDS
-layout: build/layout/$(TOP).gds
+layout: build/layout/$(TOP).gds build/layout/cim_column.gds
 
-build/layout/$(TOP).gds: $(DESIGN)/sizing.json $(wildcard layout/*.tcl)
+build/layout/$(TOP).gds: $(DESIGN)/sizing.json $(filter-out layout/cim_column.tcl,$(wildcard layout/*.tcl))
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(TOP).tcl </dev/null
+	test -s $@
+
+# The comparator's generator empties build/layout, so the column is drawn after it
+build/layout/cim_column.gds: designs/cim_column/column.json layout/cim_column.tcl layout/draw.tcl \
+		| build/layout/$(TOP).gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cim_column.tcl </dev/null
 	test -s $@
 
 test: venv

@@ -8,15 +8,19 @@ from pathlib import Path
 
 import jinja2
 
-from lapse.design import load_sizing
+from lapse.design import load_column, load_sizing
 from lapse.kit import sky130
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 
-BENCHES = ("transient", "decision", "offset", "held", "memory")
+BENCHES = ("transient", "decision", "offset", "held", "memory", "kickback")
+# benches that sign-off runs on the two columns; the others drive the inputs from ideal sources
+COLUMN_BENCHES = ("decision", "offset", "kickback")
 MODELS = f".lib $PDK_ROOT/{sky130.MODEL_LIBRARY} tt"
 NETLIST_INCLUDE = "../designs/nand2_comparator/nand2_comparator.spice"
+COLUMN_FILE = ROOT / "designs/cim_column/column.json"
+COLUMN_INCLUDE = "../designs/cim_column/cim_column.spice"
 VDD = 1.8
 
 # deck parameter, clock key, picoseconds per unit of the key
@@ -112,15 +116,23 @@ def _environment():
 
 
 def render_bench(name, clock, *, models=None, netlist=NETLIST_INCLUDE, vdd=None, temp=None,
-                 options=(), banner=None):
+                 options=(), banner=None, columns=False, column_netlist=COLUMN_INCLUDE,
+                 rows=None):
     """The text of one bench deck.
 
     models replaces the .lib line and may run over several lines. vdd replaces the
     deck's 1.8 V, temp adds a .temp line, and options are extra lines of the options
     section. A banner is placed as a comment on the second line, under the title.
+    With columns, the comparator reads the two columns (the kickback bench always
+    does); rows defaults to the column file's.
     """
     if name not in BENCHES:
         raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
+    columns = columns or name == "kickback"
+    if columns and name not in COLUMN_BENCHES:
+        raise ValueError(f"the {name} bench has no column form")
+    if columns and rows is None:
+        rows = load_column(COLUMN_FILE)["rows"]
     vdd = VDD if vdd is None else vdd
     supply = _number(vdd, "vdd")
     if vdd <= 0:
@@ -136,6 +148,9 @@ def render_bench(name, clock, *, models=None, netlist=NETLIST_INCLUDE, vdd=None,
         vdd=supply,
         temp=None if temp is None else _number(temp, "temp"),
         options=[_line(option, "an option") for option in options],
+        columns=columns,
+        column_netlist=_line(column_netlist, "the column netlist path") if columns else None,
+        rows=rows,
     )
     return _environment().get_template(template_name(name)).render(fields)
 
@@ -149,7 +164,8 @@ def render_benches(clock, out_dir, banner, **settings):
     decks = {}
     for name in BENCHES:
         named = banner.replace("{template}", f"templates/{template_name(name)}")
-        decks[name] = render_bench(name, clock, banner=named, **settings)
+        decks[name] = render_bench(name, clock, banner=named, columns=name in COLUMN_BENCHES,
+                                   **settings)
 
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

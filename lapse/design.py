@@ -86,3 +86,63 @@ def _check_device(device, limits, kit, where):
 
 def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+# Devices that the read-out column may use, with the kit's least W and L (um)
+COLUMN_MODELS = {
+    "nfet_01v8": (0.42, 0.15),
+    "pfet_01v8": (0.42, 0.15),
+    "nfet_01v8_lvt": (0.42, 0.15),
+    "pfet_01v8_lvt": (0.42, 0.35),
+}
+COLUMN_GROUPS = ("row_driver", "switch", "switch_driver")
+
+
+def load_column(path, kit=sky130):
+    path = Path(path)
+    try:
+        column = json.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the column file ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not valid JSON at line {error.lineno}: {error.msg}") from None
+    check_column(column, kit, str(path))
+    return column
+
+
+def check_column(column, kit=sky130, where="column"):
+    if not isinstance(column, dict):
+        raise SizingError(f"{where}: the top level must be an object")
+    for key in ("cell", "rows", "ports", "capacitor") + COLUMN_GROUPS:
+        if key not in column:
+            raise SizingError(f"{where}: missing key '{key}'")
+
+    rows = column["rows"]
+    if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1:
+        raise SizingError(f"{where}: rows must be a whole number of at least 1")
+    expected = ["COL", "VRST", "RST"] + [f"ROW{row}" for row in range(rows)] + ["VDD", "VSS"]
+    if column["ports"] != expected:
+        raise SizingError(f"{where}: ports must be {' '.join(expected)}")
+
+    capacitor = column["capacitor"]
+    if not isinstance(capacitor, dict) or capacitor.get("model") != "cap_mim_m3_1":
+        raise SizingError(f"{where}: the capacitor must be a cap_mim_m3_1")
+    for name in ("w", "l"):
+        value = capacitor.get(name)
+        if not _is_number(value) or kit.grid_steps(value) is None or value < 1.0:
+            raise SizingError(f"{where}: capacitor.{name} must be at least 1 um, on the grid")
+
+    for group in COLUMN_GROUPS:
+        devices = column[group]
+        if not isinstance(devices, dict) or set(devices) != {"nmos", "pmos"}:
+            raise SizingError(f"{where}: {group} must hold exactly an nmos and a pmos")
+        for kind, device in devices.items():
+            label = f"{where}: {group}.{kind}"
+            if not isinstance(device, dict) or set(device) != DEVICE_KEYS | {"model"}:
+                raise SizingError(f"{label}: keys must be exactly model, w, l, nf")
+            model = device["model"]
+            if model not in COLUMN_MODELS or model[0] != kind[0]:
+                raise SizingError(f"{label}: {model!r} is not a {kind} that the column may use")
+            w_min, l_min = COLUMN_MODELS[model]
+            limits = {"w_min_um": w_min, "l_min_um": l_min}
+            _check_device({key: device[key] for key in DEVICE_KEYS}, limits, kit, label)

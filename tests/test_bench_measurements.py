@@ -16,6 +16,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 FAKE = Path(__file__).resolve().parent / "cases/fake_comparator.spice"
+FAKE_COLUMN = Path(__file__).resolve().parent / "cases/fake_column.spice"
 CLOCK = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())["clock"]
 PERIOD_PS = 2000.0
 # The decision bench measures resolve_ps at a common mode it is given, and
@@ -24,23 +25,36 @@ MAIN = {"vcm": 0.9}
 LN2 = math.log(2)
 
 
-def run_bench(tmp_path, bench, deck_params=None, **params):
-    """Run one bench on the stand-in; returns (exit status, figures, log).
+def _set(text, params, where):
+    for name, value in params.items():
+        text, count = re.subn(rf"(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text, count=1)
+        assert count == 1, f"{where} has no parameter {name}"
+    return text
 
-    deck_params sets .param values of the bench, params those of the stand-in.
+
+def run_bench(tmp_path, bench, deck_params=None, column=None, **params):
+    """Run one bench on the stand-ins; returns (exit status, figures, log).
+
+    deck_params sets .param values of the bench, column those of the column's
+    stand-in, and params those of the comparator's.
     """
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    fake = FAKE.read_text()
-    for name, value in params.items():
-        fake, count = re.subn(rf"(\.param .*\b{name}=)\S+", rf"\g<1>{value}", fake, count=1)
-        assert count == 1, f"the stand-in has no parameter {name}"
     tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "fake_comparator.spice").write_text(fake)
-
     deck = (BENCHES / f"{bench}.spice").read_text()
+    # the stand-in's dip starts when the deck's first CLK edge comes
+    lead = re.search(r"^\.param tlead=(\S+)$", deck, flags=re.M)
+    params = {"tlead": lead.group(1), **params} if lead else params
+    (tmp_path / "fake_comparator.spice").write_text(_set(FAKE.read_text(), params, "the stand-in"))
+    (tmp_path / "fake_column.spice").write_text(
+        _set(FAKE_COLUMN.read_text(), column or {}, "the column's stand-in"))
+
     deck, libs = re.subn(r"^\.lib .*\n", "", deck, flags=re.M)
-    deck, includes = re.subn(r"^\.include .*$", ".include fake_comparator.spice", deck, flags=re.M)
+    deck, includes = re.subn(r"^\.include .*/nand2_comparator\.spice$",
+                             ".include fake_comparator.spice", deck, flags=re.M)
+    deck, columns = re.subn(r"^\.include .*/cim_column\.spice$", ".include fake_column.spice",
+                            deck, flags=re.M)
     assert (libs, includes) == (1, 1), "the bench's .lib and .include lines changed"
+    assert columns == (1 if "cim_column\n" in deck else 0), "the column's .include line changed"
     for name, value in (deck_params or {}).items():
         deck, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", deck, flags=re.M)
         assert count == 1, f"the bench has no parameter {name}"

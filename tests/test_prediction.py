@@ -17,6 +17,7 @@ from pathlib import Path
 import pytest
 
 from lapse import model
+from lapse.benches import render_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "designs/nand2_comparator/nand2_comparator.spice"
@@ -193,11 +194,12 @@ def _edit_cell(text, cell, pattern, replacement, count=1):
 def run_offset(folder, netlist):
     folder.mkdir()
     (folder / "comparator.spice").write_text(netlist)
-    bench = (ROOT / "benches/offset.spice").read_text()
-    bench, includes = re.subn(r"^\.include \.\./.*$", ".include comparator.spice", bench, flags=re.M)
-    # a finer search than sign-off's, since the shift moves the offset by a few mV only
+    # the sign-off deck's search on ideal sources, and finer than sign-off's, since the
+    # shift moves the offset by a few mV only
+    clock = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())["clock"]
+    bench = render_bench("offset", clock, netlist="comparator.spice")
     bench, steps = re.subn(r"^\.param nsteps=13$", ".param nsteps=18", bench, flags=re.M)
-    assert (includes, steps) == (1, 1), "the offset bench's include or step count changed"
+    assert steps == 1, "the offset bench's step count changed"
     (folder / "offset.spice").write_text(bench)
     return figures(ngspice(folder, "offset.spice"), ["offset_mV"])["offset_mV"]
 

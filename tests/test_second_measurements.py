@@ -14,10 +14,13 @@ import numpy as np
 import pytest
 
 from lapse import refine
+from lapse.benches import render_bench
+from lapse.design import load_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = ROOT / "designs/nand2_comparator/nand2_comparator.spice"
+CLOCK = load_sizing(ROOT / "designs/nand2_comparator/sizing.json")["clock"]
 
 # With LAPSE's sizing the sample of seed 2 sits 6.2 mV off (5.7 mV with the hand sizing),
 # far enough from zero that a factor of 2 or a swapped sign moves it by more than the
@@ -46,11 +49,9 @@ def test_offset_bisection_agrees_with_a_slow_ramp(tmp_path):
         refine.MISMATCH_MODELS.format(process="tt") + f"\n.temp 27\n.option seed={SEED}\n")
     shutil.copy(NETLIST, tmp_path / "comparator.spice")
 
-    bench = (ROOT / "benches/offset.spice").read_text()
-    bench, libs = re.subn(r"^\.lib .*$", ".include models.spice", bench, flags=re.M)
-    bench, includes = re.subn(r"^\.include \.\./.*$", ".include comparator.spice", bench,
-                              flags=re.M)
-    assert (libs, includes) == (1, 1), "the offset bench's .lib and .include lines changed"
+    # the sign-off deck's search on ideal sources, like the ramp's
+    bench = render_bench("offset", CLOCK, models=".include models.spice",
+                         netlist="comparator.spice")
     (tmp_path / "offset.spice").write_text(bench)
     shutil.copy(CASES / "offset_ramp.spice", tmp_path)
 
@@ -75,10 +76,10 @@ def crossings(time, values, level, rising):
 
 
 def test_decision_time_agrees_with_its_waveform(tmp_path):
-    bench = (ROOT / "benches/decision.spice").read_text()
-    bench, includes = re.subn(r"^\.include \.\./.*$", f".include {NETLIST}", bench, flags=re.M)
+    # the sign-off deck's measurement, on ideal sources
+    bench = render_bench("decision", CLOCK, netlist=str(NETLIST))
     bench, common_modes = re.subn(r"^\.param vcm=0$", ".param vcm=0.9", bench, flags=re.M)
-    assert (includes, common_modes) == (1, 1)
+    assert common_modes == 1
     (tmp_path / "decision.spice").write_text(bench)
     log = ngspice(tmp_path, "decision.spice")
 

@@ -6,6 +6,9 @@
 * include
 {{ models }}
 .include {{ netlist }}
+{% if column_netlist %}
+.include {{ column_netlist }}
+{% endif %}
 {% if temp is not none %}
 .temp {{ temp }}
 {% endif %}

@@ -13,7 +13,13 @@ nand2_comparator decision: time to a correct, held decision at 1 mV beyond the o
 {% block body %}
 * The operating point is the reset state, so the first CLK edge comes tlead after the
 * start and no simulated reset precedes it.
+{% if columns %}
+.param tlead=300p
+* Each column's switch opens topen before CLK rises and closes when CLKN falls.
+.param topen=200p
+{% else %}
 .param tlead=100p
+{% endif %}
 
 * offset search, as in the offset bench
 .param vrange=400m
@@ -40,9 +46,26 @@ Vpattern pattern 0 pwl(0 1 {2*tper+tswap} 1 {2*tper+tswap+tedge} -1 {4*tper+tswa
 + {7*tper+tswap+tedge} 1)
 Binp inp 0 v = v(common) + (v(diff) + v(amplitude)*v(pattern))/2
 Binm inm 0 v = v(common) - (v(diff) + v(amplitude)*v(pattern))/2
+{% if columns %}
+
+* At the decision row's common mode the inputs reach the comparator through the
+* columns, as reset voltages. Without one (Vcm 0.7 and 1.1 V) the links are swapped
+* in the control block, so that the sources drive the inputs directly.
+Vreset rst 0 pulse({vdd} 0 {tlead-topen-tedge/2} {tedge} {tedge} {topen+teval+tover+thold-tedge} {tper})
+Rcolumnp vinp colp 1e-3
+Rcolumnm vinm colm 1e-3
+Rdirectp vinp inp 1e12
+Rdirectm vinm inm 1e12
+
+* DUT first: mismatch is drawn in the order of the instances
+xdut vinp vinm clk clkn outp outm vdd 0 nand2_comparator
+xcolp colp inp rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
+xcolm colm inm rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
+{% else %}
 
 * DUT
 xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+{% endif %}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
 
@@ -91,6 +114,19 @@ while mode lt nmodes
     let vc = modes[$&mode]
   end
   let mode = mode + 1
+{% if columns %}
+  if main eq 1
+    alter rcolumnp = 1e-3
+    alter rcolumnm = 1e-3
+    alter rdirectp = 1e12
+    alter rdirectm = 1e12
+  else
+    alter rcolumnp = 1e12
+    alter rcolumnm = 1e12
+    alter rdirectp = 1e-3
+    alter rdirectm = 1e-3
+  end
+{% endif %}
   alter vcommon dc = $&vc
   alter vamplitude dc = 0
 
@@ -183,7 +219,7 @@ while mode lt nmodes
     tran 5p $&tpattern
     set run = $curplot
     if main eq 1
-      wrdata decision.dat v(clk) v(clkn) v(outp) v(outm)
+      wrdata decision.dat v(clk) v(clkn) v(outp) v(outm){{ " v(vinp) v(vinm)" if columns else "" }}
     end
     setplot const
 
@@ -269,6 +305,15 @@ while mode lt nmodes
 
   if resolve gt resolve_worst
     let resolve_worst = resolve
+  end
+
+  * A common mode that scores the full period already sets the worst, so the next one
+  * is not run.
+  if resolve_worst ge tper
+    if mode lt nmodes
+      echo vcm $&vc scored the full period; the next common mode is not run
+    end
+    break
   end
 end
 

@@ -5,7 +5,13 @@ nand2_comparator offset: input-referred offset of one mismatch sample by bisecti
 {% block body %}
 * The operating point is the reset state, so the first CLK edge comes tlead after the
 * start and no simulated reset precedes it.
+{% if columns %}
+.param tlead=300p
+* Each column's switch opens topen before CLK rises.
+.param topen=200p
+{% else %}
 .param tlead=100p
+{% endif %}
 
 * search range and steps
 * The range is wide on purpose: a sample whose offset lies outside it is an error, never
@@ -22,9 +28,20 @@ Vclock clk 0 pulse(0 {vdd} {tlead-tedge/2} {tedge} {tedge} {teval+tover-tedge} {
 Vclockn clkn 0 pulse(0 {vdd} {tlead+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
 Vinp inp 0 dc {vcm}
 Vinm inm 0 dc {vcm}
+{% if columns %}
+
+* The inputs are the columns' reset voltages.
+Vreset rst 0 pulse({vdd} 0 {tlead-topen-tedge/2} {tedge} {tedge} {topen+teval+tover+thold-tedge} {tper})
+
+* DUT first: mismatch is drawn in the order of the instances
+xdut colp colm clk clkn outp outm vdd 0 nand2_comparator
+xcolp colp inp rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
+xcolm colm inm rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
+{% else %}
 
 * DUT
 xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+{% endif %}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
 

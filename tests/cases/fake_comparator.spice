@@ -15,10 +15,12 @@
 *   stuck    1 keeps OUTP low through the reset
 *   settle   level of the winning output at the end, as a fraction of VDD
 *   reset_rc RC of each output in the reset (s)
+*   kick_up, kick_down  current (A) pushed into VINP while CLK is high, up in cycles that
+*            decide plus and down in the others, a kickback of known charge
 
 .subckt nand2_comparator VINP VINM CLK CLKN OUTP OUTM VDD VSS
 .param voff=0 hyst=0 rc=288.5p rc_minus=288.5p vcm_rc=0 dip=0 tdip=300p invert=0 stuck=0 settle=0
-.param reset_rc=20p
+.param reset_rc=20p kick_up=0 kick_down=0
 .param tlead=100p tper=2n
 
 * decision window: from CLK rising to a little after CLKN falls, as the real block's
@@ -37,6 +39,9 @@ Rlast last VSS 1g
 
 * decision: +1 when VINP wins, so OUTP falls
 Bdecision decision VSS v = ((v(VINP) - v(VINM) - voff - hyst*v(last) > 0) ? 1 : -1)*(invert > 0.5 ? -1 : 1)
+
+* kickback
+Bkick VSS VINP i = v(CLK) > v(VDD)/2 ? (v(decision) > 0 ? kick_up : -kick_down) : 0
 
 * losing output's dip, from CLK rising
 Vdip dipping VSS pulse(0 1 {tlead} 1p 1p {tdip} {tper})

@@ -5,22 +5,24 @@ them through schematic, layout and sign-off. The first block is the eight-NAND2 
 comparator of the ultra-low-voltage comparator paper (Section II of "An ultra-low
 voltage, ultra-low power fully synthesizable comparator built from NAND-2 gates only"),
 used as the read-out of a 16-row charge-domain compute-in-memory column. Its design is
-described in `doc/nand2_comparator.rst`.
+described in `doc/nand2_comparator.rst`, and the column, the second cell of the sign-off,
+in `doc/cim_column.rst`.
 
 ## Getting started
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make          # virtual environment, lapse size, schematics, xschem netlist, Magic layout and GDS
+make          # virtual environment, lapse size, schematics, xschem netlists, Magic layouts and GDS
 make test     # the tests
 ```
 
 `make` starts with `lapse size specs/nand2_comparator.yaml`, which sizes the comparator on
 the equation model, refines the sizing with batches of ngspice runs and writes
-`designs/nand2_comparator/sizing.json`, the schematics, symbols and the five sign-off
+`designs/nand2_comparator/sizing.json`, the schematics, symbols and the six sign-off
 benches, with its report in `build/size/report.md` (`doc/sizing.rst`). It takes about
-five minutes on 8 cores.
+five minutes on 8 cores. The column's schematic and layout come from its hand-written
+`designs/cim_column/column.json`.
 
 `make signoff` then runs the project's sign-off, `signoff run
 signoff/nand2_comparator.toml`. CI (`.ci/run`) does all three and prints the open items.
@@ -63,7 +65,8 @@ yet, which CI prints on every run.
 | `specs/` | the YAML specification of each block |
 | `templates/` | Jinja2 templates of the xschem schematics, symbols and sign-off benches |
 | `designs/nand2_comparator/` | `sizing.json` and the schematics and symbols that `lapse size` writes, the netlist, and the measured terms that the sizing reads (`measured.json`, `layout_factor.json`) |
-| `layout/` | the Magic Tcl layout generator |
+| `designs/cim_column/` | the read-out column's hand-written `column.json`, and the schematic, symbol and netlist written from it |
+| `layout/` | the Magic Tcl layout generators of the comparator and the column |
 | `benches/` | ngspice testbenches that sign-off runs; all but `slope.spice` are written by `lapse size` from `templates/benches/` at the sized clock |
 | `signoff/` | sign-off configuration, the specification's limits, `pending` |
 | `doc/` | design notes, the equation model |
@@ -75,18 +78,26 @@ yet, which CI prints on every run.
 | bench | prints | what it runs |
 |---|---|---|
 | `benches/transient.spice` | `delay_ps`, `energy_fJ` | one decision of each sign at 10 mV from a known reset; the delay is the worse of the two, from CLK rising through VDD/2 to the falling output crossing VDD/2, and the energy is VDD times the charge drawn from VDD and through CLK and CLKN over one decision, the worse sign |
-| `benches/decision.spice` | `resolve_ps`, `reset_level_pct`, or `resolve_vcm_ps` | at the given Vcm (0.9 V for the decision row) the offset by bisection (plus and minus 400 mV, 13 one-decision steps), then eight clocked cycles ++--+--+ at 1 mV beyond it; the worst time from CLK rising until the outputs are on the right sides of VDD/2 and stay there until CLKN falls, the full 2000 ps for a wrong, undecided or lost cycle; and the lowest output when CLK starts to rise. Given no Vcm, as for the vcm_range row, the same at 0.7 and 1.1 V, the worse of the two |
-| `benches/offset.spice` | `offset_mV` | the offset of one mismatch sample by the same bisection; an offset outside plus and minus 400 mV is an error |
+| `benches/decision.spice` | `resolve_ps`, `reset_level_pct`, or `resolve_vcm_ps` | at the given Vcm (0.9 V for the decision row), on the two columns, the offset by bisection (plus and minus 400 mV, 13 one-decision steps), then eight clocked cycles ++--+--+ at 1 mV beyond it; the worst time from CLK rising until the outputs are on the right sides of VDD/2 and stay there until CLKN falls, the full 2000 ps for a wrong, undecided or lost cycle; and the lowest output when CLK starts to rise. Each input is set through its column's reset voltage, and the switches open 200 ps before CLK rises and close when CLKN falls. Given no Vcm, as for the vcm_range row, the same on ideal sources at 0.7 V and then 1.1 V, the worse of the two; once 0.7 V scores the full period, 1.1 V is not run, since it cannot change the figure |
+| `benches/offset.spice` | `offset_mV` | the offset of one mismatch sample by the same bisection on the two columns; an offset outside plus and minus 400 mV is an error |
+| `benches/kickback.spice` | `kickback_mV`, `step_pct` | two decisions at 10 mV, one of each sign, on the two columns; the largest excursion of the compute column from its level 150 ps after its switch opens until CLKN falls. Then the compute column's rows switch one at a time, and each row's step of the column as a percentage of VDD |
 | `benches/memory.spice` | `memory_mV` | offsets bisected right after a decision of each sign, and their difference |
 | `benches/held.spice` | `held_lost` | six decisions on inputs 0.45 and 0.9 V apart, both signs; a cycle is lost unless the outputs are within 10% of the rails just before CLKN falls |
 | `benches/slope.spice` | `delay_*_ps`, `decision_*_ps` | one decision at each of 1, 10 and 100 mV, each after one of the other sign; the delay as in the transient bench, and the decision time until OUTM - OUTP reaches VDD/2. Not a sign-off bench: `tests/test_prediction.py` runs it on the schematic to hold the equation model against ngspice |
 
-Sign-off runs each bench on the extracted netlist: the offset bench on 40 mismatch
+Sign-off runs each bench on the extracted netlists: the offset bench on 40 mismatch
 samples at tt, the memory bench at tt and at ss, 1.62 V, -40 and 125 C, and the others
-at the 21 locked corners. `tests/test_bench_measurements.py` runs the decision, offset and
-memory benches on a behavioural stand-in (`tests/cases/fake_comparator.spice`) whose
-figures follow in closed form from its RC, and `tests/test_second_measurements.py` compares one
-offset with a slow ramp and one decision time with its waveform.
+at the 21 locked corners. The decision, offset and kickback benches read the comparator
+through the two columns (compute column on VINP, reference column on VINM); the
+transient, held and memory benches drive it from ideal sources.
+`tests/test_bench_measurements.py` runs the decision, offset and memory benches on
+behavioural stand-ins (`tests/cases/fake_comparator.spice`, `tests/cases/fake_column.spice`)
+whose figures follow in closed form from their RC, `tests/test_kickback_bench.py` holds the
+kickback bench to a known charge and a known capacitor ratio on the same stand-ins, and
+`tests/test_second_measurements.py` compares one offset with a slow ramp and one
+decision time with its waveform. `tests/test_readout.py` compares the offset on the
+columns with the offset on ideal sources and shows the column_step row missing on a
+column with one capacitor left out.
 
 ## Studies
 
@@ -100,6 +111,7 @@ README that gives its results and the command that made them.
 | `studies/corner_sections` | which device each process section of the kit makes fast or slow, and the current of the input stack at its old and new size |
 | `studies/offset_budget` | how much offset each device's threshold mismatch gives at the input |
 | `studies/generic_optimiser` | what scipy's differential evolution on ngspice at tt reaches with a fixed budget of runs, checked at every locked corner |
+| `studies/crossings` | whether the read-out holds with fast devices and high passives, and slow devices and low passives |
 
 ## Faults
 
