@@ -89,7 +89,9 @@ The rows are stacked at a 3.9 um pitch, row 0 at the bottom, with the inverter b
 its capacitor and the switch and its driver at the top. The capacitor pitch is set by
 the rule that keeps a MIM 1.34 um from another row's metal3. COL runs on a metal4 strap
 over the top plates, away from the row inputs, which leave on metal2 at the left edge.
-The cell is 5.83 by 76.88 um, 448.2 um2, as sign-off measures it.
+The VDD rail is doubled on metal2 and the VSS rail on metal3, and the switch devices and
+the RSTB inverter have well and substrate taps right beside them (see Extraction). The
+cell is 477.4 um2 as sign-off measures it, about 6.1 by 78 um.
 
 Column step
 -----------
@@ -130,3 +132,47 @@ This gives a step of 13.22 / 257.1 = 5.14% of VDD (92.6 mV at 1.8 V) at nominal 
 5.04% at the low cap corner and 5.23% at the high one. The ``column_step`` row of
 ``signoff/nand2_comparator.toml`` holds every row's step between 95% of the low figure
 and 105% of the high one, 4.79 to 5.49% of VDD, at every corner.
+
+At tt the kickback bench measures 5.09 to 5.11% of VDD on the extracted netlists (the
+signoff sim run of commit 675e933), 1% under the hand figure. The step of row 0 is the
+smallest, because its plate sits at the end of the COL strap and couples to it less.
+
+Extraction
+----------
+
+Sign-off extracts the column with capacitance only (``parasitics = "c"``). Its first
+rc netlist read the kickback 8 mV higher than the c netlist, and a run with every supply
+resistor of the rc netlist set to 0.01 ohm showed why: the switch pMOS had no well tap
+of its own, so its body sat kilohms away from VDD. The layout now has a tap ring around
+the switch pMOS, taps beside the switch nMOS and the RSTB inverter, and metal2 and metal3
+straps on the rails. What is left between the two extractions is the row devices' own
+diffusion and contact resistance.
+
+.. list-table:: Kickback bench, rc against c extraction of the column (signoff sim, three corners)
+   :header-rows: 1
+
+   * - corner
+     - kickback_mV, rc
+     - kickback_mV, c
+     - step_pct, rc
+     - step_pct, c
+   * - tt, 27 C, 1.8 V
+     - 20.73
+     - 19.12
+     - 5.087 to 5.113
+     - 5.087 to 5.114
+   * - ff, 125 C, 1.62 V
+     - 20.94
+     - 19.73
+     - 4.904 to 4.935
+     - 4.904 to 4.935
+   * - ss, -40 C, 1.62 V
+     - 15.57
+     - 14.42
+     - 5.229 to 5.252
+     - 5.234 to 5.257
+
+The rc netlist has 1246 resistors, and one core took 168 s for the three runs against
+52 s with c. With rc on every column bench the two-core sign-off would pass the CI
+budget, so we take c and note that it reads the kickback 1.2 to 1.6 mV low. The column
+step, which is what the column's own row holds, is the same in both.

@@ -119,3 +119,30 @@ section "Sign-off figures", unless another run is named.
      - The benches run at 5 ps; delay and energy moved by at most 0.5 ps and 0.4% over
        21 corners, and the held-overlap study gave the same lost cycles as at 1 ps.
      - the two timed sign-off runs in the design note, section "Sign-off figures"
+   * - 12
+     - A floating column on VINP against an ideal VINM moves the offset by about
+       -14 mV, which breaks the offset_3sigma row (second review round, finding 8).
+     - high
+     - VINM is read through a reference column of the same cells, reset and released
+       with the compute column (``doc/cim_column.rst``). The decision, offset and
+       kickback benches read the comparator through both columns. At tt the nominal
+       offset moved from -0.54 mV on ideal sources to -0.63 mV on the columns, and
+       three mismatch samples by 1.17, 0.20 and 0.00 mV (``tests/test_readout.py``,
+       extracted netlists), so the offset bench runs on the columns. The kickback itself
+       stays over its 10 mV stretch limit (9.8 to 20.4 mV over the 21 corners) and belongs to the re-sizing
+       of the input gates.
+     - ``kickback`` and ``column_step`` rows at all 21 corners, ``decision`` row on the
+       columns at all 21 corners, ``offset_sigma`` and ``offset_3sigma`` rows on the
+       columns; ``tests/test_readout.py`` with its listed miss;
+       ``tests/test_kickback_bench.py``
+   * - 13
+     - The CI budget does not hold the column benches and the double-tail (second review
+       round, finding 9).
+     - high
+     - The columns are used only by the decision bench at Vcm 0.9 V, the offset bench
+       and the kickback bench. The column is extracted with capacitance only, which
+       made its benches 3.2 times faster than rc (design note of the column, section
+       "Extraction"). The vcm_range part of the decision bench skips 1.1 V once 0.7 V
+       scores the full period, and the CLK swap fault is judged on held_large. Each
+       column bench was timed on one core before it was committed.
+     - the README's CI-time table, with the two-core sign-off run of TWO_CORE_RUN

@@ -298,11 +298,15 @@ Sign-off figures
 ----------------
 
 The figures below come from ``signoff run signoff/nand2_comparator.toml`` on LAPSE's
-sizing, run in the working tree on 2026-12-25 after ``make`` had rebuilt everything from
-``lapse size``, on the netlist extracted from the layout with resistance and capacitance
-(``build/signoff/nand2_comparator/spec/values.csv`` of that run). DRC, LVS and
-extraction pass and every row is met. In that run the ``tlatch_log`` fault stopped on
-the prediction test's kickback case at the falling CLK edge, which is now a listed miss.
+sizing at commit 675e933, run on two cores on 2026-12-26 (``taskset -c 0,1``), on the
+comparator's netlist extracted with resistance and capacitance and the read-out
+column's extracted with capacitance (``build/signoff/nand2_comparator/spec/values.csv``
+of that run). It ended in SIGNOFF PASS: DRC, LVS and extraction pass for both cells,
+every binding row and the column's own row are met, and the four faults are caught.
+The decision, offset and kickback benches read the comparator through the two columns
+(``doc/cim_column.rst``); the other benches drive it from ideal sources. The decision
+times on ideal sources beside them are from the sign-off run of 2026-12-25 on the same
+comparator layout, before the decision bench moved onto the columns.
 
 .. list-table:: Rows judged once
    :header-rows: 1
@@ -315,12 +319,12 @@ the prediction test's kickback case at the falling CLK edge, which is now a list
      - 216.16 um2
      - 285.96 um2
      - at most 300
-   * - offset_sigma, 40 samples at tt
-     - 4.42 mV
+   * - offset_sigma, 40 samples at tt, on the columns
+     - 4.07 mV (4.42 mV on ideal sources, 2026-12-25)
      - 4.17 mV
      - at most 6
-   * - offset_3sigma, mean minus and plus 3 sigma
-     - -12.92 and 13.58 mV (mean 0.33 mV)
+   * - offset_3sigma, mean minus and plus 3 sigma, on the columns
+     - -12.33 and 12.09 mV (mean -0.12 mV; -12.92 and 13.58 mV on ideal sources)
      - -12.67 and 12.33 mV
      - within 18
    * - memory at tt, ss -40 C 1.62 V, ss 125 C 1.62 V
@@ -328,145 +332,216 @@ the prediction test's kickback case at the falling CLK edge, which is now a list
      - 0.000, 0.012, 0.024 mV
      - at most 0.2
 
-.. list-table:: Extracted netlist at the 21 locked corners, Vcm 0.9 V, 10 fF loads
+.. list-table:: Extracted netlists at the 21 locked corners, Vcm 0.9 V, 10 fF loads
    :header-rows: 1
 
    * - corner
      - delay (ps), at most 600
-     - decision (ps), at most 1000
+     - decision on the columns (ps), at most 1000
+     - decision on ideal sources (ps), 2026-12-25
      - reset (% of VDD), at least 99
      - energy (fJ), stretch 300
      - large decisions lost
+     - kickback (mV), stretch 10
+     - column step (% of VDD), 4.79 to 5.49
    * - tt_27_1v80
      - 343.0
+     - 373.7
      - 445.6
      - 100.00
      - 566.5
      - 0
+     - 19.1
+     - 5.09 to 5.11
    * - tt_m40_1v62
      - 394.0
+     - 411.4
      - 441.3
      - 99.99
      - 440.3
      - 0
+     - 17.9
+     - 5.09 to 5.11
    * - tt_m40_1v98
      - 362.0
+     - 361.0
      - 442.6
      - 100.00
      - 654.3
      - 0
+     - 13.8
+     - 5.09 to 5.12
    * - tt_125_1v62
      - 352.5
+     - 387.3
      - 405.7
-     - 100.00
+     - 99.99
      - 482.6
      - 0
+     - 19.1
+     - 5.08 to 5.10
    * - tt_125_1v98
      - 344.2
+     - 374.8
      - 365.6
      - 100.00
      - 738.4
      - 0
+     - 16.6
+     - 5.09 to 5.12
    * - ss_m40_1v62
      - 488.1
+     - 546.8
      - 559.7
      - 99.93
      - 422.7
      - 0
+     - 14.4
+     - 5.23 to 5.26
    * - ss_m40_1v98
      - 440.8
+     - 473.0
      - 468.0
      - 100.00
      - 620.3
      - 0
+     - 9.8
+     - 5.24 to 5.26
    * - ss_125_1v62
      - 413.8
+     - 431.2
      - 469.3
      - 99.97
      - 464.7
      - 0
+     - 18.3
+     - 5.23 to 5.25
    * - ss_125_1v98
      - 398.0
+     - 450.5
      - 421.9
      - 100.00
      - 699.1
      - 0
+     - 13.3
+     - 5.24 to 5.26
    * - ff_m40_1v62
      - 321.6
+     - 311.9
      - 357.9
      - 100.00
      - 453.4
      - 0
+     - 19.0
+     - 4.91 to 4.94
    * - ff_m40_1v98
      - 302.3
+     - 350.2
      - 373.5
      - 100.00
      - 693.6
      - 0
+     - 19.3
+     - 4.92 to 4.95
    * - ff_125_1v62
      - 304.8
+     - 309.7
      - 345.7
      - 100.00
      - 503.9
      - 0
+     - 19.7
+     - 4.90 to 4.93
    * - ff_125_1v98
      - 299.3
+     - 345.4
      - 368.6
      - 100.00
      - 789.5
      - 0
+     - 19.9
+     - 4.92 to 4.95
    * - sf_m40_1v62
      - 360.0
+     - 619.3
      - 632.0
      - 99.95
      - 450.2
      - 0
+     - 18.8
+     - 5.09 to 5.12
    * - sf_m40_1v98
      - 318.4
+     - 455.0
      - 453.0
      - 100.00
      - 686.4
      - 0
+     - 18.7
+     - 5.10 to 5.12
    * - sf_125_1v62
      - 327.4
+     - 498.9
      - 507.9
      - 99.99
      - 486.1
      - 0
+     - 20.4
+     - 5.08 to 5.11
    * - sf_125_1v98
      - 311.6
+     - 431.6
      - 447.5
      - 100.00
      - 761.3
      - 0
+     - 20.0
+     - 5.09 to 5.12
    * - fs_m40_1v62
      - 439.8
+     - 438.0
      - 517.7
      - 100.00
      - 414.9
      - 0
+     - 16.5
+     - 5.09 to 5.11
    * - fs_m40_1v98
      - 446.9
+     - 372.4
      - 476.7
      - 100.00
      - 612.7
      - 0
+     - 10.3
+     - 5.09 to 5.12
    * - fs_125_1v62
      - 389.1
+     - 471.4
      - 492.0
      - 100.00
      - 467.9
      - 0
+     - 18.0
+     - 5.08 to 5.10
    * - fs_125_1v98
      - 398.7
+     - 329.9
      - 432.8
      - 100.00
      - 716.1
      - 0
+     - 13.5
+     - 5.09 to 5.12
 
 The delay row is met at every corner, with 112 ps to spare at ss, -40 C, 1.62 V
-(488.1 ps), and the decision row with 368 ps to spare at sf, -40 C, 1.62 V (632.0 ps),
-where the output latch regenerates slowest (see Resizing). The fs corners are slow for
+(488.1 ps), and the decision row on the columns with 381 ps to spare at sf, -40 C,
+1.62 V (619.3 ps, against 632.0 ps on ideal sources), where the output latch regenerates
+slowest (see Resizing). The columns make the decision faster at 17 of the 21 corners and
+up to 29 ps slower at the other four (tt, ss and sf at 1.98 V). The switches move both
+columns together by -18 to +71 mV when they open (the kickback bench's release_mV), so
+the race runs at a common mode a little away from 0.9 V. The kickback misses its 10 mV stretch limit at 20 of the 21 corners
+(9.8 to 20.4 mV), and the column step stays between 4.90 and 5.26% of VDD. The fs corners are slow for
 the race because in the kit's fs section the nMOS is the slow device (437.6 against
 475.6 uA at tt for W 1 um, L 0.15 um, from ``make -C studies/corner_sections``). On the
 schematic with the combined library, ``lapse size`` found 221.8 to 340.7 ps of delay and

@@ -6,7 +6,7 @@ comparator. It solves the equation model (``doc/model.rst``) for the gate sizes 
 clock phase split, checks the result against batches of ngspice runs, corrects the model
 where ngspice disagrees and solves again, until every binding row is met at every locked
 corner. It then writes ``designs/nand2_comparator/sizing.json``, the schematics and
-symbols beside it and the five sign-off benches in ``benches/``, each marked as
+symbols beside it and the six sign-off benches in ``benches/``, each marked as
 generated, and prints the sizing table, every row at every locked corner and the count of
 ngspice runs it spent. The same text is kept in ``build/size/report.md``.
 
@@ -88,7 +88,12 @@ Each round of ``lapse/refine.py`` runs ngspice through spicelib, one run folder 
 worker, one ngspice thread per run and as many workers as the process may use cores.
 The decks are the sign-off benches rendered at the corner's process section of the
 kit's combined library, temperature and supply, on the sized schematic netlisted by
-xschem as in the build.
+xschem as in the build. They drive the comparator from ideal sources, where sign-off
+reads the decision and offset benches through the two read-out columns
+(``doc/cim_column.rst``), so the refinement leaves out the kickback of the floating
+column. On the extracted netlists the columns took the decision time from 445.6 to
+373.7 ps at tt and from 632.0 to 619.3 ps at sf, -40 C, 1.62 V, and moved the offset of
+one of three mismatch samples at tt by 1.17 mV.
 
 1. Before any bench runs, an operating point of every device of the sizing at each
    process and temperature of the locked corners checks that the kit's binned models

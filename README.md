@@ -124,62 +124,53 @@ README that gives its results and the command that made them.
 
 ## CI time
 
-`.ci/run` on a clean clone builds everything, which now starts with `lapse size`, runs
-`make test` and the whole `signoff run signoff/nand2_comparator.toml`. On 2026-12-25 it
-was run twice with an empty HOME: at commit db55ec9 on four cores (`taskset -c 0-3 bash
-.ci/run`, with the generic optimiser study running on the other four), and at commit
-32706ad on all eight cores (the same design and benches; later commits changed
-documents, the study and one dead counter). Wall and CPU time of the whole run are from
-`/usr/bin/time`, those of the sign-off run from `time`, and the seconds of each check
-from `build/signoff/nand2_comparator/report.json`. `lapse size` spent 108 ngspice runs
-in each.
+`.ci/run` on a clean clone builds everything, which starts with `lapse size`, runs
+`make test` and the whole `signoff run signoff/nand2_comparator.toml`. Since the read-out
+column joined the sign-off, the sign-off run alone was timed on two cores on 2026-12-26,
+at commit 675e933 (`taskset -c 0,1`, wall and CPU from `/usr/bin/time`, the wall seconds
+of each check from `build/signoff/nand2_comparator/report.json`). It ended in SIGNOFF
+PASS.
 
-| check | 4 cores (s) | 8 cores (s) |
-|---|---|---|
-| drc | 3.3 | 4.3 |
-| lvs | 0.5 | 0.7 |
-| pex | 1.1 | 1.5 |
-| spec (transient, held, decision, offset and memory benches, extracted) | 342.7 | 205.4 |
-| faults (`short_ab`, `i0_halved`, `clk_swap_i4`, `tlatch_log`) | 288.5 | 151.6 |
-| lock, rebuilt, lef, goals | 0.0 | 0.0 |
-| whole sign-off run, wall clock | 632 | 358 |
-| whole sign-off run, CPU (user and system) | 1884 | 1986 |
-| whole `.ci/run`, wall clock | 1010 | 715 |
-| whole `.ci/run`, CPU (user and system) | 2556 | 2703 |
+| check | wall on 2 cores (s) |
+|---|---|
+| drc | 4.2 |
+| lvs | 1.8 |
+| pex | 2.2 |
+| spec (transient, decision, offset, held, memory and kickback benches, extracted) | 922.6 |
+| faults (`short_ab`, `clk_swap_i4`, `tlatch_log`, `i0_halved`) | 594.9 |
+| lock, rebuilt, lef, goals | 0.1 |
+| whole sign-off run, wall clock | 1518 |
+| whole sign-off run, CPU (user and system) | 2596 |
 
-Both runs ended in SIGNOFF PASS. The clean clone has no shared lock folder beside it, so
-its lock check is N/A. The whole of `.ci/run` was not run on two cores this time. By the
-plan's rule, 1.1 times the CPU over two, the larger CPU figure gives about 1487 s
-(25 minutes) on two cores, inside the 60 minutes allowed and the 50-minute target.
-Earlier, on the hand sizing, the sign-off run alone took 1314 s on two cores
-(`taskset -c 0,1`, at commit 9ae13f2).
+CPU_TABLE
 
-In both runs the `clk_swap_i4` fault was judged on `spec:decision`. It now names
-`spec:held_large` (see Faults), and a third run at commit f08a7d0, on 8 cores with PDK
-unset in the environment, took 12.4 minutes and 2702 s of CPU for the whole `.ci/run`,
-355 s for the sign-off run and 150.0 s for its faults, and ended in SIGNOFF PASS.
+The last runs before the column (2026-12-25) took 1884 to 1986 s of CPU for the sign-off
+run and 2556 to 2703 s for the whole `.ci/run`, 715 s of wall time on eight cores.
 
-The `tlatch_log` fault runs `make prediction` on a clean and on a patched copy of the
-project, each of which builds its own virtual environment first. The `clk_swap_i4`
-fault rebuilds with `make schematics netlist layout`, not `make all`, so that it renders
-the patched topology from the committed sizing instead of sizing again.
+Beside the budget of the plan (CPU time), one run alone on one core, extracted:
 
-Beside the budget of the plan (CPU time):
-
-| item of the plan | budget (CPU) | one run alone on one core, extracted, 2026-12-25 | runs |
+| item of the plan | budget (CPU) | one run on one core | runs |
 |---|---|---|---|
-| transient, 21 corners | 4 min | 5.8 s | 21 |
-| decision with the Vcm 0.7 and 1.1 V parts, 21 corners | 14 min | 27 to 29 s at Vcm 0.9 V, 22 s at 0.7 and 1.1 V | 21 + 21 |
-| offset, 40 samples | 9 min | 13.5 s | 40 |
-| memory, 3 corners (not in the plan) | | 71 s | 3 |
-| held, 21 corners (not in the plan) | | 9.7 s | 21 |
-| kickback, 21 corners | 4 min | not built yet | |
+| transient, 21 corners | 4 min | 5.8 s (2026-12-25) | 21 |
+| decision, Vcm 0.9 V on the columns, 21 corners | 14 min with the next line | 26.0 s (27 to 29 s on ideal sources, 2026-12-25) | 21 |
+| decision, vcm_range part on ideal sources | | about 5 s: Vcm 0.7 V scores the full period at its first step, so 1.1 V is not run (22 s for both before) | 21 |
+| offset on the columns, 40 samples | 9 min | 15.6 s (13.5 s on ideal sources) | 40 |
+| kickback with the column step, 21 corners | 4 min | 22.5 s | 21 |
+| memory, 3 corners (not in the plan) | | 71 s (2026-12-25) | 3 |
+| held, 21 corners (not in the plan) | | 9.7 s (2026-12-25) | 21 |
 | fault: I0 halved reruns offset | 9 min | as offset | 40 |
-| fault: CLK swap reruns decision | 14 min | now reruns the held bench instead, as held | 21 |
+| fault: CLK swap reruns held | 14 min | as held | 21 |
 | fault: A-B short | under 1 min | LVS only | 0 |
 | fault: dropped log, own test | 1 min | the prediction test, about 15 s wall and 30 s of CPU, on a clean and a patched copy | 2 |
-| DRC, LVS and extraction | a few min | 12.5 s on 8 cores | |
+| DRC, LVS and extraction of both cells | a few min | 8 s on 2 cores | |
 | `lapse size` in `make` (not in the plan's table) | | the benches on the schematic, about 5 s a run on 8 cores, and operating points of single devices | 86 + 22 |
+
+The column benches were timed at tt on one core (`taskset -c N signoff sim ... --corner
+tt_27_1v80`) before they were committed. With the column extracted with resistance as
+well, the same runs took 54 s (kickback), 74 s (decision at Vcm 0.9 V), 76 s (the
+vcm_range part, the idle columns still in the deck) and 43 s (offset), which would have
+taken the two-core sign-off well past the budget. The column is therefore extracted with
+capacitance only (design note of the column, section "Extraction").
 
 Sign-off runs the decision bench once for the decision row, with Vcm 0.9 V, and once for
 the vcm_range row, with no common mode, because the two rows name different conditions.
@@ -191,5 +182,6 @@ also caps the time step, the transient and held benches of the first sizing took
 on 8 cores and 505 s on 2 (1154 and 991 s of CPU) against 43 and 120 s at 5 ps, and every
 delay stayed within 0.5 ps and every energy within 0.4% (design note "Eight-NAND2
 comparator", section "Sign-off figures"). The bisection steps start from the reset
-operating point with CLK rising 100 ps in, instead of simulating a reset first. And
+operating point with CLK rising 100 ps in (300 ps on the columns, whose switches open
+200 ps before it), instead of simulating a reset first. And
 signoff loads its models in about 0.5 s a run, not the 6.5 s of the combined library.
