@@ -176,3 +176,23 @@ The rc netlist has 1246 resistors, and one core took 168 s for the three runs ag
 52 s with c. With rc on every column bench the two-core sign-off would pass the CI
 budget, so we take c and note that it reads the kickback 1.2 to 1.6 mV low. The column
 step, which is what the column's own row holds, is the same in both.
+
+Sign-off figures
+----------------
+
+In the two-core sign-off run of commit 675e933 (SIGNOFF PASS, figures in the design note
+of the comparator, section "Sign-off figures") the column passed DRC, LVS (52 devices,
+21 ports) and extraction, with 477.4 um2 and 115.1 fF of wiring. Every row's step stayed
+between 4.90% of VDD (ff, 125 C, 1.62 V, low caps) and 5.26% (ss corners, high caps),
+inside the column_step row's 4.79 to 5.49%. A copy of the column netlist without row 5's
+capacitor misses the row at that row's slot (``tests/test_readout.py``, patch
+``tests/faults/column_cap_missing.patch``).
+
+The kickback of the comparator onto the compute column was 9.8 mV at ss, -40 C, 1.98 V
+and 13.3 to 20.4 mV at the other 20 corners, worst at sf, 125 C, 1.62 V, against the
+10 mV stretch limit. At tt it is 19.1 mV, of which the larger part is the fall when CLK
+falls at the end of evaluation. The switch itself moves both columns together by -18 to
++71 mV when it opens, which the measurement leaves out by starting 150 ps later.
+
+Crossings of the cap corner against the device corner are in
+``studies/crossings/README.md``.

@@ -145,4 +145,5 @@ section "Sign-off figures", unless another run is named.
        "Extraction"). The vcm_range part of the decision bench skips 1.1 V once 0.7 V
        scores the full period, and the CLK swap fault is judged on held_large. Each
        column bench was timed on one core before it was committed.
-     - the README's CI-time table, with the two-core sign-off run of TWO_CORE_RUN
+     - the README's CI-time table, with the two-core runs of commits 675e933 (sign-off, 1518 s) and ed3a4e3
+       (whole ``.ci/run`` on a clean clone, 2060 s)

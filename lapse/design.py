@@ -15,16 +15,20 @@ class SizingError(ValueError):
     pass
 
 
-def load_sizing(path, kit=sky130):
-    path = Path(path)
+def _read_json(path, what):
     try:
         text = path.read_text()
     except OSError as error:
-        raise SizingError(f"{path}: cannot read the sizing file ({error.strerror})") from None
+        raise SizingError(f"{path}: cannot read the {what} file ({error.strerror})") from None
     try:
-        sizing = json.loads(text)
+        return json.loads(text)
     except json.JSONDecodeError as error:
         raise SizingError(f"{path}: not valid JSON at line {error.lineno}: {error.msg}") from None
+
+
+def load_sizing(path, kit=sky130):
+    path = Path(path)
+    sizing = _read_json(path, "sizing")
     check_sizing(sizing, kit, str(path))
     return sizing
 
@@ -100,12 +104,7 @@ COLUMN_GROUPS = ("row_driver", "switch", "switch_driver")
 
 def load_column(path, kit=sky130):
     path = Path(path)
-    try:
-        column = json.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read the column file ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not valid JSON at line {error.lineno}: {error.msg}") from None
+    column = _read_json(path, "column")
     check_column(column, kit, str(path))
     return column
 

@@ -143,6 +143,16 @@ def test_worse_common_mode_is_taken_in_both_orders(tmp_path, slope):
     assert figures["resolve_vcm_ps"] == pytest.approx(388.5 * LN2, abs=1.0)
 
 
+def test_common_mode_that_never_decides_ends_the_search(tmp_path):
+    # 2 ns more RC at 0.7 V decides nothing in the window; at 1.1 V this slope would give
+    # a negative RC, so that part must not run.
+    status, figures, log = run_bench(tmp_path, "decision", vcm_rc="-10n")
+    assert status == 0, log
+    assert figures["resolve_vcm_ps"] == pytest.approx(PERIOD_PS)
+    assert "vcm 0.7 scored the full period and the next common mode is not run" in log
+    assert "vcm 1.1" not in log
+
+
 def test_complete_reset_leaves_the_outputs_at_vdd(tmp_path):
     status, figures, log = run_bench(tmp_path, "decision", MAIN)
     assert status == 0, log

@@ -115,12 +115,7 @@ while mode lt nmodes
   end
   let mode = mode + 1
 {% if columns %}
-  if main eq 1
-    alter rcolumnp = 1e-3
-    alter rcolumnm = 1e-3
-    alter rdirectp = 1e12
-    alter rdirectm = 1e12
-  else
+  if main eq 0
     alter rcolumnp = 1e12
     alter rcolumnm = 1e12
     alter rdirectp = 1e-3
@@ -311,7 +306,7 @@ while mode lt nmodes
   * is not run.
   if resolve_worst ge tper
     if mode lt nmodes
-      echo vcm $&vc scored the full period; the next common mode is not run
+      echo vcm $&vc scored the full period and the next common mode is not run
     end
     break
   end

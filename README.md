@@ -142,7 +142,21 @@ PASS.
 | whole sign-off run, wall clock | 1518 |
 | whole sign-off run, CPU (user and system) | 2596 |
 
-CPU_TABLE
+report.json gives no CPU time for each check, so the checks were run again alone on two
+cores each the same day (`signoff run ... --only spec`, and `--only
+drc,lvs,pex,rebuilt,lock`), and the faults are the rest of the whole run:
+
+| check | CPU on 2 cores (s) |
+|---|---|
+| spec, run alone | 1820 |
+| drc, lvs, pex, rebuilt and lock, run alone | 7 |
+| faults, the whole run's 2596 s less the two above | about 770 |
+
+The whole `.ci/run` then ran on a clean clone of commit ed3a4e3 with an empty HOME on
+two cores (`taskset -c 0,1 bash .ci/run`, `/usr/bin/time`), while the runs of the table
+above used four of the other cores for its first half. It took 2060 s (34.3 minutes) of
+wall time and 3380 s of CPU, of which the sign-off run took 1520 s and `make test` 225 s,
+and ended in SIGNOFF PASS, inside the 60 minutes allowed and the 50-minute target.
 
 The last runs before the column (2026-12-25) took 1884 to 1986 s of CPU for the sign-off
 run and 2556 to 2703 s for the whole `.ci/run`, 715 s of wall time on eight cores.
