@@ -77,6 +77,7 @@ build/layout/$(TOP).gds: $(DESIGN)/sizing.json $(filter-out layout/cim_column.tc
 
 # The comparator's generator empties build/layout, so the column is drawn after it
 build/layout/cim_column.gds: designs/cim_column/column.json layout/cim_column.tcl layout/draw.tcl \
+		layout/sizing.tcl \
 		| build/layout/$(TOP).gds
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cim_column.tcl </dev/null

@@ -76,8 +76,8 @@ The switch must settle COL within the reset phase at a common mode of 0.9 V, the
 of the supply, where a transmission gate is at its weakest. With regular-threshold
 devices it barely conducts at ss, -40 C, 1.62 V. The nMOS sees Vgs = 0.72 V against a
 threshold of 0.68 V plus about 0.15 V of body effect, and the pMOS is no better. In
-schematic runs made while choosing the sizes (a 225 fF ideal load, one device pair, no
-comparator), a 4 / 8 um regular-threshold pair settled with a time constant of about
+single-switch ngspice runs of 2026-12-26 on the kit's combined library (a 225 fF ideal
+load, one device pair, no comparator, not kept in the repository), a 4 / 8 um regular-threshold pair settled with a time constant of about
 35 ns at that corner. The lvt pair at 12 / 24 um settled with 230 ps at ss, -40 C,
 1.62 V and 55 ps at tt. The pMOS body stays at VDD, not VRST, so that a column pushed
 above VRST by a compute step cannot forward-bias its well.

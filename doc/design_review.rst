@@ -127,8 +127,8 @@ section "Sign-off figures", unless another run is named.
        with the compute column (``doc/cim_column.rst``). The decision, offset and
        kickback benches read the comparator through both columns. At tt the nominal
        offset moved from -0.54 mV on ideal sources to -0.63 mV on the columns, and
-       three mismatch samples by 1.17, 0.20 and 0.00 mV (``tests/test_readout.py``,
-       extracted netlists), so the offset bench runs on the columns. The kickback itself
+       three mismatch samples by 1.17, 0.20 and 0.00 mV (``tests/test_readout.py``
+       on the extracted netlists, run on 2026-12-26 at commit 675e933), so the offset bench runs on the columns. The kickback itself
        stays over its 10 mV stretch limit (9.8 to 20.4 mV over the 21 corners) and belongs to the re-sizing
        of the input gates.
      - ``kickback`` and ``column_step`` rows at all 21 corners, ``decision`` row on the

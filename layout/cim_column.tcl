@@ -92,7 +92,7 @@ proc column::read {path} {
         if {[catch {dict get $entry model} found] || $found ne $model} {
             error "size file $path: the $group $kind model must be $model"
         }
-        set size [column::device_size $path "$group $kind" $entry]
+        set size [sizing::device $path "$group $kind" $entry]
         dict set size model $model
         dict set sizes $group $kind $size
     }
@@ -109,26 +109,6 @@ proc column::read {path} {
         }
     }
     return $sizes
-}
-
-proc column::device_size {path where entry} {
-    foreach key {w l nf} {
-        if {[catch {dict get $entry $key} value] || ![string is double -strict $value]} {
-            error "size file $path: $where needs a number for \"$key\""
-        }
-        set $key [expr {double($value)}]
-    }
-    if {$nf < 1 || $nf != int($nf)} {
-        error "size file $path: $where nf must be a positive whole number, not $nf"
-    }
-    set nf [expr {int($nf)}]
-    if {$w / $nf < 0.42 - 1e-9} {
-        error "size file $path: $where finger width [format %.4g [expr {$w / $nf}]] um is under 0.42 um"
-    }
-    if {$l < 0.15 - 1e-9} {
-        error "size file $path: $where length $l um is under 0.15 um"
-    }
-    return [dict create w $w l $l nf $nf]
 }
 
 # Geometry helpers
@@ -733,6 +713,7 @@ proc column::main {root} {
 
 if {[catch {
     source [file join $layout_dir draw.tcl]
+    source [file join $layout_dir sizing.tcl]
     column::main $root
 } message]} {
     puts stderr "cim_column layout failed: $message"

@@ -20,33 +20,21 @@ def test_committed_column_is_accepted():
     assert load_column(ROOT / "designs/cim_column/column.json")["rows"] == 16
 
 
-@pytest.mark.parametrize("length, good", [(0.35, True), (0.345, False)])
-def test_lvt_pmos_length_at_its_minimum(length, good):
-    column = edited(lambda column: column["switch"]["pmos"].update(l=length))
+# each minimum, met exactly and missed by one grid step
+@pytest.mark.parametrize("group, kind, size, good, message", [
+    ("switch", "pmos", {"l": 0.35}, True, None),
+    ("switch", "pmos", {"l": 0.345}, False, "under the minimum"),
+    ("row_driver", "nmos", {"w": 0.84, "nf": 2}, True, None),
+    ("row_driver", "nmos", {"w": 0.83, "nf": 2}, False, "minimum width"),
+    ("capacitor", None, {"w": 1.0}, True, None),
+    ("capacitor", None, {"w": 0.995}, False, "capacitor.w"),
+])
+def test_sizes_at_their_minimum(group, kind, size, good, message):
+    column = edited(lambda column: (column[group][kind] if kind else column[group]).update(size))
     if good:
         check_column(column)
     else:
-        with pytest.raises(SizingError, match="under the minimum"):
-            check_column(column)
-
-
-@pytest.mark.parametrize("width, good", [(0.84, True), (0.83, False)])
-def test_finger_width_at_its_minimum(width, good):
-    column = edited(lambda column: column["row_driver"]["nmos"].update(w=width, nf=2))
-    if good:
-        check_column(column)
-    else:
-        with pytest.raises(SizingError, match="minimum width"):
-            check_column(column)
-
-
-@pytest.mark.parametrize("side, good", [(1.0, True), (0.995, False)])
-def test_capacitor_side_at_its_minimum(side, good):
-    column = edited(lambda column: column["capacitor"].update(w=side))
-    if good:
-        check_column(column)
-    else:
-        with pytest.raises(SizingError, match="capacitor.w"):
+        with pytest.raises(SizingError, match=message):
             check_column(column)
 
 

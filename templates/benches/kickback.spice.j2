@@ -59,7 +59,6 @@ Cloadm outm 0 {cload}
 * The control block cannot read .param values, so the ones it needs are copied here.
 .csparam vdd='vdd'
 .csparam tper='tper'
-.csparam topen='topen'
 .csparam tedge='tedge'
 .csparam tfirst='tlead-topen/4'
 .csparam tclose='tlead+twindow'
