@@ -142,8 +142,26 @@ section "Sign-off figures", unless another run is named.
      - The columns are used only by the decision bench at Vcm 0.9 V, the offset bench
        and the kickback bench. The column is extracted with capacitance only, which
        made its benches 3.2 times faster than rc (design note of the column, section
-       "Extraction"). The vcm_range part of the decision bench skips 1.1 V once 0.7 V
-       scores the full period, and the CLK swap fault is judged on held_large. Each
+       "Extraction"). The vcm_range part of the decision bench skips the pattern at
+       1.1 V once 0.7 V scores the full period (it still bisects the offset there for the
+       datasheet), and the CLK swap fault is judged on held_large. Each
        column bench was timed on one core before it was committed.
      - the README's CI-time table, with the two-core runs of commits 675e933 (sign-off, 1518 s) and ed3a4e3
        (whole ``.ci/run`` on a clean clone, 2060 s)
+   * - 14
+     - The extracted comparator has a systematic offset that the symmetric schematic
+       lacks, -0.34 to -2.88 mV at Vcm 0.9 V on the columns and up to -21.1 mV at 1.1 V in
+       the record of the CI run of 2026-12-25, and the metal3 crossings do not explain it (second review
+       round, finding 10).
+     - medium
+     - Found by ``studies/layout_offset``. Most of it is CLK in sign-off's extracted
+       netlist, which hangs 1 fF of CLK's wiring capacitance on I0's side against 3 fF on
+       I1's, where Magic's own extraction of the layout is mirror-symmetric. The rest,
+       -0.05 to -0.34 mV at 0.9 V on Magic's netlist, is the metal3 bridge of OUTM, which
+       a track swap cannot avoid. No layout change was made (design note, section
+       "Systematic offset"). On ideal sources sign-off's netlist gives -0.05 to -1.12 mV at
+       0.9 V, over the 0.5 mV limit at 8 of 21 corners, so the row is pending with a
+       ``tool:`` reason.
+     - ``offset_nominal`` row at all 21 corners (pending); ``tests/test_layout_offset.py``
+       on Magic's netlist at tt and ff, 125 C, 1.62 V; the bench's cases in
+       ``tests/test_bench_measurements.py``

@@ -19,8 +19,8 @@ FAKE = Path(__file__).resolve().parent / "cases/fake_comparator.spice"
 FAKE_COLUMN = Path(__file__).resolve().parent / "cases/fake_column.spice"
 CLOCK = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())["clock"]
 PERIOD_PS = 2000.0
-# The decision bench measures resolve_ps at a common mode it is given, and
-# resolve_vcm_ps at 0.7 and 1.1 V when it is given none.
+# The decision bench measures resolve_ps at a common mode it is given. Given none, it
+# bisects the offset at 0.9, 0.7 and 1.1 V and measures resolve_vcm_ps at 0.7 and 1.1 V.
 MAIN = {"vcm": 0.9}
 LN2 = math.log(2)
 
@@ -143,14 +143,69 @@ def test_worse_common_mode_is_taken_in_both_orders(tmp_path, slope):
     assert figures["resolve_vcm_ps"] == pytest.approx(388.5 * LN2, abs=1.0)
 
 
-def test_common_mode_that_never_decides_ends_the_search(tmp_path):
-    # 2 ns more RC at 0.7 V decides nothing in the window; at 1.1 V this slope would give
-    # a negative RC, so that part must not run.
+def test_common_mode_that_never_decides_skips_the_next_pattern(tmp_path):
+    # 2 ns more RC at 0.7 V decides nothing in the window. At 1.1 V the RC is negative
+    # (-1.7 ns) and drives the winning output up past VDD, so the bisection there finds no
+    # decision at -400 mV either and prints no offset. Only 0.9 V gives one.
     status, figures, log = run_bench(tmp_path, "decision", vcm_rc="-10n")
     assert status == 0, log
     assert figures["resolve_vcm_ps"] == pytest.approx(PERIOD_PS)
-    assert "vcm 0.7 scored the full period and the next common mode is not run" in log
-    assert "vcm 1.1" not in log
+    assert figures["offset_nominal_mV"] == pytest.approx(0.0, abs=0.05)
+    assert "offset_0v7_mV" not in figures
+    assert "offset_1v1_mV" not in figures
+    assert "vcm 0.7: no decision or the wrong one at vdiff -0.4" in log
+    assert "vcm 1.1: no decision or the wrong one at vdiff -0.4" in log
+    assert ("vcm 1.1: the pattern is not run as an earlier common mode scored the full period"
+            in log)
+    assert "vcm 1.1 cycle" not in log
+
+
+@pytest.mark.parametrize("offset_mv", [0.6, -0.6])
+def test_nominal_offset_is_found_with_its_sign(tmp_path, offset_mv):
+    status, figures, log = run_bench(tmp_path, "decision", voff=f"{offset_mv}m")
+    assert status == 0, log
+    assert figures["offset_nominal_mV"] == pytest.approx(offset_mv, abs=0.05)
+
+
+@pytest.mark.parametrize("slope_mv", [25.0, -25.0], ids=["rising", "falling"])
+def test_each_offset_is_bisected_at_its_own_common_mode(tmp_path, slope_mv):
+    # 2 mV at 0.9 V, and 5 mV more or less at either end of the range
+    status, figures, log = run_bench(tmp_path, "decision", voff="2m", voff_vcm=f"{slope_mv}m")
+    assert status == 0, log
+    offset_mv = {vcm: 2.0 + slope_mv * (vcm - 0.9) for vcm in (0.7, 0.9, 1.1)}
+    assert figures["offset_0v7_mV"] == pytest.approx(offset_mv[0.7], abs=0.05)
+    assert figures["offset_nominal_mV"] == pytest.approx(offset_mv[0.9], abs=0.05)
+    assert figures["offset_1v1_mV"] == pytest.approx(offset_mv[1.1], abs=0.05)
+    # each pattern runs 1 mV beyond its own common mode's offset
+    assert figures["resolve_vcm_ps"] == pytest.approx(288.5 * LN2, abs=1.0)
+
+
+def test_comparator_that_never_decides_prints_no_offset(tmp_path):
+    # 100 ns of RC leaves both outputs near VDD when each window closes, so no end of
+    # the range ever decides (invert=1 would decide, only with the wrong sign).
+    status, figures, log = run_bench(tmp_path, "decision", rc="100n", rc_minus="100n")
+    assert status == 0, log
+    assert "offset_nominal_mV" not in figures
+    assert "offset_0v7_mV" not in figures
+    assert "offset_1v1_mV" not in figures
+    for vcm in ("0.9", "0.7", "1.1"):
+        assert f"vcm {vcm}: no decision or the wrong one at vdiff -0.4" in log
+    assert figures["resolve_vcm_ps"] == pytest.approx(PERIOD_PS)
+
+
+def test_offset_at_1v1_is_printed_after_0v7_scores_the_period(tmp_path):
+    # RC of 1488.5, 888.5 and 288.5 ps at 0.7, 0.9 and 1.1 V. At 0.7 V the winner crosses
+    # VDD/2 only 1032 ps after CLK rises, when the window has closed.
+    status, figures, log = run_bench(tmp_path, "decision", voff="3m", rc="888.5p",
+                                     rc_minus="888.5p", vcm_rc="-3n")
+    assert status == 0, log
+    assert "vcm 0.7: no decision or the wrong one at vdiff -0.4" in log
+    assert figures["resolve_vcm_ps"] == pytest.approx(PERIOD_PS)
+    assert ("vcm 1.1: the pattern is not run as an earlier common mode scored the full period"
+            in log)
+    assert figures["offset_1v1_mV"] == pytest.approx(3.0, abs=0.05)
+    assert figures["offset_nominal_mV"] == pytest.approx(3.0, abs=0.05)
+    assert "offset_0v7_mV" not in figures
 
 
 def test_complete_reset_leaves_the_outputs_at_vdd(tmp_path):

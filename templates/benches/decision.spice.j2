@@ -4,10 +4,11 @@ nand2_comparator decision: time to a correct, held decision at 1 mV beyond the o
 {% endblock %}
 {% block parameters %}
 .param cload=10f
-* Sign-off gives vcm = 0.9 V for the decision row and no vcm for the vcm_range row, and
-* runs this deck once for each. So a run with a common mode measures resolve_ps there,
-* and a run without one (vcm = 0) measures resolve_vcm_ps at 0.7 and 1.1 V, and neither
-* repeats the other's work.
+* Sign-off gives vcm = 0.9 V for the decision row and no vcm for the vcm_range and
+* offset_nominal rows, and runs this deck once for each. So a run with a common mode
+* measures resolve_ps there on the columns, and a run without one (vcm = 0) works on
+* ideal sources: the nominal offset at 0.9, 0.7 and 1.1 V, and resolve_vcm_ps at 0.7 and
+* 1.1 V. Neither repeats the other's work.
 .param vcm=0
 {% endblock %}
 {% block body %}
@@ -98,8 +99,9 @@ let tpattern = tlead + (ncycles - 1)*tper + twindow + 20e-12
 let resolve_worst = 0
 let reset_level = vdd
 let main = 0
-compose modes values 0.7 1.1
-let nmodes = 2
+compose modes values 0.9 0.7 1.1
+compose patterns values 0 1 1
+let nmodes = 3
 if vcm gt 0
   let main = 1
   let nmodes = 1
@@ -110,8 +112,10 @@ while mode lt nmodes
   setplot const
   if main eq 1
     let vc = vcm
+    let pattern = 1
   else
     let vc = modes[$&mode]
+    let pattern = patterns[$&mode]
   end
   let mode = mode + 1
 {% if columns %}
@@ -203,12 +207,47 @@ while mode lt nmodes
     let step = step + 1
   end
 
-  * eight clocked cycles, 1 mV beyond the offset in the sign of the pattern
-  let resolve = tper
   if found eq 1
     let offset = (low + high)/2
     let offset_mv = offset/1e-3
     echo vcm $&vc offset_mV $&offset_mv
+  end
+
+  * The nominal offset on ideal sources, at 0.9 V for its row and at the ends of the
+  * common mode range for the datasheet. A common mode with no offset prints none, and
+  * the row then fails on a missing figure.
+  if main eq 0
+    if found eq 1
+      if vc lt 0.8
+        let offset_0v7_mV = offset_mv
+        echo offset_0v7_mV = $&offset_0v7_mV
+      end
+      if vc gt 1.0
+        let offset_1v1_mV = offset_mv
+        echo offset_1v1_mV = $&offset_1v1_mV
+      end
+      if vc gt 0.8 and vc lt 1.0
+        let offset_nominal_mV = offset_mv
+        echo offset_nominal_mV = $&offset_nominal_mV
+      end
+    end
+  end
+
+  * A common mode that scores the full period already sets the worst, so the pattern of
+  * the next one is not run; its offset still is.
+  if resolve_worst ge tper
+    if pattern eq 1
+      echo vcm $&vc: the pattern is not run as an earlier common mode scored the full period
+    end
+    let pattern = 0
+  end
+
+  * eight clocked cycles, 1 mV beyond the offset in the sign of the pattern
+  let resolve = tper
+  if pattern eq 0
+    let resolve = 0
+  end
+  if found eq 1 and pattern eq 1
     alter vdiff dc = $&offset
     alter vamplitude dc = $&vbeyond
     tran 5p $&tpattern
@@ -300,15 +339,6 @@ while mode lt nmodes
 
   if resolve gt resolve_worst
     let resolve_worst = resolve
-  end
-
-  * A common mode that scores the full period already sets the worst, so the next one
-  * is not run.
-  if resolve_worst ge tper
-    if mode lt nmodes
-      echo vcm $&vc scored the full period and the next common mode is not run
-    end
-    break
   end
 end
 

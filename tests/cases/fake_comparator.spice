@@ -4,6 +4,7 @@
 * output moves toward its target through one RC, so that an output crosses VDD/2 at
 * 0.693 RC after CLK rises. The parameters below are set per test case by sed:
 *   voff     offset (V)
+*   voff_vcm offset added per volt of common mode above 0.9 V (V/V)
 *   hyst     extra offset in the sign of the last decision (V), a memory to be found
 *   rc       RC of each output (s)
 *   rc_minus RC of each output in cycles that decide minus (s)
@@ -19,8 +20,8 @@
 *            decide plus and down in the others, a kickback of known charge
 
 .subckt nand2_comparator VINP VINM CLK CLKN OUTP OUTM VDD VSS
-.param voff=0 hyst=0 rc=288.5p rc_minus=288.5p vcm_rc=0 dip=0 tdip=300p invert=0 stuck=0 settle=0
-.param reset_rc=20p kick_up=0 kick_down=0
+.param voff=0 voff_vcm=0 hyst=0 rc=288.5p rc_minus=288.5p vcm_rc=0 dip=0 tdip=300p
+.param invert=0 stuck=0 settle=0 reset_rc=20p kick_up=0 kick_down=0
 .param tlead=100p tper=2n
 
 * decision window: from CLK rising to a little after CLKN falls, as the real block's
@@ -38,7 +39,8 @@ Clast last VSS 1p
 Rlast last VSS 1g
 
 * decision: +1 when VINP wins, so OUTP falls
-Bdecision decision VSS v = ((v(VINP) - v(VINM) - voff - hyst*v(last) > 0) ? 1 : -1)*(invert > 0.5 ? -1 : 1)
+Bdecision decision VSS v = ((v(VINP) - v(VINM) - voff - hyst*v(last)
++ - voff_vcm*((v(VINP) + v(VINM))/2 - 0.9) > 0) ? 1 : -1)*(invert > 0.5 ? -1 : 1)
 
 * kickback
 Bkick VSS VINP i = v(CLK) > v(VDD)/2 ? (v(decision) > 0 ? kick_up : -kick_down) : 0

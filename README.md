@@ -38,6 +38,14 @@ make layout-factor  # extracted over schematic figures, from the last sign-off r
 make characterise   # the device constants from single-device ngspice runs, about 2 minutes
 ```
 
+The sizing solve is chaotic in the last bits of numpy's vector kernels, and numpy picks
+those kernels by the host's CPU: on 2026-12-26 the same `lapse size` gave three different
+sizings with its AVX-512, AVX2 and SSE4.2 kernels. `lapse` therefore sets
+`NPY_DISABLE_CPU_FEATURES` to leave out the AVX-512 kernels before numpy is loaded, unless
+the caller has set it, so that an AVX2 host and an AVX-512 host write the same committed
+sizing. A host without AVX2 would size differently, and CI's check that `lapse size`
+rewrites the committed files unchanged would fail there.
+
 `make layout-factor` rewrites `designs/nand2_comparator/layout_factor.json`, which
 `lapse size` reads, so the next `make` may size differently. The committed file comes
 from the sign-off run of the hand sizing.
@@ -78,7 +86,7 @@ yet, which CI prints on every run.
 | bench | prints | what it runs |
 |---|---|---|
 | `benches/transient.spice` | `delay_ps`, `energy_fJ` | one decision of each sign at 10 mV from a known reset; the delay is the worse of the two, from CLK rising through VDD/2 to the falling output crossing VDD/2, and the energy is VDD times the charge drawn from VDD and through CLK and CLKN over one decision, the worse sign |
-| `benches/decision.spice` | `resolve_ps`, `reset_level_pct`, or `resolve_vcm_ps` | at the given Vcm (0.9 V for the decision row), on the two columns, the offset by bisection (plus and minus 400 mV, 13 one-decision steps), then eight clocked cycles ++--+--+ at 1 mV beyond it; the worst time from CLK rising until the outputs are on the right sides of VDD/2 and stay there until CLKN falls, the full 2000 ps for a wrong, undecided or lost cycle; and the lowest output when CLK starts to rise. Each input is set through its column's reset voltage, and the switches open 200 ps before CLK rises and close when CLKN falls. Given no Vcm, as for the vcm_range row, the same on ideal sources at 0.7 V and then 1.1 V, the worse of the two; once 0.7 V scores the full period, 1.1 V is not run, since it cannot change the figure |
+| `benches/decision.spice` | `resolve_ps`, `reset_level_pct`, or `offset_nominal_mV`, `offset_1v1_mV` and `resolve_vcm_ps` | at the given Vcm (0.9 V for the decision row), on the two columns, the offset by bisection (plus and minus 400 mV, 13 one-decision steps), then eight clocked cycles ++--+--+ at 1 mV beyond it; the worst time from CLK rising until the outputs are on the right sides of VDD/2 and stay there until CLKN falls, the full 2000 ps for a wrong, undecided or lost cycle; and the lowest output when CLK starts to rise. Each input is set through its column's reset voltage, and the switches open 200 ps before CLK rises and close when CLKN falls. Given no Vcm, as for the offset_nominal and vcm_range rows, on ideal sources: the offset by the same bisection at 0.9, 0.7 and 1.1 V, printed as `offset_nominal_mV`, `offset_0v7_mV` and `offset_1v1_mV` (none where no offset is found, which is the case at 0.7 V), then the eight cycles at 0.7 V and at 1.1 V, the worse of the two; once 0.7 V scores the full period, the cycles at 1.1 V are not run, since they cannot change the figure |
 | `benches/offset.spice` | `offset_mV` | the offset of one mismatch sample by the same bisection on the two columns; an offset outside plus and minus 400 mV is an error |
 | `benches/kickback.spice` | `kickback_mV`, `step_pct` | two decisions at 10 mV, one of each sign, on the two columns; the largest excursion of the compute column from its level 150 ps after its switch opens until CLKN falls. Then the compute column's rows switch one at a time, and each row's step of the column as a percentage of VDD |
 | `benches/memory.spice` | `memory_mV` | offsets bisected right after a decision of each sign, and their difference |
@@ -97,7 +105,11 @@ kickback bench to a known charge and a known capacitor ratio on the same stand-i
 `tests/test_second_measurements.py` compares one offset with a slow ramp and one
 decision time with its waveform. `tests/test_readout.py` compares the offset on the
 columns with the offset on ideal sources and shows the column_step row missing on a
-column with one capacitor left out.
+column with one capacitor left out. `tests/test_layout_offset.py` bisects the nominal
+offset on Magic's own RC extraction of the layout at tt and at ff, 125 C, 1.62 V, and holds
+it to the offset_nominal row's 0.5 mV. It stands in for that row, which sign-off's
+extracted netlist misses for a reason of its own (`signoff/pending`,
+`studies/layout_offset`).
 
 ## Studies
 
@@ -112,6 +124,7 @@ README that gives its results and the command that made them.
 | `studies/offset_budget` | how much offset each device's threshold mismatch gives at the input |
 | `studies/generic_optimiser` | what scipy's differential evolution on ngspice at tt reaches with a fixed budget of runs, checked at every locked corner |
 | `studies/crossings` | whether the read-out holds with fast devices and high passives, and slow devices and low passives |
+| `studies/layout_offset` | where the systematic offset of the extracted comparator comes from, one piece of the netlist made symmetric at a time |
 
 ## Faults
 
