@@ -283,7 +283,8 @@ generator's own Tcl, and no kit cell is used.
   so VINP and VINM, A and B, C and D see mirrored wiring. The nets run on eight metal2
   tracks over the nMOS rows. E and F, and OUTP and OUTM, cross from one half to the
   other, so each pair swaps tracks in the middle, one net of the pair over a short metal3
-  bridge. That bridge is the one break in the mirror symmetry.
+  bridge. That bridge is the one break in the mirror symmetry, and a track swap cannot
+  avoid it (see Systematic offset).
 * VDD and VSS are metal1 rails over tap rows along the top and the bottom. The eight
   ports are labelled in the top cell: the supplies on their metal1 rails, the signals on
   metal2.
@@ -293,6 +294,76 @@ which the four fingers of each input device stacked as four rows and set the hei
 With LAPSE's sizing it reports 17.66 by 12.15 um (214.6 um2, ``make`` of 2026-12-25). The generator
 stops with exit status 1, and leaves no GDS, on a missing or garbled sizing file or on a
 size under the kit minimum (``tests/test_layout.py``).
+
+Systematic offset
+-----------------
+
+The schematic balances at 0 mV, but sign-off's extracted netlist has a nominal offset on
+ideal sources of -0.05 to -1.12 mV at Vcm 0.9 V and -2.1 to -7.8 mV at 1.1 V over the 21
+locked corners, always negative, and worst at the hot 1.62 V corners where the race has
+the least gain. The study in ``studies/layout_offset`` (``make -C
+studies/layout_offset``) takes the extracted netlist apart one piece at a time. It found
+two causes.
+
+* Most of it is CLK in sign-off's netlist. The layout gives each clock gate of I0 and I1
+  the same 405 to 727 ohm of poly, contact and li, and Magic's own RC extraction of it is
+  mirror-symmetric. Sign-off's netlist folds the branch node of CLK on I0's side into its
+  neighbours and hangs CLK's 4 fF of wiring capacitance in four equal pieces, one on I0's
+  side and three on I1's, so the clock reaches I1 about 0.8 ps after I0. Shorting CLK's
+  wiring resistors took the offset at tt from -0.54 to -0.15 mV at 0.9 V and from -3.56
+  to -0.83 mV at 1.1 V.
+* The rest is the metal3 bridge of OUTM, which gives OUTM 0.07 fF more than OUTP, mostly
+  to E, VINP and VINM in the middle of the block. On Magic's own netlist it leaves -0.05
+  to -0.34 mV at 0.9 V and -0.44 to -1.51 mV at 1.1 V. Mirroring maps OUTP onto OUTM, so
+  a crossing on the centre line cannot be mirror-symmetric, and crossings away from it
+  come in mirror pairs that undo the swap. One crossing at the centre is the best a
+  track swap can do, and we keep it.
+
+No layout change came out of the study. The first cause lies in the netlist that
+sign-off builds and not in the drawing, and the second has no symmetric form.
+
+The own row ``offset_nominal`` holds the nominal offset at 0.9 V within plus and minus
+0.5 mV at every corner. The decision bench bisects it on ideal sources in the run that it
+makes for the vcm_range row, and prints it at 0.7 V (where nothing decides, so no figure)
+and 1.1 V as well. Magic's own extraction meets the limit at all 21 corners with 0.16 mV to
+spare. Sign-off's netlist misses it at 8 corners, so the row stands in
+``signoff/pending`` with a ``tool:`` reason, and ``tests/test_layout_offset.py`` holds
+Magic's netlist to the limit at tt and at ff, 125 C, 1.62 V in its place.
+
+.. list-table:: 200 mismatch samples at tt, seed 7251
+   :header-rows: 1
+
+   * - run
+     - mean (mV)
+     - sigma (mV)
+     - mean minus and plus 3 sigma (mV)
+   * - the draw made before the study, as the LAPSE architecture gives it (section
+       "Layout"), with ``signoff sim signoff/nand2_comparator.toml offset --samples 200
+       --seed 7251``
+     - -1.4
+     - 4.32
+     - -14.4 and 11.6
+   * - the same command on 2026-12-26, offset bench on the columns
+     - -0.63
+     - 4.41
+     - -13.86 and 12.60
+   * - the same seed on ideal sources (a scratch configuration with the offset bench
+       written without the columns, 2026-12-26, not kept in the repository)
+     - -0.47
+     - 4.76
+     - -14.76 and 13.82
+   * - the same seed on Magic's own RC netlist, on the columns (``make -C
+       studies/layout_offset draw``, 2026-12-26)
+     - -0.15
+     - 4.55
+     - -13.79 and 13.49
+
+The architecture gives the first draw's mean and sigma only, and the bounds in its line
+are worked out from them. It does not name the layout that the draw ran on, and neither
+of today's draws of sign-off's netlist comes back to its mean, so that difference is not
+explained. The three draws of today run on the layout that the sign-off figures below
+come from. On Magic's own netlist the mean is 0.48 mV nearer zero than on sign-off's,
+close to the 0.39 mV that the study puts on sign-off's CLK at tt.
 
 Sign-off figures
 ----------------

@@ -18,6 +18,8 @@ from lapse.benches import ROOT
 STUDY = ROOT / "studies/layout_offset"
 sys.path.insert(0, str(STUDY))
 
+import symmetry  # noqa: E402
+import table  # noqa: E402
 import variants  # noqa: E402
 
 VARIANT = "magic_rc_test"
@@ -118,3 +120,64 @@ def test_magic_netlist_with_other_ports_is_an_error(tmp_path):
     path.write_text(".subckt flat label0x label1x\n.ends\n")
     with pytest.raises(variants.NetlistError, match="no .subckt flat"):
         variants.magic_netlist(path)
+
+
+
+def mirror_pair(tmp_path, left_ad="1", right_ad="1"):
+    text = NETLIST.replace("{a}", "2e-15").replace("{b}", "2e-15")
+    text = text.replace("X0 a CLK__label2xt0 VSS VSS sky130_fd_pr__nfet_01v8 ad=1",
+                        f"X0 a CLK__label2xt0 VSS VSS sky130_fd_pr__nfet_01v8 ad={left_ad}")
+    text = text.replace("X1 b CLK__label2xt1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1",
+                        f"X1 b CLK__label2xt1 VSS VSS sky130_fd_pr__nfet_01v8 ad={right_ad}")
+    return symmetry.parse(variants.read_lines(write(tmp_path, text=text)))
+
+
+def test_mirror_devices_alike_are_reported_as_such(tmp_path):
+    devices = mirror_pair(tmp_path)[0]
+    assert symmetry.device_report(devices) == [
+        "every device has a mirror image of the same size and diffusion figures"]
+
+
+@pytest.mark.parametrize("left, right", [("1", "2"), ("2", "1")])
+def test_unequal_diffusion_figures_are_reported_in_both_orders(tmp_path, left, right):
+    devices = mirror_pair(tmp_path, left, right)[0]
+    assert any("diffusion figures differ" in line for line in symmetry.device_report(devices))
+
+
+@pytest.mark.parametrize("a, b", [("2e-15", "4e-15"), ("4e-15", "2e-15")])
+def test_unequal_mirror_capacitors_are_reported_once(tmp_path, a, b):
+    caps = symmetry.parse(variants.read_lines(write(tmp_path, a, b)))[1]
+    assert symmetry.cap_report(caps) == [
+        f"VSS-a {float(a) * 1e15:.4f} fF against VSS-b {float(b) * 1e15:.4f} fF"]
+
+
+def test_capacitance_on_each_piece_of_clk(tmp_path):
+    _, _, node_caps, resistors, terminals = symmetry.parse(variants.read_lines(write(tmp_path)))
+    assert symmetry.node_report("CLK", node_caps, resistors, terminals) == [
+        "CLK 0.000 fF", "CLK__label2xt0 1.000 fF X0.g", "CLK__label2xt1 0.000 fF X1.g"]
+
+
+def run_log(folder, corner, text):
+    path = folder / "variant/sim/spec/decision" / f"{corner}_cload_10f/run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_table_reads_both_offsets(tmp_path, capsys):
+    run_log(tmp_path, "tt_27_1v80", "offset_nominal_mV = -0.537\noffset_1v1_mV = -3.56\n")
+    table.main(["table.py", str(tmp_path), "tt_27_1v80", "variant"])
+    assert capsys.readouterr().out.splitlines()[-1] == "| variant | -0.54 | -3.56 |"
+
+
+@pytest.mark.parametrize("text", ["offset_nominal_mV = -0.5\n",
+                                  "offset_nominal_mV = -0.5\noffset_nominal_mV = -0.4\noffset_1v1_mV = 1\n"],
+                         ids=["missing", "twice"])
+def test_table_refuses_a_log_without_exactly_one_figure(tmp_path, text):
+    run_log(tmp_path, "tt_27_1v80", text)
+    with pytest.raises(SystemExit, match="not once"):
+        table.main(["table.py", str(tmp_path), "tt_27_1v80", "variant"])
+
+
+def test_table_refuses_a_missing_log(tmp_path):
+    with pytest.raises(SystemExit, match="missing"):
+        table.main(["table.py", str(tmp_path), "tt_27_1v80", "variant"])

@@ -3,7 +3,8 @@
 # Extracts the built layout with signoff, writes each variant of the extracted netlist
 # with variants.py, bisects its offset on ideal sources with the decision bench through
 # signoff sim at CORNERS, and tabulates the offsets at 0.9 and 1.1 V. `make corners`
-# runs Magic's own extraction at all 21 locked corners.
+# runs Magic's own extraction at all 21 locked corners, and `make draw` 200 mismatch
+# samples of it at tt with the seed of the design note's draw.
 
 ROOT := ../..
 OUT := build/studies/layout_offset
@@ -14,7 +15,7 @@ CORNERS := tt_27_1v80,ff_125_1v62
 VARIANTS := as_extracted clk_wiring_r_shorted clkn_wiring_r_shorted wiring_r_shorted \
 	lumped_ef_mirrored lumped_out_mirrored lumped_caps_mirrored magic_rc
 
-.PHONY: all corners clean
+.PHONY: all corners draw clean
 .DELETE_ON_ERROR:
 
 all: $(ROOT)/$(OUT)/results.md $(ROOT)/$(OUT)/symmetry.md
@@ -41,7 +42,14 @@ $(ROOT)/$(OUT)/symmetry.md: $(ROOT)/$(EXTRACTED) symmetry.py
 
 corners: $(ROOT)/$(OUT)/magic_rc/nand2_comparator.spice
 	cd $(ROOT) && signoff sim studies/layout_offset/study.toml decision -D variant=magic_rc \
-		--out $(OUT)/magic_rc/corners | tee $(OUT)/magic_rc/corners.log
+		--out $(OUT)/magic_rc/corners > $(OUT)/magic_rc/corners.log
+	cat $(ROOT)/$(OUT)/magic_rc/corners.log
+
+draw: $(ROOT)/$(OUT)/magic_rc/nand2_comparator.spice
+	cd $(ROOT) && signoff sim studies/layout_offset/study.toml offset -D variant=magic_rc \
+		--corner tt_27_1v80 --samples 200 --seed 7251 --out $(OUT)/magic_rc/draw \
+		> $(OUT)/magic_rc/draw.log
+	cat $(ROOT)/$(OUT)/magic_rc/draw.log
 
 clean:
 	rm -rf $(ROOT)/$(OUT)
