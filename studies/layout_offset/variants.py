@@ -13,16 +13,9 @@ MIRROR.update({right: left for left, right in list(MIRROR.items())})
 PORTS = "VINP VINM CLK CLKN OUTP OUTM VDD VSS".split()
 ALL = "*"
 
-VARIANTS = {
-    "as_extracted": "sign-off's netlist as it is",
-    "clk_wiring_r_shorted": "the wiring resistors of CLK shorted",
-    "clkn_wiring_r_shorted": "the wiring resistors of CLKN shorted",
-    "wiring_r_shorted": "every wiring resistor shorted",
-    "lumped_ef_mirrored": "every wiring resistor shorted, and each capacitor on E or F set to the mean of itself and its mirror image",
-    "lumped_out_mirrored": "every wiring resistor shorted, and each capacitor on OUTP or OUTM set to the mean of itself and its mirror image",
-    "lumped_caps_mirrored": "every wiring resistor shorted, and each capacitor set to the mean of itself and its mirror image",
-    "magic_rc": "Magic's own resistance and capacitance extraction of the same layout, before sign-off builds its netlist",
-}
+# in the order of the study's table; the README says what each one changes
+VARIANTS = ("as_extracted", "clk_wiring_r_shorted", "clkn_wiring_r_shorted", "wiring_r_shorted",
+            "lumped_ef_mirrored", "lumped_out_mirrored", "lumped_caps_mirrored", "magic_rc")
 
 
 class NetlistError(Exception):
@@ -144,7 +137,7 @@ def variant(name, extracted, magic_rc):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("variant", choices=sorted(VARIANTS))
+    parser.add_argument("variant", choices=VARIANTS)
     parser.add_argument("extracted", help="sign-off's extracted netlist of the comparator")
     parser.add_argument("magic_rc", help="Magic's own RC netlist from the same extraction")
     parser.add_argument("out")

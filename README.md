@@ -171,6 +171,18 @@ above used four of the other cores for its first half. It took 2060 s (34.3 minu
 wall time and 3380 s of CPU, of which the sign-off run took 1520 s and `make test` 225 s,
 and ended in SIGNOFF PASS, inside the 60 minutes allowed and the 50-minute target.
 
+The offset_nominal row (2026-12-26) adds two bisections of 13 one-decision steps to the
+run that the decision bench makes for the vcm_range row at each corner (0.9 and 1.1 V),
+and `tests/test_layout_offset.py` adds one `signoff sim` of two runs. The whole
+`.ci/run` on a clean clone of commit d162ec4 took 814 s of wall time and 3253 s of CPU
+on eight cores, of which the sign-off run took 484 s and 2557 s, and ended in SIGNOFF
+OPEN on the pending offset_nominal row. It was not timed on two cores. At the ratio of
+wall time to half the CPU time of the two-core run of ed3a4e3 (2060 s against 3380 s, 1.22)
+the whole `.ci/run` would take about 1980 s (33 minutes) on two cores. The clean-clone
+run of 6f9c54a, before the row, took 3835 s of CPU on the eight cores of another machine,
+so CPU seconds of different machines do not compare one to one, and a slower two-core
+machine takes longer in proportion.
+
 The last runs before the column (2026-12-25) took 1884 to 1986 s of CPU for the sign-off
 run and 2556 to 2703 s for the whole `.ci/run`, 715 s of wall time on eight cores.
 
@@ -200,9 +212,10 @@ taken the two-core sign-off well past the budget. The column is therefore extrac
 capacitance only (design note of the column, section "Extraction").
 
 Sign-off runs the decision bench once for the decision row, with Vcm 0.9 V, and once for
-the vcm_range row, with no common mode, because the two rows name different conditions.
-The bench therefore measures at the common mode it is given, and at 0.7 and 1.1 V only
-when it is given none, so that the two runs share no work.
+the vcm_range and offset_nominal rows, with no common mode, because the rows name different
+conditions. The bench therefore measures on the columns at the common mode it is given,
+and on ideal sources at 0.9, 0.7 and 1.1 V only when it is given none, so that the two
+runs share no work.
 
 Three choices keep the benches cheap. They run at a 5 ps step: at 1 ps, which in ngspice
 also caps the time step, the transient and held benches of the first sizing took 165 s
