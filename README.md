@@ -39,8 +39,9 @@ make characterise   # the device constants from single-device ngspice runs, abou
 ```
 
 The sizing solve is chaotic in the last bits of numpy's vector kernels, and numpy picks
-those kernels by the host's CPU: on 2026-12-26 the same `lapse size` gave three different
-sizings with its AVX-512, AVX2 and SSE4.2 kernels. `lapse` therefore sets
+those kernels by the host's CPU: on 2026-12-26 the first model solve of `lapse size` came
+out at three different sizings with numpy's AVX-512, AVX2 and SSE4.2 kernels on one
+AVX-512 host, and only the AVX2 kernels gave the committed one. `lapse` therefore sets
 `NPY_DISABLE_CPU_FEATURES` to leave out the AVX-512 kernels before numpy is loaded, unless
 the caller has set it, so that an AVX2 host and an AVX-512 host write the same committed
 sizing. A host without AVX2 would size differently, and CI's check that `lapse size`
