@@ -352,8 +352,9 @@ Magic's netlist to the limit at tt and at ff, 125 C, 1.62 V in its place.
      - -0.47
      - 4.76
      - -14.76 and 13.82
-   * - the same seed on Magic's own RC netlist, on the columns (``make -C
-       studies/layout_offset draw``, 2026-12-26)
+   * - the same seed on Magic's own RC netlist, on the columns (the ``signoff sim``
+       command of ``make -C studies/layout_offset draw``, run on 2026-12-26 before that
+       target was written)
      - -0.15
      - 4.55
      - -13.79 and 13.49

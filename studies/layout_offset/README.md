@@ -64,8 +64,9 @@ There are two causes.
    evaluation, so their bridge does not matter). OUTM climbs onto metal3 where the pair
    swaps tracks, and carries 0.07 fF more than OUTP, mostly to E, VINP and VINM near
    the middle of the block. This part is real, and Magic's own extraction shows it:
-   -0.05 to -0.34 mV at 0.9 V and -0.44 to -1.51 mV at 1.1 V over the 21 corners (`make
-   corners`).
+   -0.05 to -0.34 mV at 0.9 V and -0.44 to -1.51 mV at 1.1 V over the 21 corners (the
+   `signoff sim` command of `make corners`, run on 2026-12-26 before that target was
+   written).
 
 The bridge cannot be drawn away. Mirroring maps OUTP onto OUTM, so a crossing on the
 centre line would have to put each net over the other, and crossings off the centre come
