@@ -17,7 +17,7 @@ def parse(lines):
         kind = fields[0][0].upper()
         if kind == "X":
             sizes = {key: float(value) for key, value in (item.split("=") for item in fields[6:])}
-            devices.append((fields[0], fields[5], [net_of(node) for node in fields[1:5]], sizes))
+            devices.append((fields[5], [net_of(node) for node in fields[1:5]], sizes))
             for role, node in zip("dgsb", fields[1:5]):
                 terminals[node].append(f"{fields[0]}.{role}")
         elif kind == "C":
@@ -34,7 +34,7 @@ def device_report(devices):
     """Devices grouped by model, gate net, diffusion nets and size, each against the group
     of its mirror image, with their diffusion figures"""
     groups = collections.defaultdict(list)
-    for name, model, (drain, gate, source, _), sizes in devices:
+    for model, (drain, gate, source, _), sizes in devices:
         key = (model, gate, frozenset((drain, source)), sizes["w"], sizes["l"])
         groups[key].append(tuple(sorted((sizes["ad"], sizes["pd"], sizes["as"], sizes["ps"]))))
     lines = []

@@ -63,9 +63,7 @@ def short_wiring(lines, nets):
         kind = fields[0][0].upper()
         count = 4 if kind == "X" else 2
         fields[1:1 + count] = [join(node) for node in fields[1:1 + count]]
-        if kind == "R" and fields[1] == fields[2]:
-            continue
-        if kind == "C" and fields[1] == fields[2]:
+        if kind != "X" and fields[1] == fields[2]:
             continue
         out.append(" ".join(fields))
     return out
