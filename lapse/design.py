@@ -3,6 +3,7 @@
 import json
 from pathlib import Path
 
+from lapse import topology
 from lapse.kit import sky130
 
 GATES = [f"I{index}" for index in range(8)]
@@ -57,18 +58,25 @@ def check_sizing(sizing, kit=sky130, where="sizing"):
     if sorted(gates) != GATES:
         raise SizingError(f"{where}: gates must be exactly {', '.join(GATES)}")
     for gate in GATES:
-        for kind in ("nmos", "pmos"):
-            device = gates[gate].get(kind)
+        keys = topology.device_keys(gate)
+        if not isinstance(gates[gate], dict):
+            raise SizingError(f"{where}: {gate} must be an object")
+        for key, (kind, _) in keys.items():
+            device = gates[gate].get(key)
             if device is None:
-                raise SizingError(f"{where}: {gate} has no {kind}")
-            _check_device(device, kit.DEVICES[kind], kit, f"{where}: {gate}.{kind}")
+                raise SizingError(f"{where}: {gate} has no {key}")
+            _check_device(device, kit.DEVICES[kind], kit, f"{where}: {gate}.{key}")
+        extra = set(gates[gate]) - set(keys)
+        if extra:
+            raise SizingError(f"{where}: {gate} has no device named {', '.join(sorted(extra))}; "
+                              f"its entries are {', '.join(keys)}")
     for first, second in PAIRS:
         if gates[first] != gates[second]:
             raise SizingError(f"{where}: {first} and {second} must be sized equal")
 
 
 def _check_device(device, limits, kit, where):
-    if set(device) != DEVICE_KEYS:
+    if not isinstance(device, dict) or set(device) != DEVICE_KEYS:
         raise SizingError(f"{where}: keys must be exactly w, l, nf")
     width, length, fingers = device["w"], device["l"], device["nf"]
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:

@@ -45,13 +45,16 @@ def _pins(ports, kinds, top):
 
 
 def cell_schematic(cell, gate, banner):
-    nmos, pmos = gate["nmos"], gate["pmos"]
     # name, symbol, origin, size, pin nets
     placement = [
-        ("MP1", "pfet_01v8", (0, -120), pmos, {"G": "a", "D": "y", "S": "vdd", "B": "vdd"}),
-        ("MP2", "pfet_01v8", (140, -120), pmos, {"G": "b", "D": "y", "S": "vdd", "B": "vdd"}),
-        ("MN1", "nfet_01v8", (0, 40), nmos, {"G": "a", "D": "y", "S": "mid", "B": "vss"}),
-        ("MN2", "nfet_01v8", (0, 160), nmos, {"G": "b", "D": "mid", "S": "vss", "B": "vss"}),
+        ("MP1", "pfet_01v8", (0, -120), topology.pin_size(gate, "pmos", "a"),
+         {"G": "a", "D": "y", "S": "vdd", "B": "vdd"}),
+        ("MP2", "pfet_01v8", (140, -120), topology.pin_size(gate, "pmos", "b"),
+         {"G": "b", "D": "y", "S": "vdd", "B": "vdd"}),
+        ("MN1", "nfet_01v8", (0, 40), topology.pin_size(gate, "nmos", "a"),
+         {"G": "a", "D": "y", "S": "mid", "B": "vss"}),
+        ("MN2", "nfet_01v8", (0, 160), topology.pin_size(gate, "nmos", "b"),
+         {"G": "b", "D": "mid", "S": "vss", "B": "vss"}),
     ]
     devices, stubs = [], []
     for name, symbol, (x, y), size, nets in placement:

@@ -2,10 +2,16 @@
 
 package require json
 
-namespace eval sizing {}
+namespace eval sizing {
+    # I0 and I1 size their four devices apart, the other gates one nMOS and one pMOS each
+    variable split_gates {I0 I1}
+    variable split_devices {nmos_clk nmos_in pmos_clk pmos_in}
+}
 
-# Read every gate's nmos and pmos entry, in um, checked for sense
+# Read every gate's device entries, in um, checked for sense
 proc sizing::read {path} {
+    variable split_gates
+    variable split_devices
     if {![file readable $path]} {
         error "sizing file $path is missing or unreadable"
     }
@@ -21,11 +27,23 @@ proc sizing::read {path} {
 
     set sizes [dict create]
     foreach gate {I0 I1 I2 I3 I4 I5 I6 I7} {
-        foreach kind {nmos pmos} {
+        set kinds [expr {$gate in $split_gates ? $split_devices : {nmos pmos}}]
+        foreach kind $kinds {
             if {[catch {dict get $gates $gate $kind} entry]} {
                 error "sizing file $path has no $gate $kind entry"
             }
             dict set sizes $gate $kind [sizing::device $path "$gate $kind" $entry]
+        }
+    }
+
+    # Both halves of the input pair need the same rows, because their input
+    # rows meet at the centre line, where the two sides' sources share one
+    # diffusion.
+    foreach kind $split_devices {
+        set left [dict get $sizes I0 $kind nf]
+        set right [dict get $sizes I1 $kind nf]
+        if {$left != $right} {
+            error "sizing file $path: I0 and I1 need the same $kind finger count, not $left and $right"
         }
     }
     return $sizes

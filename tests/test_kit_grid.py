@@ -78,10 +78,11 @@ def test_bad_device_is_rejected(kind, w, l, nf):
 def test_snapped_devices_pass_the_sizing_check():
     sizing = json.loads(SIZING.read_text())
     for gate, device in sizing["gates"].items():
-        for kind in ("nmos", "pmos"):
-            w, l, nf = snap_device(kind, device[kind]["w"] * 1.0137, device[kind]["l"] * 1.013,
-                                   device[kind]["nf"])
-            device[kind] = {"w": w, "l": l, "nf": nf}
+        for key in device:
+            kind = key.split("_")[0]
+            w, l, nf = snap_device(kind, device[key]["w"] * 1.0137, device[key]["l"] * 1.013,
+                                   device[key]["nf"])
+            device[key] = {"w": w, "l": l, "nf": nf}
     check_sizing(sizing)
 
 
@@ -90,16 +91,16 @@ def test_snapping_one_side_of_a_pair_leaves_it_unequal(snapped, other):
     """I0 and I1 are 8 um in 4 fingers in the hand sizing. A new width of 8.013 um snapped
     for one side only (8.02 um) is still rejected; 8.001 um snaps back to 8 um."""
     sizing = json.loads(HAND.read_text())
-    assert sizing["gates"][other]["nmos"] == {"w": 8.0, "l": 0.5, "nf": 4}
+    assert sizing["gates"][other]["nmos_in"] == {"w": 8.0, "l": 0.5, "nf": 4}
 
     unequal = copy.deepcopy(sizing)
     w, l, nf = snap_device("nmos", 8.013, 0.5, 4)
-    unequal["gates"][snapped]["nmos"] = {"w": w, "l": l, "nf": nf}
+    unequal["gates"][snapped]["nmos_in"] = {"w": w, "l": l, "nf": nf}
     with pytest.raises(SizingError, match="I0 and I1 must be sized equal"):
         check_sizing(unequal)
 
     w, l, nf = snap_device("nmos", 8.001, 0.5, 4)
-    sizing["gates"][snapped]["nmos"] = {"w": w, "l": l, "nf": nf}
+    sizing["gates"][snapped]["nmos_in"] = {"w": w, "l": l, "nf": nf}
     check_sizing(sizing)
 
 

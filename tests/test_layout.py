@@ -3,7 +3,8 @@
 Each case copies layout/ and one sizing file into a fresh root, runs the
 generator there as `make layout` does, and expects exit status 1, the reason
 on stderr and no GDS. One case with the committed sizing shows that the same
-harness does build a GDS.
+harness does build a GDS, and one extraction of the input pair shows each of
+its four devices at its own size.
 """
 import json
 import os
@@ -41,6 +42,13 @@ def _edited(changes):
     return json.dumps(sizing, indent=2)
 
 
+def _pair_sized(devices):
+    sizing = json.loads(SIZING.read_text())
+    for gate in ("I0", "I1"):
+        sizing["gates"][gate] = json.loads(json.dumps(devices))
+    return sizing
+
+
 def test_committed_sizing_builds_a_gds(tmp_path):
     result, gds = _run_generator(tmp_path, SIZING.read_text())
     assert result.returncode == 0, result.stderr
@@ -71,8 +79,8 @@ def test_unreadable_sizing_fails(tmp_path, text, reason):
     "changes, reason",
     [
         ({("I2", "nmos", "w"): 0.415, ("I3", "nmos", "w"): 0.415}, r"I2 nmos finger width 0\.415 um is under 0\.42"),
-        ({("I0", "nmos", "w"): 0.835, ("I0", "nmos", "nf"): 2, ("I1", "nmos", "w"): 0.835,
-          ("I1", "nmos", "nf"): 2}, r"I0 nmos finger width 0\.4175 um is under 0\.42"),
+        ({("I0", "nmos_in", "w"): 0.835, ("I0", "nmos_in", "nf"): 2, ("I1", "nmos_in", "w"): 0.835,
+          ("I1", "nmos_in", "nf"): 2}, r"I0 nmos_in finger width 0\.4175 um is under 0\.42"),
         ({("I6", "pmos", "l"): 0.145, ("I7", "pmos", "l"): 0.145}, r"I6 pmos length 0\.145 um is under 0\.15"),
         ({("I4", "nmos", "nf"): 1.5, ("I5", "nmos", "nf"): 1.5}, r"I4 nmos nf must be a positive whole number"),
         ({("I2", "pmos", "w"): "wide", ("I3", "pmos", "w"): "wide"}, r'I2 pmos needs a number for "w"'),
@@ -84,3 +92,85 @@ def test_size_past_a_limit_fails(tmp_path, changes, reason):
     assert result.returncode == 1
     assert re.search(reason, result.stderr), result.stderr
     assert not gds.exists()
+
+
+# The input pair's four devices: each entry is read and checked on its own, and
+# I0 and I1 must agree on finger counts because their input rows meet at x = 0.
+TRIAL = {"nmos_clk": {"w": 1.0, "l": 0.15, "nf": 1}, "nmos_in": {"w": 5.18, "l": 0.43, "nf": 2},
+         "pmos_clk": {"w": 0.955, "l": 0.15, "nf": 1}, "pmos_in": {"w": 0.42, "l": 2.0, "nf": 1}}
+
+
+# each edit is (gate, device, key, value); no key replaces the entry, no value drops it
+def _pair_case(edits):
+    sizing = _pair_sized(TRIAL)
+    for gate, device, key, value in edits:
+        entries = sizing["gates"][gate]
+        if key is None and value is None:
+            del entries[device]
+        elif key is None:
+            entries[device] = value
+        else:
+            entries[device][key] = value
+    return json.dumps(sizing, indent=2)
+
+
+@pytest.mark.parametrize(
+    "edits, reason",
+    [
+        ([("I0", "nmos_clk", None, None)], r"has no I0 nmos_clk entry"),
+        ([("I1", "pmos_in", "l", "2.0um")], r'I1 pmos_in needs a number for "l"'),
+        ([("I0", "nmos_clk", None, 0.42)], r'I0 nmos_clk needs a number for "w"'),
+        ([(gate, "pmos_clk", key, value) for gate in ("I0", "I1") for key, value in (("w", 0.835), ("nf", 2))],
+         r"I0 pmos_clk finger width 0\.4175 um is under 0\.42"),
+        ([("I1", "nmos_in", "w", 10.36), ("I1", "nmos_in", "nf", 4)],
+         r"I0 and I1 need the same nmos_in finger count, not 2 and 4"),
+    ],
+    ids=["no_clock_nmos", "garbled_l", "garbled_entry", "pmos_finger_w", "unequal_fingers"],
+)
+def test_pair_entry_refused(tmp_path, edits, reason):
+    result, gds = _run_generator(tmp_path, _pair_case(edits))
+    assert result.returncode == 1
+    assert re.search(reason, result.stderr), result.stderr
+    assert not gds.exists()
+
+
+EXTRACT = """\
+load nand2_i01
+extract all
+ext2spice hierarchy off
+ext2spice -o pair.spice
+quit -noprompt
+"""
+
+
+def test_pair_devices_keep_their_own_sizes(tmp_path):
+    result, gds = _run_generator(tmp_path, _pair_case([]))
+    assert result.returncode == 0, result.stderr
+    out = tmp_path / "build/layout"
+    (out / "extract.tcl").write_text(EXTRACT)
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "extract.tcl"],
+                   cwd=out, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+                   check=True)
+
+    # gate nets of the fingers of each model and size; a device line reads
+    # name, drain, gate, source, bulk, model, then its sizes
+    gates = {}
+    for line in (out / "pair.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and "fet_01v8" in line:
+            sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
+            key = (fields[5], round(float(sizes["w"]), 3), round(float(sizes["l"]), 3))
+            gates.setdefault(key, []).append(fields[2])
+
+    # a finger for each row of each device on both sides, at W over nf and L
+    nets = {}
+    for device, entry in TRIAL.items():
+        model = "sky130_fd_pr__" + ("nfet_01v8" if device.startswith("n") else "pfet_01v8")
+        key = (model, round(entry["w"] / entry["nf"], 3), entry["l"])
+        assert len(gates.get(key, [])) == 2 * entry["nf"], (device, gates)
+        nets[device] = set(gates[key])
+    assert sum(len(found) for found in gates.values()) == 2 * sum(entry["nf"] for entry in TRIAL.values())
+
+    # the nMOS and pMOS of each input share a gate, and the two sides do not
+    assert len(nets["nmos_in"]) == 2 and nets["nmos_in"] == nets["pmos_in"]
+    assert len(nets["nmos_clk"]) == 2 and nets["nmos_clk"] == nets["pmos_clk"]

@@ -44,7 +44,7 @@ def test_total_is_the_root_sum_of_squares(tmp_path):
     result = run_budget(tmp_path)
     assert result.returncode == 0, result.stderr
     gates = json.loads(SIZING.read_text())["gates"]
-    input_part = 19.0 / 20.0 * vth_sigma_v("nmos", gates["I0"]["nmos"]["w"], gates["I0"]["nmos"]["l"]) * 1e3
+    input_part = 19.0 / 20.0 * vth_sigma_v("nmos", gates["I0"]["nmos_in"]["w"], gates["I0"]["nmos_in"]["l"]) * 1e3
     pmos_part = 6.0 / 20.0 * vth_sigma_v("pmos", gates["I2"]["pmos"]["w"], gates["I2"]["pmos"]["l"]) * 1e3
     expected = math.sqrt(input_part ** 2 + 2 * pmos_part ** 2)
     assert total_of(result.stdout) == pytest.approx(expected, abs=0.01)

@@ -45,10 +45,11 @@ def test_render_reports_a_bad_file_and_exits_nonzero(tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("first,second", [("I0", "I1"), ("I1", "I0"), ("I6", "I7"), ("I7", "I6")])
-def test_unequal_pair_is_rejected_either_way(sizing, first, second):
-    sizing["gates"][first]["nmos"]["w"] = 2.0
-    sizing["gates"][second]["nmos"]["w"] = 3.0
+@pytest.mark.parametrize("first,second,key", [("I0", "I1", "nmos_in"), ("I1", "I0", "pmos_clk"),
+                                              ("I6", "I7", "nmos"), ("I7", "I6", "nmos")])
+def test_unequal_pair_is_rejected_either_way(sizing, first, second, key):
+    sizing["gates"][first][key]["w"] = 2.0
+    sizing["gates"][second][key]["w"] = 3.0
     with pytest.raises(SizingError, match=f"{min(first, second)} and {max(first, second)} must be sized equal"):
         check_sizing(sizing)
 
@@ -79,10 +80,11 @@ def test_length_at_minimum_passes_and_just_under_fails(sizing, kind):
         check_sizing(sizing)
 
 
-def test_finger_under_minimum_is_rejected(sizing):
-    _set_both(sizing, ("I0", "I1"), "nmos", w=0.84, nf=2)
+@pytest.mark.parametrize("key", ["nmos_clk", "nmos_in"])
+def test_finger_under_minimum_is_rejected(sizing, key):
+    _set_both(sizing, ("I0", "I1"), key, w=0.84, nf=2)
     check_sizing(copy.deepcopy(sizing))
-    _set_both(sizing, ("I0", "I1"), "nmos", w=0.83, nf=2)
+    _set_both(sizing, ("I0", "I1"), key, w=0.83, nf=2)
     with pytest.raises(SizingError, match="finger of 0.415 um is under the minimum"):
         check_sizing(sizing)
 
@@ -109,22 +111,73 @@ def test_missing_gate_and_missing_key_are_named(sizing):
         check_sizing(broken)
 
 
+@pytest.mark.parametrize("key", ["nmos_clk", "nmos_in", "pmos_clk", "pmos_in"])
+def test_input_gate_without_one_of_its_devices_is_named(sizing, key):
+    for gate in ("I0", "I1"):
+        del sizing["gates"][gate][key]
+    with pytest.raises(SizingError, match=f"I0 has no {key}"):
+        check_sizing(sizing)
+
+
+def test_input_gate_in_the_shared_form_is_rejected(sizing):
+    for gate in ("I0", "I1"):
+        sizing["gates"][gate] = copy.deepcopy(sizing["gates"]["I2"])
+    with pytest.raises(SizingError, match="I0 has no nmos_clk"):
+        check_sizing(sizing)
+
+
+def test_split_entry_on_another_gate_is_rejected(sizing):
+    for gate in ("I4", "I5"):
+        sizing["gates"][gate]["nmos_in"] = copy.deepcopy(sizing["gates"][gate]["nmos"])
+    with pytest.raises(SizingError, match="I4 has no device named nmos_in"):
+        check_sizing(sizing)
+
+
+@pytest.mark.parametrize("value", [3.0, None, [1, 2]])
+def test_device_that_is_not_an_object_is_rejected(sizing, value):
+    for gate in ("I0", "I1"):
+        sizing["gates"][gate]["pmos_in"] = value
+    with pytest.raises(SizingError):
+        check_sizing(sizing)
+
+
 def test_clock_phases_must_fill_the_period(sizing):
     sizing["clock"]["reset_ns"] = round(sizing["clock"]["reset_ns"] - 0.05, 3)
     with pytest.raises(SizingError, match="add up to 1.95 ns, not the period of 2 ns"):
         check_sizing(sizing)
 
 
+def _drawn(cell, name):
+    """W, L and nf of one device of a rendered cell schematic."""
+    block = cell.split(f"{{name={name}\n", 1)[1].split("}", 1)[0]
+    values = dict(line.split("=", 1) for line in block.splitlines() if line[:2] in ("L=", "W=", "nf"))
+    return {"w": float(values["W"]), "l": float(values["L"]), "nf": int(values["nf"])}
+
+
 def test_rendered_netlist_follows_the_topology(tmp_path):
     render.render(SIZING, tmp_path)
     text = (tmp_path / "nand2_comparator.sch").read_text()
     assert "{name=xI3}" in text
-    cell = (tmp_path / "nand2_i01.sch").read_text()
-    gate = json.loads(SIZING.read_text())["gates"]["I0"]
+    cell = (tmp_path / "nand2_i23.sch").read_text()
+    gate = json.loads(SIZING.read_text())["gates"]["I2"]
     for kind in ("nmos", "pmos"):
         device = gate[kind]
         expected = f"L={device['l']:g}\nW={device['w']:g}\nnf={device['nf']}\n"
-        assert cell.count(expected) == 2, f"{kind} of I0 is not drawn twice as {expected!r}"
+        assert cell.count(expected) == 2, f"{kind} of I2 is not drawn twice as {expected!r}"
+
+
+def test_input_gate_draws_each_device_at_its_own_size(tmp_path, sizing):
+    sizes = {"nmos_clk": {"w": 1.0, "l": 0.15, "nf": 1}, "nmos_in": {"w": 6.0, "l": 0.5, "nf": 3},
+             "pmos_clk": {"w": 0.8, "l": 0.15, "nf": 1}, "pmos_in": {"w": 0.42, "l": 2.0, "nf": 1}}
+    for gate in ("I0", "I1"):
+        sizing["gates"][gate] = copy.deepcopy(sizes)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    render.render(path, tmp_path)
+    cell = (tmp_path / "nand2_i01.sch").read_text()
+    # MN1 and MP1 sit on pin a (CLK), MN2 and MP2 on pin b (the input)
+    for name, key in (("MN1", "nmos_clk"), ("MN2", "nmos_in"), ("MP1", "pmos_clk"), ("MP2", "pmos_in")):
+        assert _drawn(cell, name) == sizes[key], name
 
 
 def test_committed_netlist_wires_the_gates_as_the_topology():

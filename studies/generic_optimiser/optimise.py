@@ -51,7 +51,7 @@ def values_of(x):
 
 
 def input_pair_sigma_mv(sizing):
-    device = sizing["gates"]["I0"]["nmos"]
+    device = sizing["gates"]["I0"]["nmos_in"]
     return math.sqrt(2) * sky130.vth_sigma_v("nmos", device["w"], device["l"]) / 1e-3
 
 

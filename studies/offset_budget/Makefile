@@ -44,10 +44,12 @@ $(OUT)/shifted.spice: $(NETLIST)
 # one bisection per shifted device; "none" is the netlist without a shift
 $(OUT)/%/result.txt: $(BENCH) $(OUT)/shifted.spice
 	mkdir -p $(@D)
-	sed -e 's|^\.include .*|.include shifted.spice|' \
+	sed -e 's|^\.include .*/nand2_comparator\.spice$$|.include shifted.spice|' \
+		-e 's|^\.include \.\./designs/cim_column/|.include $(abspath $(ROOT))/designs/cim_column/|' \
 		-e 's/^\.param nsteps=.*/.param nsteps=$(NSTEPS)/' \
 		$(BENCH) > $(@D)/offset.spice
 	grep -qx '\.include shifted\.spice' $(@D)/offset.spice
+	test $$(grep -c '^\.include ' $(@D)/offset.spice) -eq 2
 	grep -qx '\.param nsteps=$(NSTEPS)' $(@D)/offset.spice
 	cd $(@D) && sed -e 's/^\(x$(gate) .* nand2_i[0-9]*\)$$/\1 d$(device)=$(SHIFT)/' ../shifted.spice > shifted.spice
 	$(if $(filter none,$*),,grep -q '^x$(gate) .* d$(device)=$(SHIFT)$$' $(@D)/shifted.spice)

@@ -13,12 +13,13 @@ import sys
 from pathlib import Path
 
 from lapse.kit.sky130 import vth_sigma_v
+from lapse.topology import pin_size
 
 DEVICES = {
-    "p1": ("pmos", "pMOS, input a"),
-    "p2": ("pmos", "pMOS, input b"),
-    "n1": ("nmos", "top nMOS, input a"),
-    "n2": ("nmos", "bottom nMOS, input b"),
+    "p1": ("pmos", "a", "pMOS, input a"),
+    "p2": ("pmos", "b", "pMOS, input b"),
+    "n1": ("nmos", "a", "top nMOS, input a"),
+    "n2": ("nmos", "b", "bottom nMOS, input b"),
 }
 INPUTS = {
     "I0": ("CLK", "VINP"), "I1": ("CLK", "VINM"), "I2": ("A", "E"), "I4": ("C", "CLKN"),
@@ -51,8 +52,8 @@ def main():
     print("|---|---|---|---|---|---|---|")
     total = 0.0
     for gate in ("I0", "I2", "I4", "I6", "I1"):
-        for name, (kind, words) in DEVICES.items():
-            size = gates[gate][kind]
+        for name, (kind, pin, words) in DEVICES.items():
+            size = pin_size(gates[gate], kind, pin)
             sigma = vth_sigma_v(kind, size["w"], size["l"]) * 1e3
             moved = read_offset(args.runs / f"{gate}.{name}/result.txt") - base
             sensitivity = moved / (args.shift * 1e3)
