@@ -102,11 +102,12 @@ def model_table(spec, sizing, residual_v, simulated):
 
 
 def sizing_table(sizing):
-    lines = ["| gate | nMOS W / L (um), fingers | pMOS W / L (um), fingers |", "|---|---|---|"]
+    names = {"nmos": "nMOS", "pmos": "pMOS", "nmos_clk": "clock nMOS", "nmos_in": "input nMOS",
+             "pmos_clk": "clock pMOS", "pmos_in": "input pMOS"}
+    lines = ["| gates | device | W / L (um), fingers |", "|---|---|---|"]
     for first, second in (("I0", "I1"), ("I2", "I3"), ("I4", "I5"), ("I6", "I7")):
-        gate = sizing["gates"][first]
-        cells = [f"{gate[kind]['w']:g} / {gate[kind]['l']:g}, {gate[kind]['nf']}" for kind in ("nmos", "pmos")]
-        lines.append(f"| {first}, {second} | {cells[0]} | {cells[1]} |")
+        for key, size in sizing["gates"][first].items():
+            lines.append(f"| {first}, {second} | {names[key]} | {size['w']:g} / {size['l']:g}, {size['nf']} |")
     clock = sizing["clock"]
     lines.append("")
     lines.append("| evaluate | overlap | hold | reset | period |")
@@ -150,10 +151,13 @@ def size_table(spec, sizing, residual_v, outcome, layout_run, schematic_run):
 
 
 # The first solve starts from the hand sizing that the first block was signed off with
-# (design note, section Resizing). From the planning point (I0 3 / 0.15 um, every other
-# device 1 um) COBYLA stalls about 1.5 mV of offset short of the bound.
-START = {"input_w": 8.0, "input_l": 0.5, "input_pmos_w": 1.0, "i2_nmos_w": 1.0, "i2_pmos_w": 4.0,
-         "i4_w": 1.0, "i6_nmos_w": 2.0, "i6_pmos_w": 2.0}
+# (design note, section Resizing), with I0's clock and input pMOS as in the review run
+# of the low common mode (a 2 / 0.15 um clock nMOS and a 0.42 / 4 um input pMOS). From
+# the planning point (I0 3 / 0.15 um, every other device 1 um) COBYLA stalls about
+# 1.5 mV of offset short of the bound.
+START = {"input_w": 8.0, "input_l": 0.5, "clock_w": 2.0, "clock_pmos_w": 1.0, "input_pmos_w": 0.42,
+         "input_pmos_l": 4.0, "i2_nmos_w": 1.0, "i2_pmos_w": 4.0, "i4_w": 1.0, "i6_nmos_w": 2.0,
+         "i6_pmos_w": 2.0}
 
 
 def size(arguments):

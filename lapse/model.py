@@ -15,6 +15,7 @@ from dataclasses import dataclass
 import numpy as np
 import sympy as sp
 
+from lapse import topology
 from lapse.kit import sky130
 from lapse.kit.characterise import TABLE as DEFAULT_CONSTANTS
 from lapse.kit.characterise import device_constants, load_device_constants
@@ -81,11 +82,12 @@ kickback_function = sp.lambdify((C_GD_IN, DV_MID, Q_CHANNEL, C_COLUMN), KICKBACK
 
 # Devices of one half whose threshold mismatch is referred to the input
 OFFSET_DEVICES = ("I0.n_in", "I0.n_clk", "I0.p_in", "I2.p_a", "I2.n_a", "I2.n_e")
+# Each device of one half by its kind and NAND2 pin
 ROLES = {
-    "I0": {"n_clk": "nmos", "n_in": "nmos", "p_clk": "pmos", "p_in": "pmos"},
-    "I2": {"n_a": "nmos", "n_e": "nmos", "p_a": "pmos", "p_e": "pmos"},
-    "I4": {"n_c": "nmos", "n_clkn": "nmos", "p_c": "pmos", "p_clkn": "pmos"},
-    "I6": {"n_c": "nmos", "n_out": "nmos", "p_c": "pmos", "p_out": "pmos"},
+    "I0": {"n_clk": ("nmos", "a"), "n_in": ("nmos", "b"), "p_clk": ("pmos", "a"), "p_in": ("pmos", "b")},
+    "I2": {"n_a": ("nmos", "a"), "n_e": ("nmos", "b"), "p_a": ("pmos", "a"), "p_e": ("pmos", "b")},
+    "I4": {"n_c": ("nmos", "a"), "n_clkn": ("nmos", "b"), "p_c": ("pmos", "a"), "p_clkn": ("pmos", "b")},
+    "I6": {"n_c": ("nmos", "a"), "n_out": ("nmos", "b"), "p_c": ("pmos", "a"), "p_out": ("pmos", "b")},
 }
 # The race is stepped on a 2 ps grid, and a 1 mV shift moves t0 by well under a step:
 # the input device's own gain then came out anywhere from 0.9 to 1.4 as its width moved by
@@ -191,8 +193,8 @@ def devices(sizing, process, temp_c, table=None, shifts=None):
         raise ModelError(f"no device named {', '.join(sorted(unknown))}")
     found = {}
     for gate, roles in ROLES.items():
-        for role, kind in roles.items():
-            size = sizing["gates"][gate][kind]
+        for role, (kind, pin) in roles.items():
+            size = topology.pin_size(sizing["gates"][gate], kind, pin)
             constants = device_constants(kind, process, temp_c, size["l"], table)
             name = f"{gate}.{role}"
             if name in shifts:
@@ -538,12 +540,24 @@ def time_gains(sizing, process, temp_c, vdd, vcm, cload, table=None):
     return gains
 
 
+# I6's nMOS in the hand sizing, at which the residual was measured (measured.json). Most
+# of the residual is that device and its mirror, so it scales with their mismatch.
+RESIDUAL_NMOS_UM = (2.0, 0.15)
+
+
+def residual_share(sizing, residual_v):
+    """The measured residual, scaled by Pelgrom's law from its I6 nMOS to this one's."""
+    size = topology.pin_size(sizing["gates"]["I6"], "nmos", "b")
+    return residual_v * (sky130.vth_sigma_v("nmos", size["w"], size["l"])
+                         / sky130.vth_sigma_v("nmos", *RESIDUAL_NMOS_UM))
+
+
 def offset_sigma(sizing, process, temp_c, vdd, vcm, cload, residual_v, table=None):
     """Input-referred offset sigma (V) and the time gains behind it."""
     gains = time_gains(sizing, process, temp_c, vdd, vcm, cload, table)
     d = devices(sizing, process, temp_c, table)
     sigmas = [sky130.vth_sigma_v(d[name].kind, d[name].w, d[name].l) for name in OFFSET_DEVICES]
-    return float(offset_function(*gains.values(), *sigmas, residual_v)), gains
+    return float(offset_function(*gains.values(), *sigmas, residual_share(sizing, residual_v))), gains
 
 
 def energy(sizing, process, temp_c, vdd, vcm, cload, on_time, table=None):
@@ -555,6 +569,12 @@ def energy(sizing, process, temp_c, vdd, vcm, cload, on_time, table=None):
     crowbar = 2 * d["I0.p_in"].current(vdd - vcm, vdd)
     clocks = 2 * (caps["CLK"] + caps["CLKN"])
     return float(energy_function(vdd, nodes, crowbar, on_time, clocks))
+
+
+def clock_charges(sizing, process, temp_c, vdd, cload, table=None):
+    """Charge (C) that each clock pin takes in one cycle, the gates of both halves."""
+    caps = node_caps(devices(sizing, process, temp_c, table), cload)
+    return {pin: 2 * caps[pin] * vdd for pin in ("CLK", "CLKN")}
 
 
 def kickback(sizing, process, temp_c, vdd, vcm, ccolumn, cload=10e-15, table=None):
@@ -598,30 +618,72 @@ def low_common_mode_margin(sizing, process, temp_c, vdd, vcm_low, evaluate, cloa
     return evaluate - values["t_A"]
 
 
-# Layout pitches of the generator's NAND2 rows (um), read off its drawn cells
-ROW_OVERHEAD_UM = 0.8
-RAILS_UM = 3.0
-GATE_PITCH_OVERHEAD_UM = 1.8
+# Outline of the generator's block (um), read off its drawn cells. Rows of fingers are
+# 0.28 um apart, the pMOS rows start 1.135 um above the nMOS ones, the rails and taps
+# add 1.595 um, and the metal2 tracks under the nMOS rows need 3.4 um at least.
+ROW_GAP_UM = 0.28
+CHANNEL_UM = 1.135
+RAILS_UM = 1.595
+TRACKS_UM = 3.4
+# a gate of I2 to I7 across the row, beside its gate lengths
+GATE_WIDTH_UM = 1.857
+SHORTEST_PITCH_UM = 0.185
+# the pair cell: from the centre line to the input poly, each junction between fingers
+# (wider where the two fingers differ in width), and from the clock poly to the edge
+PAIR_CENTRE_UM = 0.325
+JUNCTION_UM = 0.29
+WIDER_JUNCTION_UM = 0.365
+PAIR_EDGE_UM = 0.675
+
+
+def _rows_height(sizes):
+    """Height of the finger rows of one or two devices, where row r holds the r-th finger
+    of each. It runs smoothly in a fractional finger count, as the solver's steps give."""
+    counts = [float(size["nf"]) for size in sizes]
+    fingers = [size["w"] / size["nf"] for size in sizes]
+    shared = min(counts)
+    more = max(range(len(sizes)), key=lambda index: counts[index])
+    return (shared * max(fingers) + (counts[more] - shared) * fingers[more]
+            + ROW_GAP_UM * (counts[more] - 1))
+
+
+def _pair_width(clock, inputs):
+    """Width of I0 and I1 drawn as one cell, from the clock and input devices by kind."""
+    reach = 0.0
+    for kind in ("nmos", "pmos"):
+        clk, vin = clock[kind], inputs[kind]
+        same = abs(clk["w"] / clk["nf"] - vin["w"] / vin["nf"]) < 1e-9
+        junction = JUNCTION_UM if same else WIDER_JUNCTION_UM
+        # an input length of an odd count of 5 nm steps loses one step on the centre side
+        odd = 0.005 if round(vin["l"] / 0.005) % 2 else 0.0
+        reach = max(reach, PAIR_CENTRE_UM + odd + vin["l"] + junction + clk["l"] / 2)
+    return 2 * (reach + clock["nmos"]["l"] / 2 + PAIR_EDGE_UM)
 
 
 def area(sizing):
-    """Outline of the one-row block (um2): the tallest gate's finger rows, and two gate
-    columns for each of the eight gates."""
-    height = 0.0
-    width = 0.0
-    for gate in sizing["gates"].values():
-        rows = sum(gate[kind]["nf"] * (gate[kind]["w"] / gate[kind]["nf"] + ROW_OVERHEAD_UM)
-                   for kind in ("nmos", "pmos"))
-        height = max(height, rows)
-        width += 2 * max(gate["nmos"]["l"], gate["pmos"]["l"]) + GATE_PITCH_OVERHEAD_UM
-    return width * (height + RAILS_UM)
+    """Outline of the one-row block (um2): the pair cell, the other gates side by side, and
+    the tallest pMOS and deepest nMOS rows of any gate."""
+    gates = sizing["gates"]
+    sizes = {(kind, pin): topology.pin_size(gates["I0"], kind, pin)
+             for kind in ("nmos", "pmos") for pin in ("a", "b")}
+    width = _pair_width({kind: sizes[kind, "a"] for kind in ("nmos", "pmos")},
+                        {kind: sizes[kind, "b"] for kind in ("nmos", "pmos")})
+    top = CHANNEL_UM + _rows_height([sizes["pmos", "a"], sizes["pmos", "b"]])
+    depth = max(_rows_height([sizes["nmos", "a"], sizes["nmos", "b"]]), TRACKS_UM)
+    for name, gate in gates.items():
+        if name in topology.SPLIT_GATES:
+            continue
+        width += 2 * max(gate["nmos"]["l"], gate["pmos"]["l"], SHORTEST_PITCH_UM) + GATE_WIDTH_UM
+        top = max(top, CHANNEL_UM + _rows_height([gate["pmos"]]))
+        depth = max(depth, _rows_height([gate["nmos"]]))
+    return width * (top + depth + RAILS_UM)
 
 
 RESET_LEVEL = 0.99
 RESET_STOP_S = 3e-9
 
 
-def reset_time(sizing, process, temp_c, vdd, cload, table=None):
+def reset_time(sizing, process, temp_c, vdd, cload, table=None, level=RESET_LEVEL):
     """Time from CLKN falling until the output that was low is back at 99% of VDD (s).
     E rises through I5's CLKN pMOS, C then falls through I2's nMOS stack with A high,
     and the low output rises through I6's pMOS on C."""
@@ -647,4 +709,4 @@ def reset_time(sizing, process, temp_c, vdd, cload, table=None):
                        - _stack(upper, lower, gate_grid, vdd, out_grid))
     out_wave = _trajectory(caps["out"], 0.0, lambda index, out: out_table(float(c_wave[index]), out),
                            times)
-    return _crossing(times, out_wave, RESET_LEVEL * vdd, False)
+    return _crossing(times, out_wave, level * vdd, False)

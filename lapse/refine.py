@@ -23,12 +23,18 @@ from queue import Empty, Queue
 import numpy as np
 from scipy.optimize import least_squares
 
-from lapse import benches, render, sizing as sizer
+from lapse import benches, render, sizing as sizer, topology
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUNDS = 4
 # how far a re-solve may move each variable, as a factor, from the sizing that ngspice ran
 REACH = 1.5
+# The first solve stays within this factor of its start. Far from the sizings at which it
+# was held against ngspice the model's offset goes wrong: with I2's pMOS at 1.59 um and
+# I6 at 1.3 um it put the offset sigma at 4.8 mV against 7.98 mV in ngspice, because the
+# shares of I2 and I6 rose half as much again and twice over (offset budget study on
+# that sizing, 2026-12-26).
+FIRST_REACH = 1.5
 MODEL_REPAIRS = 6
 # lengths (um) at which the bins of the kit's nfet_01v8 and pfet_01v8 models meet
 BIN_LENGTHS_UM = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
@@ -47,6 +53,9 @@ BENCH_FIGURES = {
 }
 # a reset left short of this share of VDD when CLK rises pulls the next decision
 RESET_LEVEL_PCT = 99.0
+# the refinement holds the outputs closer, because the memory row sees a residue of
+# 0.2% of VDD (lapse/sizing.py, SETTLED_LEVEL)
+SETTLED_PCT = 100 * sizer.SETTLED_LEVEL
 RESET_STRETCH = 1.25
 # Mismatch runs use the kit's continuous models, whose mismatch sections load in
 # ngspice where the combined library's do not.
@@ -266,20 +275,21 @@ def model_check_deck(sizing, corner):
     lines = [f"Kit model check at {corner.process}, {corner.temp:g} C",
              f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}",
              f".temp {corner.temp:g}", f"vsupply vdd 0 {corner.vdd:g}"]
+    models = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
     for gate in ("I0", "I2", "I4", "I6"):
-        for kind, model_name in (("nmos", "sky130_fd_pr__nfet_01v8"), ("pmos", "sky130_fd_pr__pfet_01v8")):
-            size = sizing["gates"][gate][kind]
+        for key, (kind, _) in topology.device_keys(gate).items():
+            size = sizing["gates"][gate][key]
             bulk = "0" if kind == "nmos" else "vdd"
             source, gate_net = ("0", "vdd") if kind == "nmos" else ("vdd", "0")
-            lines.append(f"x{gate}_{kind} vdd {gate_net} {source} {bulk} {model_name} "
+            lines.append(f"x{gate}_{key} vdd {gate_net} {source} {bulk} {models[kind]} "
                          f"L={size['l']:g} W={size['w']:g} nf={size['nf']}")
     lines += [".control", "set num_threads=1", "op", "echo model_check = 1", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def failing_device(error_text):
-    """(gate, kind) of the device whose model ngspice refused, from its error."""
-    match = re.search(r"instance \S*?x(i\d)_(nmos|pmos)", error_text, flags=re.I)
+    """(gate, entry) of the device whose model ngspice refused, from its error."""
+    match = re.search(r"instance \S*?x(i\d)_((?:nmos|pmos)(?:_clk|_in)?)\b", error_text, flags=re.I)
     if not match:
         return None
     return match.group(1).upper(), match.group(2).lower()
@@ -304,8 +314,9 @@ def settle_models(spec, sizing, folder, worker_count=None):
             device = failing_device(str(error))
             if device is None or attempt == MODEL_REPAIRS:
                 raise
-            gate, kind = device
-            size = sizing["gates"][gate][kind]
+            gate, key = device
+            kind = topology.device_keys(gate)[key][0]
+            size = sizing["gates"][gate][key]
             if size["nf"] > 1:
                 width, length, fingers = spec.kit.snap_device(kind, size["w"], size["l"], size["nf"] - 1)
             else:
@@ -313,11 +324,11 @@ def settle_models(spec, sizing, folder, worker_count=None):
                 # bins meet, where the model was fitted
                 shorter = [value for value in BIN_LENGTHS_UM if value < size["l"] - 1e-9]
                 if not shorter:
-                    raise RunFailed(f"the kit's model refuses {gate} {kind} at {size['w']:g} / "
+                    raise RunFailed(f"the kit's model refuses {gate} {key} at {size['w']:g} / "
                                     f"{size['l']:g} um in one finger: {error}") from None
                 width, length, fingers = spec.kit.snap_device(kind, size["w"], shorter[-1], 1)
             for name in _pair(gate):
-                sizing["gates"][name][kind] = {"w": width, "l": length, "nf": fingers}
+                sizing["gates"][name][key] = {"w": width, "l": length, "nf": fingers}
 
 
 def _pair(gate):
@@ -398,7 +409,7 @@ def final_check(spec, sizing, folder, layout=None, worker_count=None, progress=N
 def _judge(spec, name, value):
     """Slack of a simulated figure against its row, with the margin; positive when met."""
     if name == "reset":
-        return value - RESET_LEVEL_PCT
+        return value - SETTLED_PCT
     bound = sizer.limit(spec, name)
     return bound - value
 
@@ -414,7 +425,12 @@ def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_c
     folder = Path(folder)
     layout = layout or {}
     samples = samples or sizer.row(spec, "offset_sigma").samples
-    corrections, observed = {}, {}
+    # The reset is judged on the schematic, and the extracted wiring slows it as it slows
+    # the delay: at 1144 ps of reset the schematic's outputs came within 0.1% of VDD and the
+    # extracted ones only to 99.80% (2026-12-26). The model's reset time therefore starts at
+    # the largest delay factor of the layout.
+    corrections = {"reset": max(layout.get("delay", {}).values(), default=1.0)}
+    observed = {}
     missed = {row_name: set() for row_name in ("delay", "decision", "reset")}
     counts = {"runs": 0, "transients": 0, "evaluations": 0}
     history = []
@@ -430,14 +446,14 @@ def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_c
             picks[row_name] = picks[row_name] + sorted(corners - set(picks[row_name]))
         held, energy_corner = sizer.corner_plan(picks)
         problem = sizer.Problem(spec, residual_v, held, energy_corner, dict(corrections),
-                                observed=dict(observed))
+                                observed=dict(observed), stretch=sizer.stretch_plan(spec, picks))
         found, spent, _ = sizer.solve_on_grid(problem, sizer.values_of(start_sizing), reach=reach)
         counts["evaluations"] += spent
         found, checks = settle_models(spec, found, place / "models", worker_count)
         counts["runs"] += checks
         return found
 
-    sizing = solved(start, folder / "round1")
+    sizing = solved(start, folder / "round1", FIRST_REACH)
     final = None
     for number in range(1, rounds + 1):
         place = folder / f"round{number}"
@@ -471,7 +487,7 @@ def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_c
         for row_name in missed:
             missed[row_name] |= {corner for corner, value in simulated.get(row_name, {}).items()
                                  if _judge(spec, row_name, value) < 0}
-        if simulated["reset"] and min(simulated["reset"].values()) < RESET_LEVEL_PCT:
+        if simulated["reset"] and min(simulated["reset"].values()) < SETTLED_PCT:
             corrections["reset"] = corrections.get("reset", 1.0) * RESET_STRETCH
 
         offset = None

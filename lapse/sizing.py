@@ -24,10 +24,20 @@ from lapse import model
 # The ranges span the sizes at which the model was held against ngspice, from the
 # planning point to the hand sizing. Outside them it is not trusted: at 0.45 um for I2's
 # nMOS and 5.6 um for its pMOS the model put the delay at tt 42% under ngspice.
+# The offset bench reads the comparator through the floating columns, and the model
+# refers the mismatch on ideal sources. With the input gates sized apart, the sizings
+# run with an input nMOS of 6.86 to 20 um gave 6.35 to 11.6 mV of offset sigma over 40
+# samples where the model gave 3.5 to 5.0 mV (one more, with a starved clock nMOS, gave
+# 125 mV), and those at 4.0 to 5.67 um gave 4.07 to 5.39 mV (sizing and exploration runs
+# of 2026-12-26, design note section "Input gates sized apart"), so the input nMOS stays
+# under 6 um.
 VARIABLES = (
-    ("input_w", 1.0, 12.0),
+    ("input_w", 1.0, 6.0),
     ("input_l", 0.15, 0.6),
+    ("clock_w", 0.42, 4.0),
+    ("clock_pmos_w", 0.42, 2.0),
     ("input_pmos_w", 0.42, 1.0),
+    ("input_pmos_l", 0.15, 4.0),
     ("i2_nmos_w", 0.6, 2.0),
     ("i2_pmos_w", 0.6, 4.0),
     ("i4_w", 0.6, 2.0),
@@ -39,6 +49,28 @@ VARIABLES = (
 # one finger for every 2 um of width, as the hand sizing drew its input devices
 FINGER_MAX_UM = 2.0
 MODEL_ROWS = ("delay", "decision", "offset_sigma", "offset_3sigma", "area")
+# The model's reset time follows the output that was low, but A, B and the nodes of the
+# hold ring must settle as well, and the extracted netlist settles slower than the
+# schematic. A sizing run with a 723 ps reset phase left a decision at ss, 125 C, 1.62 V
+# that never settled on the schematic; one with 873 ps met every row on the schematic
+# but left the outputs at 96.8% of VDD at ss, -40 C, 1.62 V and 3.2 mV of memory at
+# ss, 125 C, 1.62 V on the extracted netlist, where 1133 ps met both (runs of
+# 2026-12-26), so the reset phase keeps at least this much.
+RESET_FLOOR_PS = 1100.0
+# The reset row asks for the outputs within 1% of VDD, but a residue of that size reaches
+# the next decision through the latch: with the outputs left at 99.80% of VDD when CLK
+# rose, the memory row read 0.21 mV at ss, 125 C, 1.62 V, over its 0.2 mV, where 99.93%
+# gave 0.02 mV (sign-off runs of 2026-12-26). The solve therefore holds the time for the
+# low output to come within 0.1% of VDD.
+SETTLED_LEVEL = 0.999
+# The input nMOS's gate loads the floating column, and the column's step row was set with
+# the 5.18 / 0.43 um input device. At 4.32 / 0.59 um the step fell by 0.16 to 0.25% of
+# VDD and left the row at ff, 125 C, 1.98 V (sign-off run of 2026-12-26), so the input
+# nMOS keeps to that gate area (um2).
+INPUT_GATE_MAX_UM2 = 5.18 * 0.43
+# Stretch rows may be out of reach, so they are not held as constraints. Energy and
+# kickback each add their shortfall against the margin, times this weight, to the cost.
+STRETCH_WEIGHT = 10.0
 # rows that the offset bench measures at the typical corner only
 TYPICAL_ROWS = ("offset_sigma", "offset_3sigma")
 SOLVE_EVALUATIONS = 200
@@ -68,6 +100,8 @@ class Problem:
     observed: dict = field(default_factory=dict)
     # slack the solver must leave beyond the margin, raised when the snapped sizing misses
     reserve: float = 0.0
+    # stretch rows other than energy, by corner, which the cost weighs
+    stretch: dict = field(default_factory=dict)
 
     def correction(self, row, corner=None):
         return self.observed.get((row, corner), self.corrections.get(row, 1.0))
@@ -97,8 +131,10 @@ def build_sizing(values, spec, snap=True):
         return _device(kind, width, length, spec.kit) if snap else _loose_device(width, length)
 
     gates = {
-        "I0": {"nmos": device("nmos", values["input_w"], values["input_l"]),
-               "pmos": device("pmos", values["input_pmos_w"])},
+        "I0": {"nmos_clk": device("nmos", values["clock_w"]),
+               "nmos_in": device("nmos", values["input_w"], values["input_l"]),
+               "pmos_clk": device("pmos", values["clock_pmos_w"]),
+               "pmos_in": device("pmos", values["input_pmos_w"], values["input_pmos_l"])},
         "I2": {"nmos": device("nmos", values["i2_nmos_w"]), "pmos": device("pmos", values["i2_pmos_w"])},
         "I4": {"nmos": device("nmos", values["i4_w"]), "pmos": device("pmos", values["i4_w"])},
         "I6": {"nmos": device("nmos", values["i6_nmos_w"]), "pmos": device("pmos", values["i6_pmos_w"])},
@@ -125,8 +161,10 @@ def clock_split(evaluate_ns, hold_ns, spec, snap=True):
 def values_of(sizing):
     """The named variables of an existing sizing."""
     gates, clock = sizing["gates"], sizing["clock"]
-    return {"input_w": gates["I0"]["nmos"]["w"], "input_l": gates["I0"]["nmos"]["l"],
-            "input_pmos_w": gates["I0"]["pmos"]["w"],
+    first = gates["I0"]
+    return {"input_w": first["nmos_in"]["w"], "input_l": first["nmos_in"]["l"],
+            "clock_w": first["nmos_clk"]["w"], "clock_pmos_w": first["pmos_clk"]["w"],
+            "input_pmos_w": first["pmos_in"]["w"], "input_pmos_l": first["pmos_in"]["l"],
             "i2_nmos_w": gates["I2"]["nmos"]["w"], "i2_pmos_w": gates["I2"]["pmos"]["w"],
             "i4_w": gates["I4"]["nmos"]["w"],
             "i6_nmos_w": gates["I6"]["nmos"]["w"], "i6_pmos_w": gates["I6"]["pmos"]["w"],
@@ -159,7 +197,10 @@ def predict(spec, sizing, corner, residual_v, rows):
         on_time = (sizing["clock"]["evaluate_ns"] + sizing["clock"]["overlap_ns"]) * 1e-9
         found["energy"] = model.energy(sizing, process, temp, vdd, spec.vcm, spec.cload, on_time) / 1e-15
     if "reset" in rows:
-        found["reset"] = model.reset_time(sizing, process, temp, vdd, spec.cload) / 1e-12
+        found["reset"] = model.reset_time(sizing, process, temp, vdd, spec.cload, level=SETTLED_LEVEL) / 1e-12
+    if "kickback" in rows:
+        found["kickback"] = model.kickback(sizing, process, temp, vdd, spec.vcm, spec.ccolumn,
+                                           spec.cload) / 1e-3
     return found
 
 
@@ -221,16 +262,58 @@ def slacks(problem, sizing, held=None):
             names.append(f"{name}@{corner_name}")
             met = (bound - figure) / scale - problem.reserve
             values.append(met if math.isfinite(figure) else -10.0)
+    names.append("reset_phase")
+    values.append((clock["reset_ns"] * 1000 - RESET_FLOOR_PS) / period - problem.reserve)
+    size = sizing["gates"]["I0"]["nmos_in"]
+    names.append("input_gate")
+    values.append((INPUT_GATE_MAX_UM2 - size["w"] * size["l"]) / INPUT_GATE_MAX_UM2 - problem.reserve)
     return names, np.array(values)
 
 
-def objective(problem, sizing, figures=None):
-    """Energy at its worst corner and area, each over its limit."""
+def objective(problem, sizing, figures=None, stretch=None):
+    """Energy at its worst corner and area, each over its limit, and the stretch rows'
+    shortfalls, weighted."""
     spec = problem.spec
     if figures is None:
         figures = predict(spec, sizing, spec.corner(problem.energy_corner), problem.residual_v,
                           ("energy", "area"))
-    return figures["energy"] / row(spec, "energy").max + figures["area"] / row(spec, "area").max
+    if stretch is None:
+        stretch = {name: predict(spec, sizing, spec.corner(name), problem.residual_v, rows)
+                   for name, rows in problem.stretch.items()}
+    missed = shortfalls(problem, sizing, figures, stretch)
+    return (figures["energy"] / row(spec, "energy").max + figures["area"] / row(spec, "area").max
+            + STRETCH_WEIGHT * sum(missed.values()))
+
+
+# a figure that the model cannot reach at all counts as this many times its bound
+UNREACHED = 3.0
+
+
+def shortfalls(problem, sizing, energy_figures, stretch):
+    """How far each stretch row misses its bound less the margin, as a fraction of that
+    bound; zero where it is met."""
+    spec = problem.spec
+    keep = 1 - spec.margin
+
+    def over(figure, bound):
+        if not math.isfinite(figure):
+            return UNREACHED
+        return min(max(figure / bound - 1.0, 0.0), UNREACHED)
+
+    missed = {f"energy@{problem.energy_corner}": over(energy_figures["energy"], row(spec, "energy").max * keep)}
+    for corner_name, figures in stretch.items():
+        if "kickback" in figures:
+            missed[f"kickback@{corner_name}"] = over(figures["kickback"], row(spec, "kickback").max * keep)
+    return missed
+
+
+def stretch_plan(spec, picks):
+    """The corner at which the cost weighs the kickback. The vcm_range row is left out:
+    the model finds no decision at Vcm 0.7 V at the cold 1.62 V corners anywhere in the
+    ranges, and its pull took the solve to a long evaluate phase, a 6 um input nMOS and
+    small I2, I4 and I6, where 40 samples gave 8.1 mV of offset sigma against the model's
+    5.0 mV (sizing runs of 2026-12-26)."""
+    return {picks["kickback"][0]: ["kickback"]}
 
 
 def _to_unit(values):
@@ -240,7 +323,8 @@ def _to_unit(values):
 
 def _from_unit(x):
     x = np.clip(x, 0.0, 1.0)
-    return {name: math.exp(math.log(low) + float(value) * (math.log(high) - math.log(low)))
+    # clamped, because the exponential can land a rounding step past the range's end
+    return {name: min(max(math.exp(math.log(low) + float(value) * (math.log(high) - math.log(low))), low), high)
             for value, (name, low, high) in zip(x, VARIABLES)}
 
 
@@ -252,11 +336,11 @@ def worst_corners(spec, sizing, residual_v, corrections, count=WORST_CORNERS, ob
     table = {}
     for corner in spec.corners:
         table[corner.name] = predict(spec, sizing, corner, residual_v,
-                                     ("delay", "decision", "energy", "reset", "area"))
+                                     ("delay", "decision", "energy", "reset", "area", "kickback"))
     typical = spec.corners[0].name
     table[typical].update(predict(spec, sizing, spec.corners[0], residual_v, TYPICAL_ROWS))
     picks = {}
-    for name in ("delay", "decision", "energy", "reset"):
+    for name in ("delay", "decision", "energy", "reset", "kickback"):
         def corrected(corner):
             return table[corner][name] * observed.get((name, corner), corrections.get(name, 1.0))
 
@@ -271,7 +355,7 @@ def corner_plan(picks):
     """The rows to hold at each corner during a solve, and the energy's corner."""
     plan = {}
     for name, corners in picks.items():
-        if name == "energy":
+        if name in ("energy", "kickback"):
             continue
         for corner in corners:
             rows = plan.setdefault(corner, [])
@@ -315,29 +399,37 @@ class _Evaluator:
         self.pool = pool
         self.key = None
         self.count = 0
+        # the cheapest point seen that held every condition, and its cost
+        self.best = None
+        self.best_cost = math.inf
 
     def _figures(self, sizing):
         problem = self.problem
+        held_count = len(problem.held)
         tasks = [(name, tuple(rows), sizing, problem.residual_v) for name, rows in problem.held.items()]
         tasks.append((problem.energy_corner, ("energy", "area"), sizing, problem.residual_v))
+        tasks += [(name, tuple(rows), sizing, problem.residual_v) for name, rows in problem.stretch.items()]
         if self.pool is None:
             spec = problem.spec
             results = [predict(spec, sizing, spec.corner(name), residual, rows)
                        for name, rows, _, residual in tasks]
         else:
             results = list(self.pool.map(_predict_task, tasks))
-        held = {task[0]: figures for task, figures in zip(tasks[:-1], results[:-1])}
-        return held, results[-1]
+        held = {task[0]: figures for task, figures in zip(tasks[:held_count], results[:held_count])}
+        stretch = {task[0]: figures for task, figures in zip(tasks[held_count + 1:], results[held_count + 1:])}
+        return held, results[held_count], stretch
 
     def _update(self, x):
         key = tuple(np.round(x, 12))
         if key != self.key:
             self.key = key
             sizing = build_sizing(_from_unit(x), self.problem.spec, snap=False)
-            held, energy = self._figures(sizing)
+            held, energy, stretch = self._figures(sizing)
             self.names, self.slack = slacks(self.problem, sizing, held)
-            self.cost = objective(self.problem, sizing, energy)
+            self.cost = objective(self.problem, sizing, energy, stretch)
             self.count += 1
+            if self.slack.min() >= 0 and self.cost < self.best_cost:
+                self.best, self.best_cost = np.array(x, dtype=float), self.cost
 
     def cost_of(self, x):
         self._update(x)
@@ -379,7 +471,7 @@ def solve(problem, start_values, evaluations=SOLVE_EVALUATIONS, reach=None):
     that ngspice showed at the start still hold."""
     start = np.clip(_to_unit(start_values), 0.0, 1.0)
     bounds = reach_bounds(start, reach)
-    with model_pool(problem.spec, len(problem.held) + 1) as pool:
+    with model_pool(problem.spec, len(problem.held) + 1 + len(problem.stretch)) as pool:
         evaluator = _Evaluator(problem, pool)
         start = _first_point(evaluator, start, bounds)
         if evaluator.slack_of(start).min() < 0:
@@ -393,7 +485,12 @@ def solve(problem, start_values, evaluations=SOLVE_EVALUATIONS, reach=None):
         result = minimize(evaluator.cost_of, start, method="COBYLA", bounds=bounds,
                           constraints=[{"type": "ineq", "fun": evaluator.slack_of}],
                           options={"maxiter": evaluations, "rhobeg": 0.1, "tol": 1e-4, "catol": 1e-4})
-    return build_sizing(_from_unit(result.x), problem.spec), evaluator.count
+        # COBYLA can end outside the conditions when the stretch rows' shortfalls pull the
+        # cost hard; the cheapest point that held them all then stands
+        found = result.x
+        if evaluator.slack_of(found).min() < 0 and evaluator.best is not None:
+            found = evaluator.best
+    return build_sizing(_from_unit(found), problem.spec), evaluator.count
 
 
 def solve_on_grid(problem, start_values, evaluations=SOLVE_EVALUATIONS, attempts=REPAIRS, reach=None):

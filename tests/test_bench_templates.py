@@ -1,4 +1,5 @@
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -89,9 +90,10 @@ def test_period_that_is_not_the_sum_of_the_phases_is_an_error():
 
 
 def test_edge_as_wide_as_a_clock_pulse_is_an_error():
-    # CLKN is high for overlap plus hold, 500 ps here
+    # CLK is high for evaluate plus overlap, CLKN for overlap plus hold
+    pulse_ps = math.ceil(CLOCK["overlap_ns"] * 1000 + min(CLOCK["evaluate_ns"], CLOCK["hold_ns"]) * 1000)
     with pytest.raises(ValueError, match="clock.edge_ps"):
-        render_bench("transient", dict(CLOCK, edge_ps=500))
+        render_bench("transient", dict(CLOCK, edge_ps=pulse_ps))
 
 
 # settings of a run

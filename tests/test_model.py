@@ -134,6 +134,52 @@ def test_area_of_the_committed_sizing_is_near_the_drawn_block(sizing):
     assert model.area(sizing) == pytest.approx(284.3, rel=0.05)
 
 
+# Outlines printed by the layout generator for I0 and I1 sized apart, with I2 to I7 of the
+# sizing committed before that change (random sizings of seed 7, drawn on 2026-12-26):
+# clock columns wider or narrower than the input ones, more clock rows than input rows,
+# and a long input pMOS that sets the pair's width
+OTHER_GATES = {
+    "I2": {"nmos": {"w": 0.86, "l": 0.15, "nf": 1}, "pmos": {"w": 3.68, "l": 0.15, "nf": 2}},
+    "I4": {"nmos": {"w": 0.77, "l": 0.15, "nf": 1}, "pmos": {"w": 0.77, "l": 0.15, "nf": 1}},
+    "I6": {"nmos": {"w": 1.57, "l": 0.15, "nf": 1}, "pmos": {"w": 1.54, "l": 0.15, "nf": 1}},
+}
+OUTLINES = [
+    ((3.84, 0.29, 2), (2.725, 0.39, 1), (1.52, 0.15, 2), (0.44, 1.82, 1), 20.17, 11.615),
+    ((1.28, 0.345, 1), (10.27, 0.205, 1), (1.415, 0.15, 1), (0.755, 1.675, 1), 19.96, 16.96),
+    ((0.585, 0.45, 1), (6.195, 0.395, 3), (1.49, 0.15, 2), (0.755, 2.61, 1), 21.91, 13.445),
+    ((1.15, 0.4, 2), (2.7, 0.245, 5), (1.74, 0.15, 2), (0.63, 1.105, 1), 18.86, 10.58),
+    ((1.32, 0.32, 2), (11.62, 0.185, 1), (1.23, 0.15, 2), (0.755, 1.905, 1), 20.38, 19.25),
+]
+
+
+@pytest.mark.parametrize("clock, inputs, clock_pmos, input_pmos, width, height", OUTLINES)
+def test_area_follows_the_drawn_outline_of_the_pair(clock, inputs, clock_pmos, input_pmos, width, height):
+    pair = {key: dict(zip(("w", "l", "nf"), size)) for key, size in
+            (("nmos_clk", clock), ("nmos_in", inputs), ("pmos_clk", clock_pmos), ("pmos_in", input_pmos))}
+    gates = {"I0": pair, "I1": pair}
+    for first, sizes in OTHER_GATES.items():
+        gates[first] = gates[f"I{int(first[1]) + 1}"] = sizes
+    assert model.area({"gates": gates}) == pytest.approx(width * height, rel=0.002)
+
+
+def test_area_runs_smoothly_between_finger_counts(sizing):
+    # the solver's finger count runs smoothly, and so must the area, with no step at a
+    # whole count
+    loose = json.loads(json.dumps(sizing))
+
+    def area_at(fingers):
+        for gate in ("I0", "I1"):
+            loose["gates"][gate]["nmos_clk"]["nf"] = 1
+            loose["gates"][gate]["nmos_in"]["nf"] = fingers
+        return model.area(loose)
+
+    for whole in (2, 3):
+        assert area_at(whole - 1e-6) == pytest.approx(area_at(whole), abs=1e-3)
+        assert area_at(whole + 1e-6) == pytest.approx(area_at(whole), abs=1e-3)
+    areas = [area_at(fingers) for fingers in (2.0, 2.25, 2.5, 2.75, 3.0)]
+    assert areas == sorted(areas)
+
+
 def test_unknown_device_shift_fails(sizing):
     with pytest.raises(model.ModelError, match="no device named I9.n_in"):
         model.devices(sizing, *TT[:2], shifts={"I9.n_in": 0.01})
@@ -227,3 +273,15 @@ def test_command_fails_on_a_truncated_sizing(capsys):
                        str(CASES / "sizing_truncated.json")])
     assert status == 1
     assert "not valid JSON" in capsys.readouterr().err
+
+
+def test_residual_scales_with_the_output_nmos_by_pelgrom(sizing):
+    # measured at the hand sizing's 2 / 0.15 um I6 nMOS
+    assert model.residual_share(sizing, 1.75e-3) == pytest.approx(1.75e-3)
+    half = json.loads(json.dumps(sizing))
+    for gate in ("I6", "I7"):
+        half["gates"][gate]["nmos"]["w"] = 1.0
+    share = model.residual_share(half, 1.75e-3)
+    # the square root of two from the area, and more from the kit's small-width factor
+    assert share == pytest.approx(1.75e-3 * sky130.vth_sigma_v("nmos", 1.0, 0.15) / sky130.vth_sigma_v("nmos", 2.0, 0.15))
+    assert share > 2 ** 0.5 * 1.75e-3

@@ -27,14 +27,37 @@ def values(**changes):
 
 def test_hand_sizing_comes_back_from_its_variables(spec):
     rebuilt = sizer.build_sizing(values(), spec)
-    assert rebuilt["gates"] == HAND["gates"]
+    for gate in ("I2", "I3", "I4", "I5", "I6", "I7"):
+        assert rebuilt["gates"][gate] == HAND["gates"][gate]
+    for key in ("nmos_in", "pmos_clk"):
+        assert rebuilt["gates"]["I0"][key] == HAND["gates"]["I0"][key]
     assert rebuilt["clock"] == HAND["clock"]
+
+
+def test_clock_and_input_devices_come_from_their_own_variables(spec):
+    sizing = sizer.build_sizing(values(clock_w=1.0, clock_pmos_w=0.8, input_pmos_w=0.42,
+                                       input_pmos_l=2.0), spec)
+    check_sizing(sizing, spec.kit)
+    first = sizing["gates"]["I0"]
+    assert first["nmos_clk"] == {"w": 1.0, "l": 0.15, "nf": 1}
+    assert first["nmos_in"] == HAND["gates"]["I0"]["nmos_in"]
+    assert first["pmos_clk"] == {"w": 0.8, "l": 0.15, "nf": 1}
+    assert first["pmos_in"] == {"w": 0.42, "l": 2.0, "nf": 1}
+    assert sizing["gates"]["I1"] == first
+    assert sizer.build_sizing(sizer.values_of(sizing), spec) == sizing
+
+
+def test_hand_clock_device_is_held_to_the_range_end(spec):
+    # the hand sizing's 8 um clock nMOS lies past the 4 um end of its range
+    assert sizer.build_sizing(values(), spec)["gates"]["I0"]["nmos_clk"]["w"] == 8.0
+    clamped = sizer._from_unit(sizer._to_unit(values()))
+    assert clamped["clock_w"] == pytest.approx(4.0)
 
 
 def test_sizing_is_on_the_grid_with_pairs_equal(spec):
     sizing = sizer.build_sizing(values(input_w=5.6837, input_l=0.4512, i2_pmos_w=3.3333), spec)
     check_sizing(sizing, spec.kit)
-    assert sizing["gates"]["I0"]["nmos"] == {"w": 5.685, "l": 0.45, "nf": 3}
+    assert sizing["gates"]["I0"]["nmos_in"] == {"w": 5.685, "l": 0.45, "nf": 3}
     assert sizing["gates"]["I2"]["pmos"] == {"w": 3.33, "l": 0.15, "nf": 2}
 
 
@@ -52,11 +75,11 @@ def test_reset_takes_the_rest_of_the_period(spec):
 
 def test_loose_sizing_has_smooth_fingers(spec):
     loose = sizer.build_sizing(values(input_w=5.0), spec, snap=False)
-    assert loose["gates"]["I0"]["nmos"]["nf"] == pytest.approx(2.5)
+    assert loose["gates"]["I0"]["nmos_in"]["nf"] == pytest.approx(2.5)
 
 
 def test_unit_variables_round_trip():
-    start = values(input_w=4.2, hold=0.5)
+    start = values(input_w=4.2, hold=0.5, clock_w=1.5)
     back = sizer._from_unit(sizer._to_unit(start))
     assert all(back[name] == pytest.approx(value) for name, value in start.items())
 
@@ -118,7 +141,66 @@ def test_reach_keeps_each_variable_within_its_factor():
     bounds = sizer.reach_bounds(start, 1.5)
     low = sizer._from_unit(np.array([pair[0] for pair in bounds]))
     high = sizer._from_unit(np.array([pair[1] for pair in bounds]))
-    # the hand's 8 um input device may go from 5.33 to 12 um, the top of its range
-    assert low["input_w"] == pytest.approx(8.0 / 1.5)
-    assert high["input_w"] == pytest.approx(12.0)
+    # the hand's 0.5 um input length may go from 0.333 to 0.6 um, the top of its range
+    assert low["input_l"] == pytest.approx(0.5 / 1.5)
+    assert high["input_l"] == pytest.approx(0.6)
+    assert low["i6_nmos_w"] == pytest.approx(2.0 / 1.5) and high["i6_nmos_w"] == pytest.approx(3.0)
     assert sizer.reach_bounds(start, None) == [(0.0, 1.0)] * len(sizer.VARIABLES)
+
+
+# Stretch rows in the cost
+
+def stretch_problem(spec, stretch=None):
+    return sizer.Problem(spec, 0.0, {}, "ff_125_1v98", stretch=stretch or {})
+
+
+def test_stretch_plan_weighs_the_kickback_at_its_worst_corner(spec):
+    plan = sizer.stretch_plan(spec, {"kickback": ["ss_m40_1v62", "tt_27_1v80"]})
+    assert plan == {"ss_m40_1v62": ["kickback"]}
+
+
+@pytest.mark.parametrize("energy, missed", [(269.9, 0.0), (270.27, 0.001)])
+def test_energy_shortfall_starts_at_its_bound_less_the_margin(spec, energy, missed):
+    found = sizer.shortfalls(stretch_problem(spec), HAND, {"energy": energy}, {})
+    assert found == {"energy@ff_125_1v98": pytest.approx(missed, abs=1e-9)}
+
+
+@pytest.mark.parametrize("kickback, missed", [(8.99, 0.0), (9.09, 0.01)])
+def test_kickback_shortfall_starts_at_its_bound_less_the_margin(spec, kickback, missed):
+    found = sizer.shortfalls(stretch_problem(spec), HAND, {"energy": 100.0},
+                             {"tt_27_1v80": {"kickback": kickback}})
+    assert found["kickback@tt_27_1v80"] == pytest.approx(missed, abs=1e-9)
+
+
+def test_unreached_figure_is_capped(spec):
+    found = sizer.shortfalls(stretch_problem(spec), HAND, {"energy": 1e6}, {})
+    assert found["energy@ff_125_1v98"] == sizer.UNREACHED
+
+
+def test_cost_adds_the_weighted_shortfalls(spec):
+    problem = stretch_problem(spec, {"tt_27_1v80": ["kickback"]})
+    figures = {"energy": 150.0, "area": 150.0}
+    met = sizer.objective(problem, HAND, figures, {"tt_27_1v80": {"kickback": 5.0}})
+    missed = sizer.objective(problem, HAND, figures, {"tt_27_1v80": {"kickback": 9.9}})
+    assert met == pytest.approx(1.0)
+    assert missed == pytest.approx(1.0 + sizer.STRETCH_WEIGHT * 0.1)
+
+
+@pytest.mark.parametrize("reset_ps, met", [(1099.0, False), (1101.0, True)])
+def test_reset_phase_keeps_its_floor(spec, reset_ps, met):
+    sizing = json.loads(json.dumps(HAND))
+    sizing["clock"]["reset_ns"] = reset_ps / 1000
+    names, slack = sizer.slacks(sizer.Problem(spec, 0.0, {}, "ff_125_1v98"), sizing)
+    assert names == ["reset_phase", "input_gate"]
+    assert (slack[0] >= 0) == met
+
+
+# 5.18 x 0.43 = 2.2274 um2
+@pytest.mark.parametrize("width, length, met", [(5.18, 0.43, True), (5.185, 0.43, False), (5.0, 0.45, False),
+                                               (4.945, 0.45, True)])
+def test_input_gate_keeps_to_its_area(spec, width, length, met):
+    sizing = json.loads(json.dumps(HAND))
+    for gate in ("I0", "I1"):
+        sizing["gates"][gate]["nmos_in"].update(w=width, l=length)
+    names, slack = sizer.slacks(sizer.Problem(spec, 0.0, {}, "ff_125_1v98"), sizing)
+    assert (slack[names.index("input_gate")] >= -1e-12) == met

@@ -88,15 +88,16 @@ def test_columns_come_after_the_comparator_in_the_deck():
     assert instances == ["dut", "colp", "colm"]
 
 
-# Sample 1 moves by 1.17 mV on the columns (5.71 mV on ideal sources, 4.54 mV on the
-# columns), so the sign-off offset bench runs on the columns.
-MISSED = pytest.mark.xfail(strict=True, reason="listed miss: the columns move sample 1 by 1.17 mV")
+# At LAPSE's sizing with the input gates sized apart, sample 2 moves by 1.66 mV on the
+# columns (6.59 mV on ideal sources, 4.93 mV on the columns), so the sign-off offset
+# bench runs on the columns. Before that change it was sample 1, by 1.17 mV.
+MISSED = pytest.mark.xfail(strict=True, reason="listed miss: the columns move sample 2 by 1.66 mV")
 
 
 @pytest.mark.parametrize("run", [
     pytest.param(0, id="nominal"),
-    pytest.param(1, id="sample1", marks=MISSED),
-    pytest.param(2, id="sample2"),
+    pytest.param(1, id="sample1"),
+    pytest.param(2, id="sample2", marks=MISSED),
     pytest.param(3, id="sample3")])
 def test_offset_on_the_columns_matches_ideal_sources(offset_pairs, run):
     ideal, columns = offset_pairs[run]

@@ -63,7 +63,7 @@ def test_model_picks_the_worse_corner_in_either_order(spec, monkeypatch, slow, f
 
     def predict(spec, sizing, corner, residual_v, rows):
         value = figures[corner.name]
-        return {"delay": value, "decision": value, "energy": value, "reset": value, "area": 200.0,
+        return {"delay": value, "decision": value, "energy": value, "reset": value, "area": 200.0, "kickback": value,
                 "offset_sigma": 4.0, "offset_3sigma": 12.0}
 
     monkeypatch.setattr(sizer, "predict", predict)
@@ -242,11 +242,13 @@ def test_layout_factors_without_a_corner_fail(tmp_path, spec):
 # kit model check
 
 REFUSED = ("ngspice run model_fs_m40 stopped: Fatal error: detected during BSIM4v5.5.0 parameter "
-           "checking for     model xi0_nmos:nshort_model.14 of device instance m.xi0_nmos.msky130_fd_pr__nfet_01v8")
+           "checking for     model xi0_nmos_in:nshort_model.14 of device instance m.xi0_nmos_in.msky130_fd_pr__nfet_01v8")
 
 
 def test_refused_device_is_named_from_the_error():
-    assert refine.failing_device(REFUSED) == ("I0", "nmos")
+    assert refine.failing_device(REFUSED) == ("I0", "nmos_in")
+    assert refine.failing_device(REFUSED.replace("xi0_nmos_in", "xi2_pmos")) == ("I2", "pmos")
+    assert refine.failing_device(REFUSED.replace("xi0_nmos_in", "xi0_pmos_clk")) == ("I0", "pmos_clk")
     assert refine.failing_device("ngspice run x stopped: Error: unknown subckt") is None
 
 
@@ -254,8 +256,10 @@ def test_model_check_deck_holds_every_device_once(spec):
     deck = refine.model_check_deck(SIZING, spec.corner("ss_m40_1v62"))
     assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" in deck
     assert ".temp -40" in deck
-    assert deck.count("sky130_fd_pr__nfet_01v8 L=") == 4
-    assert "xI0_nmos vdd vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4" in deck
+    assert deck.count("sky130_fd_pr__nfet_01v8 L=") == 5
+    assert deck.count("sky130_fd_pr__pfet_01v8 L=") == 5
+    assert "xI0_nmos_in vdd vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4" in deck
+    assert "xI0_nmos_clk vdd vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4" in deck
 
 
 def test_model_corners_take_each_process_and_temperature_once(spec):
@@ -281,7 +285,8 @@ def test_refused_device_is_drawn_in_fewer_fingers(spec, monkeypatch):
     refuse_once(monkeypatch)
     fixed, spent = refine.settle_models(spec, SIZING, "unused")
     # three fingers of 2.665 um on the grid
-    assert fixed["gates"]["I0"]["nmos"] == fixed["gates"]["I1"]["nmos"] == {"w": 7.995, "l": 0.5, "nf": 3}
+    assert fixed["gates"]["I0"]["nmos_in"] == fixed["gates"]["I1"]["nmos_in"] == {"w": 7.995, "l": 0.5, "nf": 3}
+    assert fixed["gates"]["I0"]["nmos_clk"] == SIZING["gates"]["I0"]["nmos_clk"]
     assert fixed["gates"]["I2"] == SIZING["gates"]["I2"]
     assert spent == 2 * len(refine.model_corners(spec))
 
@@ -289,22 +294,22 @@ def test_refused_device_is_drawn_in_fewer_fingers(spec, monkeypatch):
 def test_refused_single_finger_moves_to_the_next_bin_length(spec, monkeypatch):
     sizing = copy.deepcopy(SIZING)
     for gate in ("I0", "I1"):
-        sizing["gates"][gate]["nmos"] = {"w": 2.0, "l": 0.725, "nf": 1}
+        sizing["gates"][gate]["nmos_in"] = {"w": 2.0, "l": 0.725, "nf": 1}
     refuse_once(monkeypatch)
     fixed, _ = refine.settle_models(spec, sizing, "unused")
-    assert fixed["gates"]["I0"]["nmos"] == {"w": 2.0, "l": 0.5, "nf": 1}
+    assert fixed["gates"]["I0"]["nmos_in"] == {"w": 2.0, "l": 0.5, "nf": 1}
 
 
 def test_refused_single_finger_at_the_shortest_length_fails(spec, monkeypatch):
     sizing = copy.deepcopy(SIZING)
     for gate in ("I0", "I1"):
-        sizing["gates"][gate]["nmos"] = {"w": 2.0, "l": 0.15, "nf": 1}
+        sizing["gates"][gate]["nmos_in"] = {"w": 2.0, "l": 0.15, "nf": 1}
 
     def run_batch(decks, folder, worker_count=None, progress=None):
         raise refine.RunFailed(REFUSED)
 
     monkeypatch.setattr(refine, "run_batch", run_batch)
-    with pytest.raises(refine.RunFailed, match="refuses I0 nmos at 2 / 0.15 um in one finger"):
+    with pytest.raises(refine.RunFailed, match="refuses I0 nmos_in at 2 / 0.15 um in one finger"):
         refine.settle_models(spec, sizing, "unused")
 
 
@@ -312,9 +317,9 @@ def test_kit_refuses_a_binned_geometry_and_takes_it_in_two_fingers(spec, tmp_pat
     # found by a sizing run: nfet_01v8 5.685 / 0.45 um in three fingers stops ngspice at fs, -40 C
     sizing = copy.deepcopy(SIZING)
     for gate in ("I0", "I1"):
-        sizing["gates"][gate]["nmos"] = {"w": 5.685, "l": 0.45, "nf": 3}
+        sizing["gates"][gate]["nmos_in"] = {"w": 5.685, "l": 0.45, "nf": 3}
     fixed, _ = refine.settle_models(spec, sizing, tmp_path)
-    assert fixed["gates"]["I0"]["nmos"] == {"w": 5.69, "l": 0.45, "nf": 2}
+    assert fixed["gates"]["I0"]["nmos_in"] == {"w": 5.69, "l": 0.45, "nf": 2}
 
 
 class CornerStandIn(StandIn):
@@ -359,8 +364,8 @@ def test_refinement_stops_unmet_when_the_model_finds_no_sizing(spec, tmp_path, m
     outcome = refine.refine(spec, SIZING, tmp_path, 0.0, rounds=3, samples=8, report=lambda record: None)
     assert not outcome.met and len(outcome.rounds) == 1
     assert "no sizing" in outcome.rounds[-1]["stopped"]
-    # the first solve has the whole range, the next stays near the sizing that ran
-    assert calls == [None, refine.REACH]
+    # the first solve stays near its start, the next near the sizing that ran
+    assert calls == [refine.FIRST_REACH, refine.REACH]
     assert set(outcome.final["with_layout"]["delay"]) == {corner.name for corner in spec.corners}
 
 
@@ -377,3 +382,26 @@ def test_netlist_without_the_kit_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(refine.RunFailed, match="PDK_ROOT"):
         refine.netlist(SIZING, tmp_path)
+
+
+@pytest.mark.parametrize("level, met", [(99.89, False), (99.91, True)])
+def test_refinement_holds_the_reset_within_a_tenth_of_a_percent(spec, level, met):
+    # the reset row itself allows 1%, but a residue of 0.2% showed in the memory row
+    assert (refine._judge(spec, "reset", level) >= 0) == met
+
+
+@pytest.mark.parametrize("factors", [{"tt_27_1v80": 1.3, "ss_m40_1v62": 1.6}, {"tt_27_1v80": 1.6, "ss_m40_1v62": 1.3}])
+def test_first_solve_slows_the_reset_by_the_largest_delay_factor(spec, tmp_path, monkeypatch, quick, factors):
+    stand_in = StandIn(spec, [3.0])
+    monkeypatch.setattr(refine, "run_batch", stand_in.run_batch)
+    seen = []
+
+    def solve_on_grid(problem, start_values, evaluations=0, attempts=0, reach=None):
+        seen.append(dict(problem.corrections))
+        raise sizer.SizingFailed("stop here")
+
+    monkeypatch.setattr(sizer, "solve_on_grid", solve_on_grid)
+    with pytest.raises(sizer.SizingFailed):
+        refine.refine(spec, SIZING, tmp_path, 0.0, layout={"delay": factors}, rounds=1, samples=8,
+                      report=lambda record: None)
+    assert seen[0]["reset"] == pytest.approx(1.6)
