@@ -112,7 +112,7 @@ row.
    * - 16 rows of 12.50 + 0.72
      - 211.5
      - the kit's MIM model; the extracted netlist for the 0.72
-   * - comparator input (I0 input nMOS 5.18 / 0.43, pMOS 0.955 / 0.15)
+   * - comparator input (I0 input nMOS 5.18 / 0.43, input pMOS 0.955 / 0.15, the sizing before the input gates were sized apart)
      - 16.3
      - gate charge per um from ``lapse/kit/sky130_devices.json`` (2.95 and 1.07 fF/um)
    * - comparator wiring on VINP
@@ -136,6 +136,12 @@ and 105% of the high one, 4.79 to 5.49% of VDD, at every corner.
 At tt the kickback bench measures 5.09 to 5.11% of VDD on the extracted netlists (the
 signoff sim run of commit 675e933), 1% under the hand figure. The step of row 0 is the
 smallest, because its plate sits at the end of the COL strap and couples to it less.
+
+The comparator's input nMOS is part of the column's load, so the step follows its gate.
+With the input gates sized apart, a 4.32 / 0.59 um input nMOS took the step to 4.67% of
+VDD at ff, 125 C, 1.98 V, under the row, and LAPSE now keeps that gate's area to the
+5.18 / 0.43 um device's. At the committed 3.24 / 0.595 um the step is 5.05 to 5.08% at tt
+and 4.82 to 5.27% over the 21 corners (sign-off runs of 2026-12-26).
 
 Extraction
 ----------

@@ -129,8 +129,9 @@ section "Sign-off figures", unless another run is named.
        offset moved from -0.54 mV on ideal sources to -0.63 mV on the columns, and
        three mismatch samples by 1.17, 0.20 and 0.00 mV (``tests/test_readout.py``
        on the extracted netlists, run on 2026-12-26 at commit 675e933), so the offset bench runs on the columns. The kickback itself
-       stays over its 10 mV stretch limit (9.8 to 20.4 mV over the 21 corners) and belongs to the re-sizing
-       of the input gates.
+       stayed over its 10 mV stretch limit (9.8 to 20.4 mV over the 21 corners). With the
+       input gates sized apart it is 7.1 to 12.3 mV, still over 10 mV at 7 corners
+       (design note, section "Stretch rows").
      - ``kickback`` and ``column_step`` rows at all 21 corners, ``decision`` row on the
        columns at all 21 corners, ``offset_sigma`` and ``offset_3sigma`` rows on the
        columns; ``tests/test_readout.py`` with its listed miss;
@@ -159,9 +160,36 @@ section "Sign-off figures", unless another run is named.
        I1's, where Magic's own extraction of the layout is mirror-symmetric. The rest,
        -0.05 to -0.34 mV at 0.9 V on Magic's netlist, is the metal3 bridge of OUTM, which
        a track swap cannot avoid. No layout change was made (design note, section
-       "Systematic offset"). On ideal sources sign-off's netlist gives -0.05 to -1.12 mV at
+       "Systematic offset"). On ideal sources sign-off's netlist gave -0.05 to -1.12 mV at
        0.9 V, over the 0.5 mV limit at 8 of 21 corners, so the row is pending with a
-       ``tool:`` reason.
+       ``tool:`` reason. On the layout with the input gates sized apart it reads 0.15 to
+       0.54 mV, over the limit at ff, 125 C, 1.62 V only, with the same cause on CLK.
      - ``offset_nominal`` row at all 21 corners (pending); ``tests/test_layout_offset.py``
        on Magic's netlist at tt and ff, 125 C, 1.62 V; the bench's cases in
        ``tests/test_bench_measurements.py``
+   * - 15
+     - At Vcm 0.7 V and the 500 MHz split no corner decides. With the input pMOS at
+       0.42 / 4 um and a 2 / 0.15 um clock nMOS tt decided, but not ss or fs at -40 C and
+       1.62 V (second review round, finding 11).
+     - low
+     - The four devices of I0 and I1 are sized apart by LAPSE (design note, section
+       "Input gates sized apart"). At -40 C the input nMOS at Vgs 0.7 V is in weak
+       inversion, and a decision at the cold 1.62 V corners needs 12 to 15 um of input
+       device, which breaks the offset on the columns and the 1 mV decisions at 1.1 V.
+       Three attempts are recorded in the design note, section "Stretch rows", and the
+       row stays on the pending list with its best figure. The model's discharge of A at
+       0.7 V finds no crossing within 2 ns at LAPSE's sizing where ngspice takes 1268 ps,
+       a listed miss.
+     - ``vcm_range`` row at all 21 corners (pending); ``tests/test_prediction.py``,
+       ``test_discharge_of_a_at_low_common_mode_within_30_percent`` (listed miss)
+   * - 16
+     - In the paper's supply sweep at 0.6 V, Vcm = 0.3 V, the comparator never decided
+       within 10 us phases: the 0.955 / 0.15 um input pMOS held A at 0.55 V against the
+       nMOS stack in weak inversion (second review round, checked case of the sweep).
+     - medium
+     - The input pMOS is sized apart from the clock pMOS and made weak (0.54 / 2.46 um).
+       The 0.6 V point then decides, holds and resets with a 4.05 us delay, and the
+       delay falls from 0.6 to 1.8 V.
+     - ``make -C studies/supply_sweep`` (extracted, tt, run of 2026-12-26, Sweep PASS);
+       the judge's cases in ``tests/test_supply_sweep.py`` and its comparison with
+       sign-off's transient bench at 1.8 V

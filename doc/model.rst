@@ -157,17 +157,26 @@ gives each device's sigma, and
 
    \sigma_{os} = \sqrt{2 \sum_{I0, I2} (g_i \sigma_{V_t,i})^2 + \sigma_{res}^2}
 
-where the factor 2 counts I1 and I3. The gates I4 to I7 are not scaled. Their share is
-one measured term, sigma_res = 1.75 mV, in ``designs/nand2_comparator/measured.json``,
+where the factor 2 counts I1 and I3. The gates I4 to I7 have no time gain in the model.
+Their share is one measured term, 1.75 mV in ``designs/nand2_comparator/measured.json``,
 taken from the offset budget study at the hand sizing (``studies/offset_budget``,
-the devices of I4 to I7 of both halves added as squares).
+the devices of I4 to I7 of both halves added as squares). Most of it is the nMOS of I6
+and I7, so sigma_res is that term scaled by Pelgrom's law from the hand sizing's
+2 / 0.15 um I6 nMOS to the one being sized (``model.residual_share``). Without the
+scaling the solver shrank I6 for free.
 
 Energy, kickback, common mode and area
 --------------------------------------
 
 The energy per decision is VDD times the charge of the swinging nodes (A, B, C, D, E, F
 and one output, each once), the crowbar of I0's input pMOS against the stack for the
-evaluate phase and the overlap, and the gate charge of CLK and CLKN.
+evaluate phase and the overlap, and the gate charge of CLK and CLKN. With the input gates
+sized apart, the CLK term is the clock nMOS and clock pMOS of I0 and I1 only
+(``model.clock_charges``). At LAPSE's sizing it is 12.5 fC a cycle at tt against 15.4 fC
+pushed into the CLK pin in ngspice, and 9.1 against 10.1 fC for CLKN
+(``tests/test_prediction.py``, 2026-12-26). The whole energy is 264 fJ against 347 fJ in
+ngspice there (-24%, the test allows 25%). Most of the miss is the current through I2 to
+I7 while their inputs pass through mid-supply, which the model leaves out.
 
 The kickback is the larger of two steps of the 200 fF column node, one at each CLK edge,
 both coupled through the input device from the node above it. When CLK rises, A shares
@@ -176,8 +185,12 @@ overlap and about a third of its channel charge. When CLK falls, the clock devic
 with A and the node under it near ground, dumps half of its channel charge and its
 overlap charge onto that node and drives it below ground. The input device is then in
 its linear region, so half of its channel couples as well, and this step is the larger
-one. The low common-mode condition is that A must reach V_M2 within the evaluate phase
-with both inputs at 0.7 V.
+one. The low common-mode figure is the decision time at 1 mV about 0.7 V. The discharge
+of A to V_M2 at 0.7 V, tt, -40 C, 1.62 V is held against a transient of its own
+(``tests/cases/low_common_mode.spice``): within 30% at a trial sizing of 2026-12-26,
+and at LAPSE's sizing the model finds no crossing within its 2 ns where ngspice takes
+1268 ps, a listed miss, so the model's vcm_range figures at the cold corners are
+pessimistic.
 
 The reset time runs from CLKN falling until the output that was low is back at 99% of
 VDD. E rises through the CLKN pMOS of I5, C then falls through I2's nMOS stack with A
@@ -187,8 +200,11 @@ within 30% of the transient bench's waveform on the committed schematic
 (``tests/test_reset_model.py``). It leaves out A and B, which the clock device's channel
 charge drives below ground when CLK falls and which the I0 pMOS must restore, so the
 decision bench's reset level stays the judge of the reset. The area is the outline
-of the generator's one-row block, from the finger rows of the tallest gate and two gate
-columns for each of the eight gates.
+of the generator's one-row block: the pair cell's width from its clock and input columns,
+the other six gates side by side, and the height from the tallest pMOS rows and the
+deepest nMOS rows of any gate, with the row gaps, rails and taps read off the drawn
+cells. Over 90 random sizings of I0 and I1 drawn on 2026-12-26 it was within 0.2% of the
+generator's outline (``tests/test_model.py`` holds five of them).
 
 Worked example
 --------------
@@ -314,6 +330,6 @@ test allows 25%), most of the miss in the supply charge. The kickback onto a flo
 at the rising CLK edge and -42.1 mV at the falling one, against +18.8 and -52.2 mV in
 the model (the test allows 30%). That node is an ideal capacitor, not the column of
 MIM cells that the kickback row will be judged on. The area estimate
-(291.2 um2) is within 3% of the drawn block at the hand sizing (284.3 um2 from the
-generator, 285.96 um2 in the sign-off run), and at LAPSE's sizing it gives 206.7 um2
-against 214.6 um2 from the generator (-4%, ``make`` of 2026-12-25).
+(284.4 um2) matches the drawn block at the hand sizing (284.3 um2 from the generator,
+285.96 um2 in the sign-off run), and at LAPSE's sizing with the input gates sized apart
+it gives 215.1 um2 against 215.3 um2 from the generator (``make`` of 2026-12-26).

@@ -96,7 +96,10 @@ Clock phases
 CLKN is a port of its own, not the complement of CLK. Each 2 ns period at 500 MHz has
 four parts, and the benches drive both clocks from sources with 20 ps edges. The split
 is sized with the gates by ``lapse size`` (``doc/sizing.rst``) and written into
-``sizing.json`` and the benches. The hand sizing ran 500, 50, 450 and 1000 ps.
+``sizing.json`` and the benches. The hand sizing ran 500, 50, 450 and 1000 ps, and
+LAPSE's sizing before the input gates were sized apart 376, 50, 441 and 1133 ps. The
+reset is held to at least 1100 ps, because a shorter one left a memory of the last
+decision on the extracted netlist (``doc/sizing.rst``).
 
 .. list-table:: Clock phases (times between 50% crossings)
    :header-rows: 1
@@ -109,7 +112,7 @@ is sized with the gates by ``lapse size`` (``doc/sizing.rst``) and written into
    * - evaluate
      - 1
      - 0
-     - 376 ps
+     - 402 ps
      - A and B discharge, C and D rise, the output latch starts to regenerate
    * - overlap
      - 1
@@ -119,12 +122,12 @@ is sized with the gates by ``lapse size`` (``doc/sizing.rst``) and written into
    * - hold
      - 0
      - 1
-     - 441 ps
+     - 376 ps
      - A = B = 1, the ring holds C = D = 1, the latch finishes and keeps the decision
    * - reset
      - 0
      - 0
-     - 1133 ps
+     - 1172 ps
      - E = F = 1, C = D = 0, both outputs return to 1
 
 The outputs are valid from the decision until CLKN falls. CLKN must rise before CLK
@@ -168,27 +171,38 @@ Sizes
 The sizing is ``designs/nand2_comparator/sizing.json``, written by ``lapse size``
 (``doc/sizing.rst``) in place of the hand sizing of the first block (see Resizing). W is
 the total over all fingers, and every size sits on the 5 nm grid with each finger at
-least 0.42 um wide. Both nMOS of a gate share one size, and so do both pMOS, so the clock
-device of I0 and I1 is as large as the input device.
+least 0.42 um wide. I0 and I1 size their four devices apart (see Input gates sized
+apart). In every other gate both nMOS share one size, and so do both pMOS.
 
 .. list-table:: Device sizes (um)
    :header-rows: 1
 
    * - gates
-     - nMOS W / L / fingers
-     - pMOS W / L / fingers
+     - device
+     - W / L / fingers
    * - I0, I1
-     - 5.18 / 0.43 / 2
-     - 0.955 / 0.15 / 1
+     - clock nMOS (CLK, drain at A)
+     - 1.76 / 0.15 / 1
+   * - I0, I1
+     - input nMOS (VINP, source at VSS)
+     - 3.24 / 0.595 / 1
+   * - I0, I1
+     - clock pMOS
+     - 1.155 / 0.15 / 1
+   * - I0, I1
+     - input pMOS
+     - 0.54 / 2.46 / 1
    * - I2, I3
-     - 0.86 / 0.15 / 1
-     - 3.68 / 0.15 / 2
+     - nMOS and pMOS
+     - 0.83 / 0.15 / 1 and 4 / 0.15 / 2
    * - I4, I5
-     - 0.77 / 0.15 / 1
-     - 0.77 / 0.15 / 1
+     - nMOS and pMOS
+     - 1.08 / 0.15 / 1 and 1.08 / 0.15 / 1
    * - I6, I7
-     - 1.57 / 0.15 / 1
-     - 1.54 / 0.15 / 1
+     - nMOS and pMOS
+     - 2.52 / 0.15 / 2 and 2.09 / 0.15 / 2
+
+The clock is split into evaluate 402 ps, overlap 50 ps, hold 376 ps and reset 1172 ps.
 
 Resizing
 --------
@@ -264,6 +278,216 @@ pMOS 4 um, I4/I5 2 um, I6/I7 nMOS 3 / 0.2 um and pMOS 2 um, with the I0/I1 pMOS 
 and at 0.6 um). Both met the offset rows with 3.8 mV of sigma, but the first left the
 outputs at 98.4% of VDD when CLK rose at sf, -40 C, 1.62 V, and the second missed the
 memory row with 0.26 mV at ss, -40 C, 1.62 V.
+
+Input gates sized apart
+-----------------------
+
+In the first two sizings both nMOS of I0 and I1 shared one size, and so did both pMOS.
+That held every binding row but kept the stretch rows far off. The 5.18 / 0.43 um clock
+nMOS put about 60 fF of gate on CLK (61.5 fC through the CLK pin a cycle at tt on the
+schematic), and the 0.955 / 0.15 um input pMOS, with its gate at VIN, conducted all
+through the evaluate phase (21.8 fJ a decision at tt and 92.7 fJ at ff, 125 C, 1.98 V)
+and held A above I2's threshold at Vcm 0.7 V (exploration runs of 2026-12-26, see Stretch
+rows). The clock pMOS alone restores A and B in reset, and the clock nMOS only has to
+carry the input device's current, so the four devices of I0 and I1 are now sized apart,
+still equal between I0 and I1.
+
+The pair cell keeps the interdigitated layout and the mirror about x = 0. Each half has
+a clock column outside and an input column at the centre, each device at its own W, L
+and finger count with a row for every finger, and the input sources of both halves still
+share the centre diffusion. Where a row holds a clock and an input finger they share one
+mid (or y) diffusion with one contact. A long input pMOS widens only its own row, and
+when it needs the room the clock nMOS column moves out with it, its mid bridged on
+diffusion or by a contact of its own and metal1. ``model.area`` follows the generator's
+outline, within 0.2% on 90 random sizings drawn on 2026-12-26.
+
+``lapse size`` has four more variables (``doc/sizing.rst``): the clock nMOS width, the
+clock pMOS width, and the input pMOS width and length. It weighs the energy and kickback
+shortfalls in its cost. The solver and sign-off runs of 2026-12-26 changed the method in
+four places:
+
+- With the low common mode in the cost, the solve went to a 0.75 ns evaluate phase, a
+  6 um input nMOS and small I2, I4 and I6, where the offset sigma over 40 samples was
+  8.1 mV against the model's 5.0 mV, so the vcm_range row is left out of the cost.
+- Every sizing run with an input nMOS of 6.86 um or more (three solves and nine
+  exploration candidates, leaving out one whose starved clock nMOS gave 125 mV) had 6.35
+  to 11.6 mV of offset sigma on the columns, so the input nMOS stays under 6 um.
+- A sizing with a 4.32 / 0.59 um input nMOS and an 873 ps reset met every row on the
+  schematic, but on the extracted netlist its outputs came back only to 96.8% of VDD at
+  ss, -40 C, 1.62 V, its memory was 3.2 mV, and the column step fell under its row at
+  ff, 125 C, 1.98 V. The reset phase is now held to at least 1100 ps, the model's reset
+  time to 0.1% of VDD is scaled by the layout's delay factor, and the input nMOS keeps
+  to the gate area of the 5.18 / 0.43 um device.
+- With those, a sizing with a 1144 ps reset met every binding row on the extracted
+  netlist but the memory row (0.21 mV at ss, 125 C, 1.62 V, with the outputs at 99.80%
+  of VDD), which the layout's delay factor on the reset time removed.
+
+The committed sizing took 109 ngspice runs in one round (87 transients and 22 operating
+points that check the kit's models) and 332 model evaluations, and met every binding row
+with the spec's margin on the schematic, with 4.57 mV of offset sigma over the 40 samples
+of the refinement.
+
+Stretch rows
+------------
+
+None of the three stretch rows is met. Each was tried three times with the input gates
+sized apart, on schematic variants of the comparator through the sign-off benches
+(``signoff sim`` on 2026-12-26, candidates named as in the exploration, figures
+schematic unless marked; the scratch configuration and decks were not kept in the
+repository). The other gates stayed at the sizing committed before this change. The
+sign-off run of LAPSE's sizing gives the best figure of each row, which its pending row
+carries.
+
+Energy
+~~~~~~
+
+Over a cycle at tt the I0/I1 pMOS drew 64.6 fC of the 171 fC from VDD at the sizing
+before this change, 12.1 fC of it as crowbar current through the input pMOS while CLK
+was high (22 fJ at tt and 93 fJ at ff, 125 C, 1.98 V), and the 8 / 0.5 um clock nMOS took
+61.5 fC through CLK. Both go almost to nothing once the input pMOS is weak and the clock
+nMOS small. What is left is I2 to I7 and CLKN, about 119 fC at tt and 152 fC at ff, 125 C,
+1.98 V on the schematic (215 and 302 fJ) whatever I0 and I1 are, and the extracted
+netlist draws 1.26 to 1.39 times the schematic's energy. So 300 fJ at ff, 125 C, 1.98 V
+would need I2 to I7 smaller, and I2's pMOS carries the offset and I6 the decision at sf,
+-40 C, 1.62 V.
+
+.. list-table:: Attempts, energy per decision (fJ) at tt and ff, 125 C, 1.98 V
+   :header-rows: 1
+
+   * - attempt
+     - I0/I1 clock nMOS, input nMOS, clock pMOS, input pMOS (W / L um)
+     - energy
+   * - 1 (plan)
+     - 2 / 0.15, 5.18 / 0.43, 0.955 / 0.15, 0.42 / 4
+     - 304 and 420
+   * - 2 (a4)
+     - 1 / 0.15, 10.36 / 0.35, 0.42 / 0.15, 0.42 / 0.5
+     - 287 and 408
+   * - 3 (b4)
+     - 0.6 / 0.15, 15 / 0.35, 0.42 / 0.15, 0.42 / 0.5
+     - 287 and 414, with an offset sigma of 125 mV
+
+Kickback
+~~~~~~~~
+
+Both CLK edges reach the column through the node under the clock nMOS (mid) and the
+input nMOS's gate. When CLK rises, A shares its charge with mid through the clock nMOS
+and mid jumps to 0.55 to 0.7 V. When CLK falls, the clock nMOS's gate pulls A and mid
+below ground (-0.57 and -0.30 V at tt at the sizing before this change). The first step
+grows with the input nMOS's gate-drain capacitance and the second with the clock nMOS,
+and the schematic reads about twice the extracted kickback (0.44 to 0.63 times on the
+extracted read-out at the sizing before this change). A small clock nMOS removes most of
+the falling step, but the rising one stays, because the input nMOS must keep its size
+for the offset.
+
+.. list-table:: Attempts, kickback onto the floating column (mV), worst corner run
+   :header-rows: 1
+
+   * - attempt
+     - I0/I1 as above
+     - kickback
+   * - 1 (plan)
+     - 2 / 0.15, 5.18 / 0.43, 0.955 / 0.15, 0.42 / 4
+     - 10.6 to 18.1 over 21 corners, offset sigma 4.76 mV
+   * - 2 (s3)
+     - 2 / 0.15, 5.18 / 0.15, 0.955 / 0.15, 0.42 / 4
+     - 8.5 at ff, 125 C, 1.98 V of 8 corners, but no decision at Vcm 0.7 V and an input
+       device of a quarter of the matching area
+   * - 3 (b4)
+     - 0.6 / 0.15, 15 / 0.35, 0.42 / 0.15, 0.42 / 0.5
+     - 10.4 of 8 corners, with an offset sigma of 125 mV, because the clock nMOS starves
+       the input device of drain voltage and the race loses its gain
+
+Low common mode
+~~~~~~~~~~~~~~~
+
+At -40 C and Vgs = 0.7 V the input nMOS is in weak inversion, 0.49 uA per um at ss and
+0.33 uA per um at fs (L = 0.43 um, Vds = 0.3 V), so A falls too slowly to reach I2's
+threshold in the evaluate phase even when the input pMOS is too weak to hold it (1.6 nA
+at ss for 0.42 / 4 um). The current per um is flat from L = 0.35 um up and falls at
+shorter lengths, so width is the only lever, and about 12 to 15 um of input nMOS is
+needed at the cold corners. That much input device then needs a clock nMOS of about its
+strength to stay in saturation, and the offset on the columns, the kickback and the 1 mV
+decisions at 1.1 V at ss, -40 C, 1.62 V all fail.
+
+.. list-table:: Attempts, decision bench at Vcm 0.7 V, worst cycle (ps) at tt and at
+   tt, ss, fs, sf and ff at -40 C, 1.62 V
+   :header-rows: 1
+
+   * - attempt
+     - I0/I1 as above, evaluate and reset (ps)
+     - Vcm 0.7 V
+     - the rest
+   * - 1 (o3)
+     - 6 / 0.3, 12 / 0.35, 0.42 / 0.15, 0.42 / 0.5; 600 and 909
+     - 342, 719, 828, 850, 620, 514
+     - offset sigma 6.66 mV, 1.1 V undecided at ss, -40 C, 1.62 V, kickback 25.2 to
+       37.8 mV
+   * - 2 (m3)
+     - 8 / 0.3, 15 / 0.35, 0.42 / 0.15, 0.42 / 0.5; 600 and 909
+     - 337, 716, 794, 801, 619, 509
+     - offset sigma 6.74 mV, 1.1 V undecided at ss, -40 C, 1.62 V, kickback 32.5 to
+       49.1 mV
+   * - 3 (n2)
+     - 5 / 0.15, 12 / 0.6, 0.42 / 0.15, 0.42 / 0.5; 600 and 909
+     - 271, 478, 681, 561, 434, 344
+     - offset sigma 9.59 mV, 1.1 V undecided at ss, -40 C, 1.62 V, kickback 30.5 to
+       51.2 mV
+
+With the binding offset row held, the low common mode is out of reach in this topology
+at the cold 1.62 V corners.
+
+Supply sweep
+------------
+
+The paper's Table I sweeps the supply at Vcm = VDD/2 with a 10 mV input at 10 Hz.
+``studies/supply_sweep`` runs the same sweep on the extracted netlist at tt, 27 C, with
+10 fF loads, each supply clocked with evaluate, hold and reset phases of three times the
+delay that a first, slow run found there (``make -C studies/supply_sweep``, run on
+2026-12-26 on the layout of this sizing). A point passes when both signs decide, hold and
+reset, and the sweep passes when every point does and the delay falls as the supply
+rises.
+
+.. list-table:: Supply sweep, extracted, tt, 27 C, Vcm = VDD/2, 10 mV
+   :header-rows: 1
+
+   * - VDD
+     - each phase
+     - delay
+     - energy per decision
+     - paper's delay (10 Hz)
+     - result
+   * - 0.6 V
+     - 12.2 us
+     - 4.05 us
+     - 52.9 fJ
+     - 0.61 ns
+     - pass
+   * - 0.9 V
+     - 418 ns
+     - 140 ns
+     - 120.1 fJ
+     - 0.290 ns
+     - pass
+   * - 1.2 V
+     - 18.8 ns
+     - 6.25 ns
+     - 205.9 fJ
+     - 0.201 ns
+     - pass
+   * - 1.8 V
+     - 938 ps
+     - 312 ps
+     - 518.7 fJ
+     - not in Table I
+     - pass
+
+Every supply decides, and the delay falls as the supply rises. Before the input gates
+were sized apart the 0.6 V point never decided, because the 0.955 / 0.15 um input pMOS,
+its gate at 0.3 V, held A at 0.55 V against the stack in weak inversion. Our delays at
+the low supplies stay far above the paper's, because the devices are sized for Vcm =
+0.9 V at 1.8 V and at Vcm = VDD/2 the input devices sit below their threshold. The
+paper's figures are printed, never used as limits.
 
 Layout
 ------
@@ -364,277 +588,344 @@ are worked out from them. It does not name the layout that the draw ran on, and 
 of today's draws of sign-off's netlist comes back to its mean, so that difference is not
 explained. The three draws of today run on the layout that the sign-off figures below
 come from. On Magic's own netlist the mean is 0.48 mV nearer zero than on sign-off's,
-close to the 0.39 mV that the study puts on sign-off's CLK at tt.
+close to the 0.39 mV that the study puts on sign-off's CLK at tt. The figures of this
+section so far are from the layout before the input gates were sized apart.
+
+On the layout of the present sizing (``make -C studies/layout_offset``, 2026-12-26) the
+offset changed sign but not cause. Sign-off's netlist gives 0.34 and 0.54 mV at 0.9 V at
+tt and at ff, 125 C, 1.62 V, and 1.12 and 1.61 mV at 1.1 V. Shorting CLK's wiring
+resistance takes it to -0.05 and -0.24 mV, and Magic's own RC netlist gives -0.05 and
+-0.15 mV. Of CLK's two wiring branches on each side, 342 ohm to the clock nMOS's gate
+and 432 ohm to the clock pMOS's, sign-off's netlist hangs 0.96 fF at the end of the nMOS
+branch on I0's side and of the pMOS branch on I1's. Over the 21 corners sign-off reads
+0.15 to 0.54 mV, over 0.5 mV at ff, 125 C, 1.62 V only, so the row stays pending with
+its ``tool:`` reason.
 
 Sign-off figures
 ----------------
 
 The figures below come from ``signoff run signoff/nand2_comparator.toml`` on LAPSE's
-sizing at commit 675e933, run on two cores on 2026-12-26 (``taskset -c 0,1``), on the
-comparator's netlist extracted with resistance and capacitance and the read-out
-column's extracted with capacitance (``build/signoff/nand2_comparator/spec/values.csv``
-of that run). It ended in SIGNOFF PASS: DRC, LVS and extraction pass for both cells,
-every binding row and the column's own row are met, and the four faults are caught.
-The decision, offset and kickback benches read the comparator through the two columns
-(``doc/cim_column.rst``); the other benches drive it from ideal sources. The decision
-times on ideal sources beside them are from the sign-off run of 2026-12-25 on the same
-comparator layout, before the decision bench moved onto the columns.
+sizing with the input gates sized apart, run on eight cores on 2026-12-26 in the working
+tree of the change that committed it, on the comparator's netlist extracted with
+resistance and capacitance and the read-out column's extracted with capacitance
+(``build/signoff/nand2_comparator/spec/values.csv`` of that run). DRC, LVS and extraction
+pass for both cells, every binding row and the column's own rows are met, and the four
+faults are caught. It ended in SIGNOFF OPEN, open only on the pending ``offset_nominal``
+row (see Systematic offset). The decision, offset and kickback benches read the
+comparator through the two columns (``doc/cim_column.rst``); the other benches drive it
+from ideal sources. The sizing before this change is the sign-off run of commit 675e933
+on LAPSE's first sizing.
 
 .. list-table:: Rows judged once
    :header-rows: 1
 
    * - row
      - figure
+     - before the input gates were sized apart
      - hand sizing
      - limit
    * - area
+     - 223.76 um2
      - 216.16 um2
      - 285.96 um2
      - at most 300
    * - offset_sigma, 40 samples at tt, on the columns
-     - 4.07 mV (4.42 mV on ideal sources, 2026-12-25)
+     - 3.52 mV
+     - 4.07 mV
      - 4.17 mV
      - at most 6
    * - offset_3sigma, mean minus and plus 3 sigma, on the columns
-     - -12.33 and 12.09 mV (mean -0.12 mV; -12.92 and 13.58 mV on ideal sources)
+     - -10.55 and 10.56 mV
+     - -12.33 and 12.09 mV
      - -12.67 and 12.33 mV
      - within 18
    * - memory at tt, ss -40 C 1.62 V, ss 125 C 1.62 V
+     - 0.000, 0.006, 0.024 mV
      - 0.000, 0.012, 0.024 mV
      - 0.000, 0.012, 0.024 mV
      - at most 0.2
 
-.. list-table:: Extracted netlists at the 21 locked corners, Vcm 0.9 V, 10 fF loads
+.. list-table:: Extracted netlists at the 21 locked corners, 10 fF loads
    :header-rows: 1
 
    * - corner
      - delay (ps), at most 600
      - decision on the columns (ps), at most 1000
-     - decision on ideal sources (ps), 2026-12-25
      - reset (% of VDD), at least 99
      - energy (fJ), stretch 300
      - large decisions lost
      - kickback (mV), stretch 10
+     - nominal offset at 0.9 V (mV), 0.5 (pending)
+     - vcm_range (ps), stretch 1000
      - column step (% of VDD), 4.79 to 5.49
    * - tt_27_1v80
-     - 343.0
-     - 373.7
-     - 445.6
+     - 312.1
+     - 392.9
      - 100.00
-     - 566.5
+     - 510.4
      - 0
-     - 19.1
-     - 5.09 to 5.11
+     - 8.7
+     - 0.34
+     - 2000
+     - 5.05 to 5.08
    * - tt_m40_1v62
-     - 394.0
-     - 411.4
-     - 441.3
-     - 99.99
-     - 440.3
+     - 356.9
+     - 357.4
+     - 100.00
+     - 396.6
      - 0
-     - 17.9
-     - 5.09 to 5.11
+     - 8.1
+     - 0.24
+     - 2000
+     - 5.10 to 5.13
    * - tt_m40_1v98
-     - 362.0
-     - 361.0
-     - 442.6
+     - 320.0
+     - 394.1
      - 100.00
-     - 654.3
+     - 601.8
      - 0
-     - 13.8
-     - 5.09 to 5.12
+     - 8.2
+     - 0.24
+     - 2000
+     - 5.02 to 5.05
    * - tt_125_1v62
-     - 352.5
-     - 387.3
-     - 405.7
-     - 99.99
-     - 482.6
+     - 315.2
+     - 309.3
+     - 100.00
+     - 430.2
      - 0
-     - 19.1
-     - 5.08 to 5.10
+     - 9.2
+     - 0.44
+     - 2000
+     - 5.05 to 5.08
    * - tt_125_1v98
-     - 344.2
-     - 374.8
-     - 365.6
+     - 289.3
+     - 364.6
      - 100.00
-     - 738.4
+     - 669.6
      - 0
-     - 16.6
-     - 5.09 to 5.12
+     - 10.6
+     - 0.34
+     - 2000
+     - 5.00 to 5.03
    * - ss_m40_1v62
-     - 488.1
-     - 546.8
-     - 559.7
-     - 99.93
-     - 422.7
+     - 431.2
+     - 472.4
+     - 99.98
+     - 391.4
      - 0
-     - 14.4
-     - 5.23 to 5.26
+     - 7.1
+     - 0.24
+     - 2000
+     - 5.25 to 5.27
    * - ss_m40_1v98
-     - 440.8
-     - 473.0
-     - 468.0
+     - 382.2
+     - 474.2
      - 100.00
-     - 620.3
+     - 586.7
+     - 0
+     - 7.8
+     - 0.24
+     - 2000
+     - 5.18 to 5.20
+   * - ss_125_1v62
+     - 367.9
+     - 374.8
+     - 99.99
+     - 421.9
+     - 0
+     - 8.5
+     - 0.44
+     - 2000
+     - 5.20 to 5.22
+   * - ss_125_1v98
+     - 331.4
+     - 407.6
+     - 100.00
+     - 648.6
+     - 0
+     - 10.1
+     - 0.34
+     - 2000
+     - 5.16 to 5.18
+   * - ff_m40_1v62
+     - 297.8
+     - 377.7
+     - 100.00
+     - 401.2
+     - 0
+     - 9.6
+     - 0.24
+     - 2000
+     - 4.93 to 4.97
+   * - ff_m40_1v98
+     - 271.2
+     - 331.3
+     - 100.00
+     - 618.6
+     - 0
+     - 10.1
+     - 0.24
+     - 2000
+     - 4.85 to 4.88
+   * - ff_125_1v62
+     - 272.2
+     - 258.9
+     - 100.00
+     - 441.6
+     - 0
+     - 10.6
+     - 0.54
+     - 2000
+     - 4.88 to 4.91
+   * - ff_125_1v98
+     - 255.3
+     - 321.8
+     - 100.00
+     - 698.3
+     - 0
+     - 12.3
+     - 0.34
+     - 2000
+     - 4.82 to 4.85
+   * - sf_m40_1v62
+     - 326.6
+     - 636.6
+     - 99.99
+     - 398.4
+     - 0
+     - 8.9
+     - 0.24
+     - 2000
+     - 5.10 to 5.13
+   * - sf_m40_1v98
+     - 292.1
+     - 425.3
+     - 100.00
+     - 607.9
+     - 0
+     - 8.8
+     - 0.24
+     - 2000
+     - 5.04 to 5.06
+   * - sf_125_1v62
+     - 296.0
+     - 466.8
+     - 100.00
+     - 428.7
      - 0
      - 9.8
-     - 5.24 to 5.26
-   * - ss_125_1v62
-     - 413.8
-     - 431.2
-     - 469.3
-     - 99.97
-     - 464.7
-     - 0
-     - 18.3
-     - 5.23 to 5.25
-   * - ss_125_1v98
-     - 398.0
-     - 450.5
-     - 421.9
-     - 100.00
-     - 699.1
-     - 0
-     - 13.3
-     - 5.24 to 5.26
-   * - ff_m40_1v62
-     - 321.6
-     - 311.9
-     - 357.9
-     - 100.00
-     - 453.4
-     - 0
-     - 19.0
-     - 4.91 to 4.94
-   * - ff_m40_1v98
-     - 302.3
-     - 350.2
-     - 373.5
-     - 100.00
-     - 693.6
-     - 0
-     - 19.3
-     - 4.92 to 4.95
-   * - ff_125_1v62
-     - 304.8
-     - 309.7
-     - 345.7
-     - 100.00
-     - 503.9
-     - 0
-     - 19.7
-     - 4.90 to 4.93
-   * - ff_125_1v98
-     - 299.3
-     - 345.4
-     - 368.6
-     - 100.00
-     - 789.5
-     - 0
-     - 19.9
-     - 4.92 to 4.95
-   * - sf_m40_1v62
-     - 360.0
-     - 619.3
-     - 632.0
-     - 99.95
-     - 450.2
-     - 0
-     - 18.8
-     - 5.09 to 5.12
-   * - sf_m40_1v98
-     - 318.4
-     - 455.0
-     - 453.0
-     - 100.00
-     - 686.4
-     - 0
-     - 18.7
-     - 5.10 to 5.12
-   * - sf_125_1v62
-     - 327.4
-     - 498.9
-     - 507.9
-     - 99.99
-     - 486.1
-     - 0
-     - 20.4
-     - 5.08 to 5.11
+     - 0.44
+     - 2000
+     - 5.06 to 5.09
    * - sf_125_1v98
-     - 311.6
-     - 431.6
-     - 447.5
+     - 275.4
+     - 394.5
      - 100.00
-     - 761.3
+     - 668.2
      - 0
-     - 20.0
-     - 5.09 to 5.12
+     - 11.1
+     - 0.34
+     - 2000
+     - 5.01 to 5.04
    * - fs_m40_1v62
-     - 439.8
-     - 438.0
-     - 517.7
+     - 400.3
+     - 390.4
      - 100.00
-     - 414.9
+     - 389.7
      - 0
-     - 16.5
-     - 5.09 to 5.11
+     - 7.4
+     - 0.24
+     - 2000
+     - 5.10 to 5.13
    * - fs_m40_1v98
-     - 446.9
-     - 372.4
-     - 476.7
+     - 356.7
+     - 319.3
      - 100.00
-     - 612.7
+     - 588.6
      - 0
-     - 10.3
-     - 5.09 to 5.12
+     - 8.2
+     - 0.15
+     - 2000
+     - 5.01 to 5.04
    * - fs_125_1v62
-     - 389.1
-     - 471.4
-     - 492.0
+     - 341.3
+     - 429.9
      - 100.00
-     - 467.9
+     - 430.0
      - 0
-     - 18.0
-     - 5.08 to 5.10
+     - 8.6
+     - 0.44
+     - 2000
+     - 5.05 to 5.07
    * - fs_125_1v98
-     - 398.7
-     - 329.9
-     - 432.8
+     - 306.7
+     - 275.5
      - 100.00
-     - 716.1
+     - 667.8
      - 0
-     - 13.5
-     - 5.09 to 5.12
+     - 10.4
+     - 0.34
+     - 2000
+     - 5.00 to 5.02
 
-The delay row is met at every corner, with 112 ps to spare at ss, -40 C, 1.62 V
-(488.1 ps), and the decision row on the columns with 381 ps to spare at sf, -40 C,
-1.62 V (619.3 ps, against 632.0 ps on ideal sources), where the output latch regenerates
-slowest (see Resizing). The columns make the decision faster at 17 of the 21 corners and
-up to 29 ps slower at the other four (tt, ss and sf at 1.98 V). The switches move both
-columns together by -18 to +71 mV when they open (the kickback bench's release_mV), so
-the race runs at a common mode a little away from 0.9 V. The kickback misses its 10 mV stretch limit at 20 of the 21 corners
-(9.8 to 20.4 mV), and the column step stays between 4.90 and 5.26% of VDD. The fs corners are slow for
-the race because in the kit's fs section the nMOS is the slow device (437.6 against
-475.6 uA at tt for W 1 um, L 0.15 um, from ``make -C studies/corner_sections``). On the
-schematic with the combined library, ``lapse size`` found 221.8 to 340.7 ps of delay and
-269.2 to 432.4 ps of decision time. Its estimate of the extracted figures, the schematic
-figure times the hand layout's ratio at each corner (``doc/sizing.rst``), came within -6
-and +4% of the delays above and within -10 and +4% of the decision times.
+.. list-table:: Worst corner of each row, before and after the input gates were sized apart
+   :header-rows: 1
 
-Against the hand sizing, the rows moved as follows. LAPSE makes the energy at its worst
-corner plus the area as small as the binding rows allow, and the input device is where
-both go. It shrank from 8 / 0.5 um in four fingers to 5.18 / 0.43 um in two, so the
-block lost two finger rows in height (15.85 to 12.15 um) and the area fell by 24%, and
-the clock device's gate area on CLK fell to 56% of the hand sizing's. The offset sigma rose by 0.25 mV to 4.42 mV, inside the
-bound of 5.06 mV that LAPSE holds for a 40-sample row (``doc/sizing.rst``). The delay
-and decision rows stayed within 3 ps of the hand sizing at their worst corners. The stretch row energy fell by about a quarter, from 547.6 to 1056.9 fJ to 414.9
-to 789.5 fJ, and is still missed at every corner. The reset phase grew from 1000 to
-1133 ps, and the lowest output at CLK rising was 99.93% of VDD.
+   * - row
+     - after
+     - before (commit 675e933)
+     - limit
+   * - delay
+     - 431.2 ps at ss, -40 C, 1.62 V
+     - 488.1 ps at ss, -40 C, 1.62 V
+     - 600 ps
+   * - decision on the columns
+     - 636.6 ps at sf, -40 C, 1.62 V
+     - 619.3 ps at sf, -40 C, 1.62 V
+     - 1000 ps
+   * - offset sigma and 3-sigma bound
+     - 3.52 and 10.56 mV
+     - 4.07 and 12.33 mV
+     - 6 and 18 mV
+   * - area
+     - 223.76 um2
+     - 216.16 um2
+     - 300 um2
+   * - reset
+     - 99.98% at ss, -40 C, 1.62 V
+     - 99.93% at ss, -40 C, 1.62 V
+     - 99%
+   * - memory
+     - 0.024 mV at ss, 125 C, 1.62 V
+     - 0.024 mV at ss, 125 C, 1.62 V
+     - 0.2 mV
+   * - column step
+     - 4.82 to 5.27% of VDD
+     - 4.90 to 5.26% of VDD
+     - 4.79 to 5.49%
+   * - energy (stretch)
+     - 698.3 fJ at ff, 125 C, 1.98 V (510.4 at tt)
+     - 789.5 fJ at ff, 125 C, 1.98 V (566.5 at tt)
+     - 300 fJ
+   * - kickback (stretch)
+     - 12.3 mV at ff, 125 C, 1.98 V, over 10 mV at 7 corners
+     - 20.4 mV at sf, 125 C, 1.62 V, over 10 mV at 20 corners
+     - 10 mV
+   * - vcm_range (stretch)
+     - 2000 ps at every corner
+     - 2000 ps at every corner
+     - 1000 ps
 
-At Vcm 0.7 V a small input never fires the race, so ``resolve_vcm_ps`` is the full
-2000 ps at every corner, as with the hand sizing. The crowbar of I0 and I1 (their VIN
-pMOS, gated at Vcm, against the nMOS stack for the whole evaluate phase) and the low
-common mode belong to the input gates sized apart.
+Every binding row keeps at least 25% of margin at its worst corner (the area; the delay
+keeps 28%), against the 10% that the sizing aims for, except the column's own step row, whose low end sits 0.7% over its limit at ff, 125 C, 1.98 V. The input
+nMOS's gate loads the floating column, and the step fell at 4.32 / 0.59 um and left the
+row; the sizing now keeps that gate's area to the 5.18 / 0.43 um device's (``doc/sizing.rst``).
+The energy fell by 10 to 12% at its worst corners and the kickback by 40%. The energy
+is lower than before but still over 300 fJ at every corner, because I2 to I7 and CLKN take
+most of it. The reset phase grew from 1133 to 1172 ps (see Clock phases). At Vcm 0.7 V no corner decides (the
+bench finds no offset, so no decision at any input), and at 1.1 V the offset at tt is
+1.12 mV. The three stretch rows are discussed in Stretch rows.
 
 The ``held`` bench clocks six decisions on inputs 0.45 and 0.9 V apart, both signs, and
 counts a cycle as lost unless the outputs are within 10% of the rails just before CLKN

@@ -14,7 +14,9 @@ Variables
 ---------
 
 Pairs share one entry, so I0 and I1, I2 and I3, I4 and I5, and I6 and I7 are always
-equal. Both nMOS of a gate share one size, and so do both pMOS.
+equal. I0 and I1 size their four devices apart: the clock nMOS on pin a, the input nMOS
+on pin b, and a pMOS on each pin. In every other gate both nMOS share one size, and so do
+both pMOS.
 
 .. list-table:: Variables of the solve (``lapse/sizing.py``, ``VARIABLES``)
    :header-rows: 1
@@ -24,10 +26,16 @@ equal. Both nMOS of a gate share one size, and so do both pMOS.
      - device or phase
    * - ``input_w``, ``input_l``
      - 1 to 12 um, 0.15 to 0.6 um
-     - nMOS of I0 and I1 (input and clock device)
-   * - ``input_pmos_w``
-     - 0.42 to 1 um
-     - pMOS of I0 and I1
+     - input nMOS of I0 and I1
+   * - ``clock_w``
+     - 0.42 to 4 um
+     - clock nMOS of I0 and I1
+   * - ``clock_pmos_w``
+     - 0.42 to 2 um
+     - clock pMOS of I0 and I1
+   * - ``input_pmos_w``, ``input_pmos_l``
+     - 0.42 to 1 um, 0.15 to 4 um
+     - input pMOS of I0 and I1
    * - ``i2_nmos_w``, ``i2_pmos_w``
      - 0.6 to 2 um, 0.6 to 4 um
      - I2 and I3
@@ -47,7 +55,10 @@ pMOS up to 4 um) found a sizing with 0.45 um for I2's nMOS, 5.6 um for its pMOS 
 3.6 um for I6's pMOS, at which the model put the delay at tt at 213 ps against 365 ps in
 ngspice, and at which the corners it called worst were not the ones ngspice found worst.
 
-Every other length is the kit minimum of 0.15 um. The solver steps in the logarithm of
+The input pMOS may be long, because the clock pMOS alone restores A and B in reset and
+the input pMOS only fights the input stack in evaluation. The 4 um end of its range is
+the longest length of the model's device constants. Every other length is the kit
+minimum of 0.15 um. The solver steps in the logarithm of
 each variable. A device gets one finger for every 2 um of width, and at the end every W
 and L is snapped to the 5 nm grid with each finger at least 0.42 um wide, and each phase
 to whole picoseconds.
@@ -56,7 +67,21 @@ What the solve holds
 --------------------
 
 The cost is the energy per decision at its worst corner over 300 fJ, plus the area over
-300 um2. It is minimised with scipy's COBYLA subject to these conditions, each at the
+300 um2, plus ten times the shortfall of the energy and of the kickback against their
+stretch limits less the 10% margin, each as a fraction of that bound (270 fJ at the
+model's worst corner for energy, 9 mV onto the 200 fF column at the model's worst corner
+for kickback). The stretch rows are weighed and not held, because a stretch row may be
+out of reach (design note, section "Stretch rows"), and a solve that held one would then
+find no sizing at all. A figure that the model cannot reach counts as three times its
+bound.
+
+The vcm_range row is not weighed. The model finds no decision at Vcm 0.7 V at the cold
+1.62 V corners anywhere in the ranges, and with its shortfall in the cost the solve went
+to an 0.75 ns evaluate phase, a 6 um input nMOS and I2, I4 and I6 at the low end of their
+reach, where 40 samples gave an offset sigma of 8.1 mV against the model's 5.0 mV
+(``lapse size`` runs of 2026-12-26). The same solve without it gave 4.4 mV.
+
+The cost is minimised with scipy's COBYLA subject to these conditions, each at the
 corners where the corrected model comes closest to it:
 
 - delay and decision time at most their limits less the spec's 10% margin;
@@ -67,16 +92,40 @@ corners where the corrected model comes closest to it:
 - A and C of the later side (1 mV input) through their thresholds within 90% of the
   evaluate phase;
 - the decision within 90% of the window from CLK rising to CLKN falling;
-- the output that was low back at 99% of VDD within 90% of the reset phase, with the
-  model's reset time (``lapse.model.reset_time``, held against a transient waveform in
-  ``tests/test_reset_model.py``).
+- the output that was low back within 0.1% of VDD within 90% of the reset phase, with
+  the model's reset time (``lapse.model.reset_time``, held against a transient waveform
+  at 99% in ``tests/test_reset_model.py``), times the largest delay factor of the layout,
+  since the extracted wiring slows the reset as it slows the delay. The reset row itself
+  allows 1%, but at 1144 ps of reset the extracted outputs came back only to 99.80%, and
+  that residue gave 0.21 mV in the memory row at ss, 125 C, 1.62 V, over its 0.2 mV
+  (sign-off run of 2026-12-26);
+- a reset phase of at least 1100 ps. The model's reset time follows only the output, and
+  A, B and the hold ring must settle too: a sizing with a 723 ps reset left a decision
+  at ss, 125 C, 1.62 V that never settled on the schematic, and one with 873 ps met every
+  row on the schematic but left the extracted outputs at 96.8% of VDD at ss, -40 C,
+  1.62 V with 3.2 mV of memory (runs of 2026-12-26);
+- an input nMOS gate area of at most 2.23 um2, that of the 5.18 / 0.43 um device with
+  which the column's step row was set, because the gate loads the floating column. At
+  4.32 / 0.59 um the step fell by 0.16 to 0.25% of VDD and left the row at ff, 125 C,
+  1.98 V (sign-off run of 2026-12-26).
+
+If COBYLA ends outside these conditions, which the stretch rows' pull on the cost can
+cause, the cheapest point it saw inside them stands.
 
 Each solve first evaluates its start and 31 points of a fixed Sobol sequence over its
 range, and starts from the cheapest one that meets every condition. If none does, COBYLA
 first minimises the shortfall alone and then the cost. If the snapped sizing misses a
 condition, the solve runs again with that much more slack required. The first solve
 starts from the hand sizing that the block was first signed off with, at the spec's
-phases. From the planning point of the design note (I0 and I1 nMOS 3 / 0.15 um, every
+phases, with I0's clock nMOS at 2 / 0.15 um and its input pMOS at 0.42 / 4 um as in the
+review run of the low common mode. It moves no variable by more than a factor of 2 from
+there. A first solve over the whole range found I2's pMOS at 1.59 um and I6's nMOS at
+1.3 um, where the model put the offset sigma at 4.8 mV and 40 ngspice samples at
+7.98 mV. The offset budget study on that sizing and on the sizing before it
+(2026-12-26) shows why: the share of each I2 pMOS on A went from 1.79 to 3.78 mV, where
+the model's time gain for it fell from 0.21 to 0.20 against 0.23 and 0.32 in the study,
+and the share of each I6 top nMOS went from 1.06 to 2.85 mV, which the model carries in
+its fixed residual. From the planning point of the design note (I0 and I1 nMOS 3 / 0.15 um, every
 other device 1 um) COBYLA stalled with the offset sigma 1 to 2 mV over its bound in the
 solver runs of 2026-12-25, although the model holds feasible sizings (I0 and I1 nMOS at
 6 / 0.5 um, for one).
@@ -128,33 +177,36 @@ judge.
 Result
 ------
 
-``make`` on 2026-12-25 (8 cores, 3 min 21 s for the whole ``make``; the report is
-``build/size/report.md``) met every binding row in the first round. The first solve
-took 291 model evaluations. One operating-point check refused the geometry of a device
-and the next one passed, so the round ran 22 operating points, the transient and decision
-benches at the model's four worst corner and row pairs, both benches at all 21 corners,
-and 40 offset samples: 108 ngspice runs, of which 86 were transient analyses.
+``make size`` on 2026-12-26 (8 cores, about 5 minutes; the report is
+``build/size/report.md``) met every binding row in the first round, with the input gates
+sized apart. The first solve took 332 model evaluations. The round ran 22 operating
+points, the transient and decision benches at the model's worst corner and row pairs,
+both benches at all 21 corners, and 40 offset samples: 109 ngspice runs, of which 87
+were transient analyses.
 
 .. list-table:: LAPSE's sizing (W / L in um, fingers)
    :header-rows: 1
 
    * - gates
-     - nMOS
-     - pMOS
+     - device
+     - size
    * - I0, I1
-     - 5.18 / 0.43, 2
-     - 0.955 / 0.15, 1
+     - clock nMOS, input nMOS
+     - 1.76 / 0.15, 1 and 3.24 / 0.595, 1
+   * - I0, I1
+     - clock pMOS, input pMOS
+     - 1.155 / 0.15, 1 and 0.54 / 2.46, 1
    * - I2, I3
-     - 0.86 / 0.15, 1
-     - 3.68 / 0.15, 2
+     - nMOS, pMOS
+     - 0.83 / 0.15, 1 and 4 / 0.15, 2
    * - I4, I5
-     - 0.77 / 0.15, 1
-     - 0.77 / 0.15, 1
+     - nMOS, pMOS
+     - 1.08 / 0.15, 1 and 1.08 / 0.15, 1
    * - I6, I7
-     - 1.57 / 0.15, 1
-     - 1.54 / 0.15, 1
+     - nMOS, pMOS
+     - 2.52 / 0.15, 2 and 2.09 / 0.15, 2
 
-The phases are 376 ps evaluate, 50 ps overlap, 441 ps hold and 1133 ps reset.
+The phases are 402 ps evaluate, 50 ps overlap, 376 ps hold and 1172 ps reset.
 
 .. list-table:: The same run, worst corner of each row (schematic, combined library)
    :header-rows: 1
@@ -166,54 +218,59 @@ The phases are 376 ps evaluate, 50 ps overlap, 441 ps hold and 1133 ps reset.
      - ngspice times the layout factor
      - limit
    * - delay, ss -40 C 1.62 V
-     - 360.1 ps
-     - 498.3 ps
-     - 340.7 ps
-     - 510.8 ps
+     - 369.8 ps
+     - 426.8 ps
+     - 290.1 ps
+     - 434.9 ps
      - 600 ps
    * - decision, sf -40 C 1.62 V
-     - 569.3 ps
-     - 593.8 ps
-     - 432.4 ps
-     - 634.7 ps
+     - 456.7 ps
+     - 459.1 ps
+     - 373.3 ps
+     - 547.9 ps
      - 1000 ps
    * - offset sigma, tt, 40 samples
      - 5.0 mV
-     - 4.8 mV
-     - 4.82 mV
+     - 4.6 mV
+     - 4.57 mV
      -
      - 6 mV
    * - offset 3-sigma bound
-     - 15.0 mV
-     - 14.6 mV
-     - 14.57 mV
+     - 15.1 mV
+     - 13.8 mV
+     - 13.77 mV
      -
      - 18 mV
    * - area (model)
-     - 206.7 um2
+     - 221.9 um2
      -
      -
      -
      - 300 um2
    * - energy, tt (stretch)
-     - 349.8 fJ
+     - 264.4 fJ
      -
-     - 429.5 fJ
+     - 346.6 fJ
      -
      - 300 fJ
 
-The fitted factors were 1.384 for delay, 1.043 for decision and 0.967 for the offset
-sigma. The model's delay is the earlier of the decision and the common level of the
-outputs crossing VDD/2, and it is low wherever the leading output gets ahead of the
-common fall, as ``doc/model.rst`` (Against ngspice) found. The decision row was judged
-worst at ss by the model and at sf by ngspice.
+The fitted factors were 1.154 for delay, 1.005 for decision and 0.907 for the offset
+sigma, and the reset started at 1.619, the largest delay factor of the layout. The
+model's delay is the earlier of the decision and the common level of the outputs
+crossing VDD/2, and it is high at this sizing (26% and 35% over ngspice at tt and ss,
+27 C, 1.62 V, a listed miss of ``make prediction``).
+
+The sizing before the input gates were sized apart came from the same command on
+2026-12-25: I0 and I1 at 5.18 / 0.43 um nMOS in two fingers and 0.955 / 0.15 um pMOS, I2
+0.86 / 3.68 um, I4 0.77 um, I6 1.57 / 1.54 um, and phases of 376, 50, 441 and 1133 ps, in
+108 ngspice runs.
 
 Against a generic optimiser
 ---------------------------
 
-``studies/generic_optimiser`` ran scipy's differential evolution on the same variables
-and ranges, driving the transient and decision benches at tt only, with the same cost
-and the same layout factors, for a fixed budget of 300 runs, and then checked its best
+``studies/generic_optimiser`` ran scipy's differential evolution on the variables
+and ranges of that time, before the input gates were sized apart, driving the transient
+and decision benches at tt only, with the same cost and the same layout factors, for a fixed budget of 300 runs, and then checked its best
 candidate at every locked corner and on the same 40 offset seeds (run of 2026-12-25, its
 README).
 

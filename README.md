@@ -110,7 +110,12 @@ column with one capacitor left out. `tests/test_layout_offset.py` bisects the no
 offset on Magic's own RC extraction of the layout at tt and at ff, 125 C, 1.62 V, and holds
 it to the offset_nominal row's 0.5 mV. It stands in for that row, which sign-off's
 extracted netlist misses for a reason of its own (`signoff/pending`,
-`studies/layout_offset`).
+`studies/layout_offset`). `tests/test_prediction.py` also holds the model's clock charges
+against the transient bench's charge into CLK and CLKN, and its discharge of A at Vcm
+0.7 V against `tests/cases/low_common_mode.spice`. `tests/test_supply_sweep.py` runs the
+supply sweep's judge on written log excerpts, and its deck at 1.8 V against sign-off's
+transient bench on the extracted netlist, which it extracts when the built layout is
+newer.
 
 ## Studies
 
@@ -126,13 +131,14 @@ README that gives its results and the command that made them.
 | `studies/generic_optimiser` | what scipy's differential evolution on ngspice at tt reaches with a fixed budget of runs, checked at every locked corner |
 | `studies/crossings` | whether the read-out holds with fast devices and high passives, and slow devices and low passives |
 | `studies/layout_offset` | where the systematic offset of the extracted comparator comes from, one piece of the netlist made symmetric at a time |
+| `studies/supply_sweep` | the paper's supply sweep of Table I on the extracted comparator: delay and energy at 0.6, 0.9, 1.2 and 1.8 V, Vcm = VDD/2, each supply clocked for its own delay |
 
 ## Faults
 
 | fault | planted by | must fail |
 |---|---|---|
 | `short_ab` | `tests/faults/short_ab.patch`, one metal2 track joining A and B in the layout | `lvs` |
-| `i0_halved` | `tests/faults/i0_halved.patch`, I0's nMOS at half width in the layout only | `spec:offset_3sigma` |
+| `i0_halved` | `tests/faults/i0_halved.patch`, I0's input nMOS at half width in the layout only | `spec:offset_3sigma` |
 | `clk_swap_i4` | `tests/faults/clk_swap_i4.patch`, CLK in place of CLKN at I4 in the topology and the layout | `spec:held_large` |
 | `tlatch_log` | `tests/faults/drop_tlatch_log.patch`, the log term of tlatch dropped from `lapse/model.py` | `make prediction`, which must print "outside 30% of ngspice" |
 
