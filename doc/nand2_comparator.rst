@@ -319,8 +319,9 @@ four places:
   time to 0.1% of VDD is scaled by the layout's delay factor, and the input nMOS keeps
   to the gate area of the 5.18 / 0.43 um device.
 - With those, a sizing with a 1144 ps reset met every binding row on the extracted
-  netlist but the memory row (0.21 mV at ss, 125 C, 1.62 V, with the outputs at 99.80%
-  of VDD), which the layout's delay factor on the reset time removed.
+  netlist but the memory row (0.21 mV at ss, 125 C, 1.62 V, with the lowest output at
+  99.80% of VDD at ss, -40 C, 1.62 V). The layout's delay factor on the model's reset
+  time moved the next solve to a 1172 ps reset and a wider I6 pMOS, which met it.
 
 The committed sizing took 109 ngspice runs in one round (87 transients and 22 operating
 points that check the kit's models) and 332 model evaluations, and met every binding row

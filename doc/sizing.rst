@@ -96,9 +96,9 @@ corners where the corrected model comes closest to it:
   the model's reset time (``lapse.model.reset_time``, held against a transient waveform
   at 99% in ``tests/test_reset_model.py``), times the largest delay factor of the layout,
   since the extracted wiring slows the reset as it slows the delay. The reset row itself
-  allows 1%, but at 1144 ps of reset the extracted outputs came back only to 99.80%, and
-  that residue gave 0.21 mV in the memory row at ss, 125 C, 1.62 V, over its 0.2 mV
-  (sign-off run of 2026-12-26);
+  allows 1%, but at 1144 ps of reset the extracted outputs came back only to 99.80% at
+  ss, -40 C, 1.62 V, and the memory row read 0.21 mV at ss, 125 C, 1.62 V, over its
+  0.2 mV (sign-off run of 2026-12-26);
 - a reset phase of at least 1100 ps. The model's reset time follows only the output, and
   A, B and the hold ring must settle too: a sizing with a 723 ps reset left a decision
   at ss, 125 C, 1.62 V that never settled on the schematic, and one with 873 ps met every

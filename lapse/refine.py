@@ -31,9 +31,9 @@ ROUNDS = 4
 REACH = 1.5
 # The first solve stays within this factor of its start. Far from the sizings at which it
 # was held against ngspice the model's offset goes wrong: with I2's pMOS at 1.59 um and
-# I6 at 1.3 um it put the offset sigma at 4.8 mV against 7.98 mV in ngspice, because the
-# shares of I2 and I6 rose half as much again and twice over (offset budget study on
-# that sizing, 2026-12-26).
+# I6 at 1.3 um it put the offset sigma at 4.8 mV against 7.98 mV in ngspice, where the
+# share of each I2 pMOS had grown from 1.79 to 3.78 mV and of each I6 top nMOS from 1.06
+# to 2.85 mV (offset budget study on both sizings, 2026-12-26).
 FIRST_REACH = 1.5
 MODEL_REPAIRS = 6
 # lengths (um) at which the bins of the kit's nfet_01v8 and pfet_01v8 models meet

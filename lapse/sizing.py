@@ -58,9 +58,10 @@ MODEL_ROWS = ("delay", "decision", "offset_sigma", "offset_3sigma", "area")
 # 2026-12-26), so the reset phase keeps at least this much.
 RESET_FLOOR_PS = 1100.0
 # The reset row asks for the outputs within 1% of VDD, but a residue of that size reaches
-# the next decision through the latch: with the outputs left at 99.80% of VDD when CLK
-# rose, the memory row read 0.21 mV at ss, 125 C, 1.62 V, over its 0.2 mV, where 99.93%
-# gave 0.02 mV (sign-off runs of 2026-12-26). The solve therefore holds the time for the
+# the next decision through the latch: in a sign-off run whose lowest output when CLK
+# rose was 99.80% of VDD (ss, -40 C, 1.62 V), the memory row read 0.21 mV at ss, 125 C,
+# 1.62 V, over its 0.2 mV, and in runs at 99.93 and 99.98% it read 0.02 mV (sign-off
+# runs of 2026-12-26). The solve therefore holds the time for the
 # low output to come within 0.1% of VDD.
 SETTLED_LEVEL = 0.999
 # The input nMOS's gate loads the floating column, and the column's step row was set with

@@ -1,4 +1,4 @@
-"""The supply sweep study's judge on hand-written log excerpts, and its deck against sign-off's."""
+"""The supply sweep study's judge on the log excerpts of tests/cases/supply_sweep, and its deck against sign-off's."""
 import json
 import re
 import shutil
