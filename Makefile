@@ -1,4 +1,4 @@
-# LAPSE: the eight-NAND2 comparator from sizing to layout
+# LAPSE: the eight-NAND2 comparator from sizing to layout, and the double-tail's schematic
 
 PYTHON_BASE ?= python3
 VENV := .venv
@@ -15,10 +15,14 @@ VIEWS := $(foreach cell,$(CELLS) $(TOP),$(DESIGN)/$(cell).sch $(DESIGN)/$(cell).
 COLUMN := cim_column
 COLUMN_DESIGN := designs/$(COLUMN)
 COLUMN_VIEWS := $(COLUMN_DESIGN)/$(COLUMN).sch $(COLUMN_DESIGN)/$(COLUMN).sym
+DOUBLE_TAIL := double_tail
+DOUBLE_TAIL_DESIGN := designs/$(DOUBLE_TAIL)
+DOUBLE_TAIL_VIEWS := $(DOUBLE_TAIL_DESIGN)/$(DOUBLE_TAIL).sch $(DOUBLE_TAIL_DESIGN)/$(DOUBLE_TAIL).sym
+TOPOLOGIES := $(wildcard lapse/topologies/*.py)
 
-.PHONY: all venv size schematics netlist views layout test prediction model layout-factor characterise signoff clean
+.PHONY: all venv size start schematics netlist views layout test prediction model layout-factor characterise signoff clean
 
-all: venv size schematics netlist layout
+all: venv size start schematics netlist layout
 
 # Python environment
 venv: $(VENV)/.installed
@@ -34,18 +38,25 @@ $(VENV)/.installed: pyproject.toml requirements.txt
 size: venv
 	$(PYTHON) -m lapse.cli size $(SPEC)
 
-# Schematics and symbols from the sizing
-schematics: $(VIEWS) $(COLUMN_VIEWS)
+# The double-tail's hand sizing, until lapse can size it
+start: venv
+	$(PYTHON) -m lapse.cli start specs/$(DOUBLE_TAIL).yaml
 
-$(VIEWS) &: $(DESIGN)/sizing.json lapse/render.py lapse/topology.py lapse/design.py $(wildcard templates/*.j2) $(VENV)/.installed
+# Schematics and symbols from the sizing
+schematics: $(VIEWS) $(COLUMN_VIEWS) $(DOUBLE_TAIL_VIEWS)
+
+$(VIEWS) &: $(DESIGN)/sizing.json lapse/render.py $(TOPOLOGIES) lapse/design.py $(wildcard templates/*.j2) $(VENV)/.installed
 	$(PYTHON) -m lapse.render $(DESIGN)/sizing.json
+
+$(DOUBLE_TAIL_VIEWS) &: $(DOUBLE_TAIL_DESIGN)/sizing.json lapse/render.py $(TOPOLOGIES) lapse/design.py $(wildcard templates/*.j2) $(VENV)/.installed
+	$(PYTHON) -m lapse.render $(DOUBLE_TAIL_DESIGN)/sizing.json
 
 $(COLUMN_VIEWS) &: $(COLUMN_DESIGN)/column.json lapse/render.py lapse/design.py templates/cim_column.sch.j2 templates/block.sym.j2 $(VENV)/.installed
 	$(PYTHON) -m lapse.render --column $(COLUMN_DESIGN)/column.json
 
 # xschem needs its user folder, which an empty HOME lacks. The path comments are
 # dropped so that the netlist does not depend on where the clone sits.
-netlist: build/netlist/$(TOP).spice build/netlist/$(COLUMN).spice
+netlist: build/netlist/$(TOP).spice build/netlist/$(COLUMN).spice build/netlist/$(DOUBLE_TAIL).spice
 
 define xschem_netlist
 	mkdir -p $(HOME)/.xschem build/xschem
@@ -61,6 +72,12 @@ build/netlist/$(TOP).spice: $(DESIGN)/$(TOP).sch $(VIEWS) designs/xschemrc
 
 build/netlist/$(COLUMN).spice: $(COLUMN_DESIGN)/$(COLUMN).sch $(COLUMN_VIEWS) designs/xschemrc
 	$(xschem_netlist)
+
+# The double-tail has no sign-off yet, so its committed netlist is written here, where
+# CI's diff check sees it.
+build/netlist/$(DOUBLE_TAIL).spice: $(DOUBLE_TAIL_DESIGN)/$(DOUBLE_TAIL).sch $(DOUBLE_TAIL_VIEWS) designs/xschemrc
+	$(xschem_netlist)
+	cp $@ $(DOUBLE_TAIL_DESIGN)/$(DOUBLE_TAIL).spice
 
 # Committed copies of the netlists, which sign-off compares with the rebuilt ones
 views: netlist

@@ -2,3 +2,4 @@
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/nand2_comparator
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/cim_column
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/double_tail

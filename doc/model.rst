@@ -252,7 +252,7 @@ in the sign-off run and 4.59 mV on the schematic.
 Against ngspice
 ---------------
 
-``tests/test_prediction.py`` (``make prediction``) runs ``benches/slope.spice`` on the
+``tests/test_prediction.py`` (``make prediction``) runs ``benches/nand2_comparator/slope.spice`` on the
 committed schematic netlist with the same model library: one decision at each of 1, 10
 and 100 mV, each after one of the other sign. It holds the uncorrected model to the
 change of the decision time with the input within 30%, and to the delay at 10 mV within
@@ -312,7 +312,7 @@ log term, the model's decision time moves by 4 ps from 1 to 10 mV at tt instead 
 108 ps (the ``tlatch_log`` fault).
 
 The same test shifts the threshold of I2's pMOS on A by 20 mV and bisects the offset with
-``benches/offset.spice`` at two sizes of I0. The time gain of that device is 0.229 in
+``benches/nand2_comparator/offset.spice`` at two sizes of I0. The time gain of that device is 0.229 in
 the model against 0.293 in ngspice at the hand sizing's I0 (-22%), and 0.174 against
 0.181 with the first sizing's I0 of 3 / 0.15 um (-4%), ``build/prediction/gains.json``
 of the same run. With the 5 mV step the model gives 0.240 and 0.175 (``make prediction``
@@ -324,7 +324,7 @@ Limits of the model
 The model knows the schematic only. Extraction made the delay about 1.4 times longer in
 the sign-off run. The same test file holds the energy and the kickback at tt
 against one ngspice run each (``build/prediction/side.json``). The energy is 476 fJ in
-the model against 598.7 fJ from ``benches/transient.spice`` on the schematic (-20%, the
+the model against 598.7 fJ from ``benches/nand2_comparator/transient.spice`` on the schematic (-20%, the
 test allows 25%), most of the miss in the supply charge. The kickback onto a floating
 200 fF node (``tests/cases/kickback_floating.spice``, VINM ideal) steps by +17.2 mV
 at the rising CLK edge and -42.1 mV at the falling one, against +18.8 and -52.2 mV in

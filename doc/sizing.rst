@@ -18,7 +18,7 @@ equal. I0 and I1 size their four devices apart: the clock nMOS on pin a, the inp
 on pin b, and a pMOS on each pin. In every other gate both nMOS share one size, and so do
 both pMOS.
 
-.. list-table:: Variables of the solve (``lapse/sizing.py``, ``VARIABLES``)
+.. list-table:: Variables of the solve (``lapse/topologies/nand2_comparator.py``, ``VARIABLES``)
    :header-rows: 1
 
    * - variable

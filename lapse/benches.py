@@ -3,12 +3,14 @@
 import argparse
 import math
 import numbers
+import os
 import sys
 from pathlib import Path
 
 import jinja2
 
-from lapse.design import load_column, load_sizing
+from lapse import topologies
+from lapse.design import load_column, load_sizing, topology_of
 from lapse.kit import sky130
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,19 +20,10 @@ BENCHES = ("transient", "decision", "offset", "held", "memory", "kickback")
 # benches that sign-off runs on the two columns; the others drive the inputs from ideal sources
 COLUMN_BENCHES = ("decision", "offset", "kickback")
 MODELS = f".lib $PDK_ROOT/{sky130.MODEL_LIBRARY} tt"
-NETLIST_INCLUDE = "../designs/nand2_comparator/nand2_comparator.spice"
 COLUMN_FILE = ROOT / "designs/cim_column/column.json"
-COLUMN_INCLUDE = "../designs/cim_column/cim_column.spice"
+COLUMN_DESIGN = Path("designs/cim_column/cim_column.spice")
 VDD = 1.8
-
-# deck parameter, clock key, picoseconds per unit of the key
-PHASES = (
-    ("teval", "evaluate_ns", 1000),
-    ("tover", "overlap_ns", 1000),
-    ("thold", "hold_ns", 1000),
-    ("treset", "reset_ns", 1000),
-    ("tedge", "edge_ps", 1),
-)
+EDGE = ("tedge", "edge_ps", 1)
 
 # Phases from 100 ps up print in ns (0.45n), shorter ones in ps (50p), as the decks gave
 # them before they were generated.
@@ -71,29 +64,42 @@ def spice_time(ps):
     return f"{whole}.{rest:03d}".rstrip("0") + "n"
 
 
-def clock_parameters(clock):
-    """The deck's phase parameters (teval, tover, ...) as SPICE values, from a sizing's clock."""
+def design_include(topology, design=None):
+    """A design's committed netlist as its bench folder's decks include it."""
+    design = design or Path("designs") / topology.NAME / f"{topology.NAME}.spice"
+    return os.path.relpath(design, topology.BENCH_FOLDER)
+
+
+def phase_keys(topology):
+    """(deck parameter, clock key, picoseconds per unit of the key) of each phase and the edge."""
+    return (*((topologies.PHASE_PARAMETERS[phase], f"{phase}_ns", 1000) for phase in topology.PHASES),
+            EDGE)
+
+
+def clock_parameters(clock, topology):
+    """The deck's phase parameters (teval, ...) as SPICE values, from a sizing's clock."""
     if not isinstance(clock, dict):
         raise ValueError(f"the clock must be an object, not {clock!r}")
-    steps = {key: picoseconds(clock, key, scale) for _, key, scale in PHASES}
+    keys = phase_keys(topology)
+    steps = {key: picoseconds(clock, key, scale) for _, key, scale in keys}
     period = picoseconds(clock, "period_ns", 1000)
 
-    phases = steps["evaluate_ns"] + steps["overlap_ns"] + steps["hold_ns"] + steps["reset_ns"]
+    phases = sum(steps[f"{phase}_ns"] for phase in topology.PHASES)
     if phases != period:
+        named = ", ".join(topology.PHASES[:-1]) + " and " + topology.PHASES[-1]
         raise ValueError(
-            f"clock.period_ns = {clock['period_ns']!r} ns, but evaluate, overlap, hold and "
-            f"reset add up to {spice_time(phases)}s")
+            f"clock.period_ns = {clock['period_ns']!r} ns, but {named} add up to "
+            f"{spice_time(phases)}s")
 
-    # The benches drive CLK high for teval + tover and CLKN for tover + thold, each less
-    # one edge, and a pulse that is no wider than its edge is not the clock we sized.
-    for pulse, width in (("CLK", steps["evaluate_ns"] + steps["overlap_ns"]),
-                         ("CLKN", steps["overlap_ns"] + steps["hold_ns"])):
+    # A pulse that is no wider than its edge is not the clock we sized.
+    for pulse, high in topology.CLOCKS:
+        width = sum(steps[f"{phase}_ns"] for phase in high)
         if steps["edge_ps"] >= width:
             raise ValueError(
                 f"clock.edge_ps = {clock['edge_ps']!r} ps leaves no high time on {pulse} "
                 f"({spice_time(width)} from edge to edge)")
 
-    return {parameter: spice_time(steps[key]) for parameter, key, _ in PHASES}
+    return {parameter: spice_time(steps[key]) for parameter, key, _ in keys}
 
 
 def _number(value, what):
@@ -115,19 +121,21 @@ def _environment():
                               trim_blocks=True, lstrip_blocks=True)
 
 
-def render_bench(name, clock, *, models=None, netlist=NETLIST_INCLUDE, vdd=None, temp=None,
-                 options=(), banner=None, columns=False, column_netlist=COLUMN_INCLUDE,
-                 rows=None):
-    """The text of one bench deck.
+def render_bench(name, clock, *, topology, models=None, netlist=None, vdd=None, temp=None,
+                 options=(), banner=None, columns=False, column_netlist=None, rows=None):
+    """The text of one bench deck of a topology's comparator.
 
-    models replaces the .lib line and may run over several lines. vdd replaces the
-    deck's 1.8 V, temp adds a .temp line, and options are extra lines of the options
-    section. A banner is placed as a comment on the second line, under the title.
+    netlist and column_netlist default to the committed netlists, as the decks in the
+    topology's bench folder include them. models replaces the .lib line and may run over
+    several lines. vdd replaces the deck's 1.8 V, temp adds a .temp line, and options are
+    extra lines of the options section. A banner is placed as a comment on the second line, under the title.
     With columns, the comparator reads the two columns (the kickback bench always
     does); rows defaults to the column file's.
     """
     if name not in BENCHES:
         raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
+    if name not in topology.BENCHES:
+        raise ValueError(f"the templates have no {name} bench for the {topology.NAME} topology yet")
     columns = columns or name == "kickback"
     if columns and name not in COLUMN_BENCHES:
         raise ValueError(f"the {name} bench has no column form")
@@ -140,8 +148,15 @@ def render_bench(name, clock, *, models=None, netlist=NETLIST_INCLUDE, vdd=None,
     if isinstance(options, str):
         options = (options,)
 
-    fields = clock_parameters(clock)
-    fields.update(
+    if netlist is None:
+        netlist = design_include(topology)
+    if column_netlist is None:
+        column_netlist = design_include(topology, COLUMN_DESIGN)
+    parameters = clock_parameters(clock, topology)
+    fields = dict(
+        cell=topology.NAME,
+        phases=[(parameter, parameters[parameter]) for parameter, _, _ in phase_keys(topology)],
+        period="+".join(topologies.PHASE_PARAMETERS[phase] for phase in topology.PHASES),
         banner=_line(banner, "the banner") if banner else None,
         models=MODELS if models is None else str(models).rstrip("\n"),
         netlist=_line(netlist, "the netlist path"),
@@ -155,7 +170,7 @@ def render_bench(name, clock, *, models=None, netlist=NETLIST_INCLUDE, vdd=None,
     return _environment().get_template(template_name(name)).render(fields)
 
 
-def render_benches(clock, out_dir, banner, **settings):
+def render_benches(clock, out_dir, banner, *, topology, **settings):
     """Write every bench as out_dir/NAME.spice and return the paths.
 
     A "{template}" in the banner becomes the path of each deck's template. Any other
@@ -164,8 +179,8 @@ def render_benches(clock, out_dir, banner, **settings):
     decks = {}
     for name in BENCHES:
         named = banner.replace("{template}", f"templates/{template_name(name)}")
-        decks[name] = render_bench(name, clock, banner=named, columns=name in COLUMN_BENCHES,
-                                   **settings)
+        decks[name] = render_bench(name, clock, topology=topology, banner=named,
+                                   columns=name in COLUMN_BENCHES, **settings)
 
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -196,14 +211,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lapse.benches",
                                      description="Write the sign-off benches at a sizing's clock.")
     parser.add_argument("sizing", help="sizing.json of the design")
-    parser.add_argument("--out", default=ROOT / "benches",
-                        help="folder for the decks (default: the repository's benches)")
+    parser.add_argument("--out", help="folder for the decks (default: the topology's bench folder)")
     args = parser.parse_args(argv)
 
     banner = banner_for(args.sizing)
     try:
         sizing = load_sizing(args.sizing)
-        paths = render_benches(sizing["clock"], args.out, banner)
+        topology = topology_of(sizing, args.sizing)
+        out = args.out or ROOT / topology.BENCH_FOLDER
+        paths = render_benches(sizing["clock"], out, banner, topology=topology)
     except (ValueError, OSError) as error:
         print(f"lapse benches: {error}", file=sys.stderr)
         return 1

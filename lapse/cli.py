@@ -7,9 +7,9 @@ import math
 import sys
 from pathlib import Path
 
-from lapse import benches, model, refine, render
+from lapse import benches, model, refine, render, topologies
 from lapse import sizing as sizer
-from lapse.design import SizingError, check_sizing, load_sizing
+from lapse.design import SizingError, check_sizing, load_sizing, topology_of
 from lapse.spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,7 +71,7 @@ def predict(spec, sizing, residual_v, corner):
 
     figures["area"] = model.area(sizing)
     figures["kickback"] = model.kickback(sizing, process, temp, vdd, spec.vcm, spec.ccolumn) / 1e-3
-    on_time = (sizing["clock"]["evaluate_ns"] + sizing["clock"]["overlap_ns"]) * 1e-9
+    on_time = topologies.on_time_ns(spec.topology, sizing["clock"]) * 1e-9
     figures["energy"] = model.energy(sizing, process, temp, vdd, spec.vcm, spec.cload, on_time) / 1e-15
     worst = max(model.timing(sizing, process, temp, vdd, vcm, 1e-3, spec.cload)["decision"]
                 for vcm in spec.vcm_range)
@@ -102,18 +102,30 @@ def model_table(spec, sizing, residual_v, simulated):
 
 
 def sizing_table(sizing):
+    topology = topology_of(sizing)
     names = {"nmos": "nMOS", "pmos": "pMOS", "nmos_clk": "clock nMOS", "nmos_in": "input nMOS",
              "pmos_clk": "clock pMOS", "pmos_in": "input pMOS"}
-    lines = ["| gates | device | W / L (um), fingers |", "|---|---|---|"]
-    for first, second in (("I0", "I1"), ("I2", "I3"), ("I4", "I5"), ("I6", "I7")):
-        for key, size in sizing["gates"][first].items():
-            lines.append(f"| {first}, {second} | {names[key]} | {size['w']:g} / {size['l']:g}, {size['nf']} |")
+    partner = {first: second for first, second in topology.PAIRS}
+    seconds = set(partner.values())
+    heading = "gates" if topology.CELLS else "devices"
+    lines = [f"| {heading} | device | W / L (um), fingers |", "|---|---|---|"]
+    for unit in topology.UNITS:
+        if unit in seconds:
+            continue
+        label = f"{unit}, {partner[unit]}" if unit in partner else unit
+        entry = sizing[topology.SECTION][unit]
+        if topology.device_keys(unit) is None:
+            entries = {topology.device_kind(unit): entry}
+        else:
+            entries = entry
+        for key, size in entries.items():
+            lines.append(f"| {label} | {names[key]} | {size['w']:g} / {size['l']:g}, {size['nf']} |")
     clock = sizing["clock"]
     lines.append("")
-    lines.append("| evaluate | overlap | hold | reset | period |")
-    lines.append("|---|---|---|---|---|")
+    lines.append("| " + " | ".join((*topology.PHASES, "period")) + " |")
+    lines.append("|" + "---|" * (len(topology.PHASES) + 1))
     lines.append(" | ".join(["", *(f"{clock[key] * 1000:g} ps" for key in
-                                  ("evaluate_ns", "overlap_ns", "hold_ns", "reset_ns", "period_ns")), ""]).strip())
+                                  (*(f"{phase}_ns" for phase in topology.PHASES), "period_ns")), ""]).strip())
     return "\n".join(lines)
 
 
@@ -150,26 +162,19 @@ def size_table(spec, sizing, residual_v, outcome, layout_run, schematic_run):
     return "\n".join(lines)
 
 
-# The first solve starts from the hand sizing that the first block was signed off with
-# (design note, section Resizing), with I0's clock and input pMOS as in the review run
-# of the low common mode (a 2 / 0.15 um clock nMOS and a 0.42 / 4 um input pMOS). From
-# the planning point (I0 3 / 0.15 um, every other device 1 um) COBYLA stalls about
-# 1.5 mV of offset short of the bound.
-START = {"input_w": 8.0, "input_l": 0.5, "clock_w": 2.0, "clock_pmos_w": 1.0, "input_pmos_w": 0.42,
-         "input_pmos_l": 4.0, "i2_nmos_w": 1.0, "i2_pmos_w": 4.0, "i4_w": 1.0, "i6_nmos_w": 2.0,
-         "i6_pmos_w": 2.0}
-
-
 def size(arguments):
     spec = load_spec(arguments.spec)
-    inputs = ROOT / "designs" / spec.topology
+    topology = spec.topology
+    if topology.MODEL is None:
+        raise FigureError(f"{spec.path}: the {topology.NAME} topology has no equation model yet, so "
+                          "lapse cannot size it")
+    inputs = ROOT / "designs" / topology.NAME
     design = Path(arguments.out or inputs)
     work = Path(arguments.work)
     measured = read_measured(arguments.measured or inputs / MEASURED)
     residual_v = measured["offset_residual_mV"] * 1e-3
     layout = refine.read_layout_factors(arguments.layout_factors or inputs / LAYOUT_FACTORS, spec)
-    start_values = dict(START, evaluate=spec.phases["evaluate"] / 1e-9, hold=spec.phases["hold"] / 1e-9)
-    start = sizer.build_sizing(start_values, spec)
+    start = sizer.build_sizing(topology.start_values(spec), spec)
 
     bar = _progress()
     outcome = refine.refine(spec, start, work, residual_v, layout=layout, rounds=arguments.rounds,
@@ -183,7 +188,9 @@ def size(arguments):
     design.mkdir(parents=True, exist_ok=True)
     (design / "sizing.json").write_text(_sizing_json(sizing))
     render.render(design / "sizing.json", design)
-    benches.render_benches(sizing["clock"], Path(arguments.benches), benches.banner_for(design / "sizing.json"))
+    bench_folder = Path(arguments.benches) if arguments.benches else ROOT / topology.BENCH_FOLDER
+    benches.render_benches(sizing["clock"], bench_folder, benches.banner_for(design / "sizing.json"),
+                           topology=topology)
 
     failing = [f"{row} at {corner}" for row in ("delay", "decision") for corner, value in layout_run[row].items()
                if value > sizer.row(spec, row).max]
@@ -217,12 +224,32 @@ def size(arguments):
     return 0
 
 
+def start(arguments):
+    """The sizing that the topology's solve starts from, written where lapse size would."""
+    spec = load_spec(arguments.spec)
+    topology = spec.topology
+    path = Path(arguments.out or ROOT / "designs" / topology.NAME / "sizing.json")
+    if path.exists():
+        origin = json.loads(path.read_text()).get("origin", "")
+        if origin.startswith("generated by lapse size"):
+            raise FigureError(f"{path} was written by lapse size; give another --out")
+    sizing = dict(origin=f"generated by lapse start {benches.shown_path(spec.path)} from the hand sizing "
+                         f"in {topology.START_SOURCE}; do not edit",
+                  **sizer.build_sizing(topology.start_values(spec), spec))
+    check_sizing(sizing, spec.kit, "lapse start")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(_sizing_json(sizing))
+    print(f"wrote {benches.shown_path(path)}")
+    return 0
+
+
 def _sizing_json(sizing):
-    """The sizing file in the layout of the committed ones: one line for each gate."""
-    gates = ",\n".join(f'    "{name}": {json.dumps(gate)}' for name, gate in sizing["gates"].items())
+    """The sizing file in the layout of the committed ones: one line for each gate or device."""
+    section = topology_of(sizing).SECTION
+    units = ",\n".join(f'    "{name}": {json.dumps(unit)}' for name, unit in sizing[section].items())
     clock = json.dumps(sizing["clock"], indent=2).replace("\n", "\n  ")
     return (f'{{\n  "origin": {json.dumps(sizing["origin"])},\n  "cell": {json.dumps(sizing["cell"])},\n'
-            f'  "grid_um": {sizing["grid_um"]},\n  "clock": {clock},\n  "gates": {{\n{gates}\n  }}\n}}\n')
+            f'  "grid_um": {sizing["grid_um"]},\n  "clock": {clock},\n  "{section}": {{\n{units}\n  }}\n}}\n')
 
 
 def _round_line(record):
@@ -264,13 +291,16 @@ def main(argv=None):
     size_parser.add_argument("spec")
     size_parser.add_argument("--out", help="design folder for sizing.json, schematics and symbols "
                                            "(default: designs/TOPOLOGY)")
-    size_parser.add_argument("--benches", default=str(ROOT / "benches"), help="folder for the benches")
+    size_parser.add_argument("--benches", help="folder for the benches (default: the topology's bench folder)")
     size_parser.add_argument("--work", default=str(ROOT / "build/size"), help="folder for the ngspice runs")
     size_parser.add_argument("--measured", help="measured terms (default: designs/TOPOLOGY/measured.json)")
     size_parser.add_argument("--layout-factors", help="extracted over schematic figures "
                                                       "(default: designs/TOPOLOGY/layout_factor.json)")
     size_parser.add_argument("--rounds", type=int, default=refine.ROUNDS)
     size_parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
+    start_parser = commands.add_parser("start", help="write the hand sizing that the solve starts from")
+    start_parser.add_argument("spec")
+    start_parser.add_argument("--out", help="sizing file (default: designs/TOPOLOGY/sizing.json)")
     factor_parser = commands.add_parser("layout-factor", help="extracted over schematic figures of a signed-off sizing")
     factor_parser.add_argument("spec")
     factor_parser.add_argument("sizing")
@@ -283,23 +313,31 @@ def main(argv=None):
     predict_parser.add_argument("spec")
     predict_parser.add_argument("sizing")
     predict_parser.add_argument("--measured", help="measured terms (default: measured.json beside the sizing)")
-    predict_parser.add_argument("--simulated", default=str(ROOT / "build/signoff/nand2_comparator/spec/values.csv"),
-                                help="a sign-off values.csv with the latest ngspice figures")
+    predict_parser.add_argument("--simulated", help="a sign-off values.csv with the latest ngspice figures "
+                                                     "(default: the last sign-off run of the topology)")
     arguments = parser.parse_args(argv)
 
-    if arguments.command in ("size", "layout-factor"):
+    if arguments.command in ("size", "start", "layout-factor"):
+        command = {"size": size, "start": start, "layout-factor": layout_factor}[arguments.command]
         try:
-            return (size if arguments.command == "size" else layout_factor)(arguments)
+            return command(arguments)
         except (SpecError, SizingError, FigureError, model.ModelError, refine.RunFailed,
-                sizer.SizingFailed, ValueError) as error:
+                sizer.SizingFailed, ValueError, OSError) as error:
             print(f"lapse: {error}", file=sys.stderr)
             return 1
 
     try:
         spec = load_spec(arguments.spec)
         sizing = load_sizing(arguments.sizing)
+        if topology_of(sizing) is not spec.topology:
+            raise FigureError(f"{arguments.sizing} sizes a {sizing['cell']}, but {arguments.spec} "
+                              f"specifies a {spec.topology.NAME}")
+        if spec.topology.MODEL is None:
+            raise FigureError(f"{arguments.spec}: the {spec.topology.NAME} topology has no equation "
+                              "model yet")
         measured = read_measured(arguments.measured or Path(arguments.sizing).parent / MEASURED)
-        simulated = read_simulated(arguments.simulated)
+        simulated = read_simulated(arguments.simulated or
+                                   ROOT / "build/signoff" / spec.topology.NAME / "spec/values.csv")
         table = model_table(spec, sizing, measured["offset_residual_mV"] * 1e-3, simulated)
     except (SpecError, SizingError, FigureError, model.ModelError, ValueError) as error:
         print(f"lapse: {error}", file=sys.stderr)

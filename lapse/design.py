@@ -3,13 +3,10 @@
 import json
 from pathlib import Path
 
-from lapse import topology
+from lapse import topologies
 from lapse.kit import sky130
 
-GATES = [f"I{index}" for index in range(8)]
-PAIRS = [("I0", "I1"), ("I2", "I3"), ("I4", "I5"), ("I6", "I7")]
 DEVICE_KEYS = {"w", "l", "nf"}
-CLOCK_KEYS = {"period_ns", "evaluate_ns", "overlap_ns", "hold_ns", "reset_ns", "edge_ps"}
 
 
 class SizingError(ValueError):
@@ -34,45 +31,71 @@ def load_sizing(path, kit=sky130):
     return sizing
 
 
+def topology_of(sizing, where="sizing"):
+    """The topology that a sizing's cell names."""
+    try:
+        return topologies.get_topology(sizing.get("cell"))
+    except ValueError as error:
+        raise SizingError(f"{where}: cell: {error}") from None
+
+
 def check_sizing(sizing, kit=sky130, where="sizing"):
     if not isinstance(sizing, dict):
         raise SizingError(f"{where}: the top level must be an object")
-    for key in ("cell", "clock", "gates"):
+    if "cell" not in sizing:
+        raise SizingError(f"{where}: missing key 'cell'")
+    topology = topology_of(sizing, where)
+    section = topology.SECTION
+    for key in ("clock", section):
         if key not in sizing:
             raise SizingError(f"{where}: missing key '{key}'")
 
     clock = sizing["clock"]
-    missing = CLOCK_KEYS - set(clock)
+    keys = topologies.clock_keys(topology)
+    missing = set(keys) - set(clock)
     if missing:
         raise SizingError(f"{where}: clock lacks {', '.join(sorted(missing))}")
-    for key in sorted(CLOCK_KEYS):
+    extra = set(clock) - set(keys)
+    if extra:
+        raise SizingError(f"{where}: clock has no key {', '.join(sorted(extra))} in the "
+                          f"{topology.NAME} topology; its keys are {', '.join(keys)}")
+    for key in sorted(keys):
         if not _is_number(clock[key]) or clock[key] <= 0:
             raise SizingError(f"{where}: clock.{key} must be a positive number")
-    phases = clock["evaluate_ns"] + clock["overlap_ns"] + clock["hold_ns"] + clock["reset_ns"]
+    phases = sum(clock[f"{phase}_ns"] for phase in topology.PHASES)
     if abs(phases - clock["period_ns"]) > 1e-9:
         raise SizingError(
-            f"{where}: evaluate, overlap, hold and reset add up to {phases:g} ns, not the "
+            f"{where}: {_listed(topology.PHASES)} add up to {phases:g} ns, not the "
             f"period of {clock['period_ns']:g} ns")
 
-    gates = sizing["gates"]
-    if sorted(gates) != GATES:
-        raise SizingError(f"{where}: gates must be exactly {', '.join(GATES)}")
-    for gate in GATES:
-        keys = topology.device_keys(gate)
-        if not isinstance(gates[gate], dict):
-            raise SizingError(f"{where}: {gate} must be an object")
+    units = sizing[section]
+    if not isinstance(units, dict) or sorted(units) != sorted(topology.UNITS):
+        raise SizingError(f"{where}: {section} must be exactly {', '.join(topology.UNITS)}")
+    for unit in topology.UNITS:
+        keys = topology.device_keys(unit)
+        if keys is None:
+            _check_device(units[unit], kit.DEVICES[topology.device_kind(unit)], kit,
+                          f"{where}: {unit}")
+            continue
+        if not isinstance(units[unit], dict):
+            raise SizingError(f"{where}: {unit} must be an object")
         for key, (kind, _) in keys.items():
-            device = gates[gate].get(key)
+            device = units[unit].get(key)
             if device is None:
-                raise SizingError(f"{where}: {gate} has no {key}")
-            _check_device(device, kit.DEVICES[kind], kit, f"{where}: {gate}.{key}")
-        extra = set(gates[gate]) - set(keys)
+                raise SizingError(f"{where}: {unit} has no {key}")
+            _check_device(device, kit.DEVICES[kind], kit, f"{where}: {unit}.{key}")
+        extra = set(units[unit]) - set(keys)
         if extra:
-            raise SizingError(f"{where}: {gate} has no device named {', '.join(sorted(extra))}; "
+            raise SizingError(f"{where}: {unit} has no device named {', '.join(sorted(extra))}; "
                               f"its entries are {', '.join(keys)}")
-    for first, second in PAIRS:
-        if gates[first] != gates[second]:
+    for first, second in topology.PAIRS:
+        if units[first] != units[second]:
             raise SizingError(f"{where}: {first} and {second} must be sized equal")
+
+
+def _listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def _check_device(device, limits, kit, where):

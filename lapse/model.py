@@ -15,7 +15,7 @@ from dataclasses import dataclass
 import numpy as np
 import sympy as sp
 
-from lapse import topology
+from lapse.topologies import nand2_comparator as topology
 from lapse.kit import sky130
 from lapse.kit.characterise import TABLE as DEFAULT_CONSTANTS
 from lapse.kit.characterise import device_constants, load_device_constants

@@ -23,7 +23,7 @@ from queue import Empty, Queue
 import numpy as np
 from scipy.optimize import least_squares
 
-from lapse import benches, render, sizing as sizer, topology
+from lapse import benches, render, sizing as sizer, topologies
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUNDS = 4
@@ -130,7 +130,7 @@ def deck(job, sizing, netlist_path, spec):
     else:
         models = MISMATCH_MODELS.format(process=corner.process)
         options = (f".option seed={job.seed}",)
-    text = benches.render_bench(job.bench, sizing["clock"], models=models,
+    text = benches.render_bench(job.bench, sizing["clock"], topology=spec.topology, models=models,
                                 netlist=str(Path(netlist_path).resolve()), vdd=corner.vdd,
                                 temp=corner.temp, options=options)
     if job.bench == "decision":
@@ -269,6 +269,28 @@ def model_corners(spec):
     return [found[key] for key in sorted(found)]
 
 
+def checked_devices(sizing):
+    """(instance, unit, entry, kind) of one device of each pair and of each device
+    without one; entry is None where the unit is a device of its own."""
+    topology = topologies.get_topology(sizing["cell"])
+    seconds = {second for _, second in topology.PAIRS}
+    found = []
+    for unit in topology.UNITS:
+        if unit in seconds:
+            continue
+        keys = topology.device_keys(unit)
+        if keys is None:
+            found.append((f"x{unit}", unit, None, topology.device_kind(unit)))
+        else:
+            found += [(f"x{unit}_{key}", unit, key, kind) for key, (kind, _) in keys.items()]
+    return found
+
+
+def _size(sizing, unit, key):
+    entry = sizing[topologies.get_topology(sizing["cell"]).SECTION][unit]
+    return entry if key is None else entry[key]
+
+
 def model_check_deck(sizing, corner):
     """One operating point with every device of the sizing on, so that ngspice checks the
     kit's model of each geometry at this process and temperature."""
@@ -276,23 +298,22 @@ def model_check_deck(sizing, corner):
              f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}",
              f".temp {corner.temp:g}", f"vsupply vdd 0 {corner.vdd:g}"]
     models = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
-    for gate in ("I0", "I2", "I4", "I6"):
-        for key, (kind, _) in topology.device_keys(gate).items():
-            size = sizing["gates"][gate][key]
-            bulk = "0" if kind == "nmos" else "vdd"
-            source, gate_net = ("0", "vdd") if kind == "nmos" else ("vdd", "0")
-            lines.append(f"x{gate}_{key} vdd {gate_net} {source} {bulk} {models[kind]} "
-                         f"L={size['l']:g} W={size['w']:g} nf={size['nf']}")
+    for instance, unit, key, kind in checked_devices(sizing):
+        size = _size(sizing, unit, key)
+        bulk = "0" if kind == "nmos" else "vdd"
+        source, gate_net = ("0", "vdd") if kind == "nmos" else ("vdd", "0")
+        lines.append(f"{instance} vdd {gate_net} {source} {bulk} {models[kind]} "
+                     f"L={size['l']:g} W={size['w']:g} nf={size['nf']}")
     lines += [".control", "set num_threads=1", "op", "echo model_check = 1", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def failing_device(error_text):
-    """(gate, entry) of the device whose model ngspice refused, from its error."""
-    match = re.search(r"instance \S*?x(i\d)_((?:nmos|pmos)(?:_clk|_in)?)\b", error_text, flags=re.I)
-    if not match:
-        return None
-    return match.group(1).upper(), match.group(2).lower()
+def failing_device(error_text, sizing):
+    """(unit, entry, kind) of the device whose model ngspice refused, from its error."""
+    for instance, unit, key, kind in checked_devices(sizing):
+        if re.search(rf"instance \S*?{re.escape(instance)}\b", error_text, flags=re.I):
+            return unit, key, kind
+    return None
 
 
 def settle_models(spec, sizing, folder, worker_count=None):
@@ -301,6 +322,7 @@ def settle_models(spec, sizing, folder, worker_count=None):
     Pclm at fs, -40 C, and ngspice stops, while the same width in one or two fingers runs.
     Returns the sizing and the runs spent."""
     sizing = copy.deepcopy(sizing)
+    section = spec.topology.SECTION
     spent = 0
     for attempt in range(MODEL_REPAIRS + 1):
         decks = {f"model_{corner.process}_{_temp_name(corner.temp)}": (model_check_deck(sizing, corner),
@@ -311,12 +333,12 @@ def settle_models(spec, sizing, folder, worker_count=None):
             run_batch(decks, Path(folder) / f"check{attempt}", worker_count)
             return sizing, spent
         except RunFailed as error:
-            device = failing_device(str(error))
+            device = failing_device(str(error), sizing)
             if device is None or attempt == MODEL_REPAIRS:
                 raise
-            gate, key = device
-            kind = topology.device_keys(gate)[key][0]
-            size = sizing["gates"][gate][key]
+            unit, key, kind = device
+            size = _size(sizing, unit, key)
+            label = unit if key is None else f"{unit} {key}"
             if size["nf"] > 1:
                 width, length, fingers = spec.kit.snap_device(kind, size["w"], size["l"], size["nf"] - 1)
             else:
@@ -324,16 +346,22 @@ def settle_models(spec, sizing, folder, worker_count=None):
                 # bins meet, where the model was fitted
                 shorter = [value for value in BIN_LENGTHS_UM if value < size["l"] - 1e-9]
                 if not shorter:
-                    raise RunFailed(f"the kit's model refuses {gate} {key} at {size['w']:g} / "
+                    raise RunFailed(f"the kit's model refuses {label} at {size['w']:g} / "
                                     f"{size['l']:g} um in one finger: {error}") from None
                 width, length, fingers = spec.kit.snap_device(kind, size["w"], shorter[-1], 1)
-            for name in _pair(gate):
-                sizing["gates"][name][key] = {"w": width, "l": length, "nf": fingers}
+            for name in _pair(spec.topology, unit):
+                resized = {"w": width, "l": length, "nf": fingers}
+                if key is None:
+                    sizing[section][name] = resized
+                else:
+                    sizing[section][name][key] = resized
 
 
-def _pair(gate):
-    first = int(gate[1:]) // 2 * 2
-    return (f"I{first}", f"I{first + 1}")
+def _pair(topology, unit):
+    for pair in topology.PAIRS:
+        if unit in pair:
+            return pair
+    return (unit,)
 
 
 def _temp_name(temp):

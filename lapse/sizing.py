@@ -18,45 +18,11 @@ import numpy as np
 from scipy.optimize import minimize
 from scipy.stats import qmc
 
-from lapse import model
+from lapse import topologies
 
-# Free sizes (um) and phases (ns), each with its range. Every other length is the minimum.
-# The ranges span the sizes at which the model was held against ngspice, from the
-# planning point to the hand sizing. Outside them it is not trusted: at 0.45 um for I2's
-# nMOS and 5.6 um for its pMOS the model put the delay at tt 42% under ngspice.
-# The offset bench reads the comparator through the floating columns, and the model
-# refers the mismatch on ideal sources. With the input gates sized apart, the sizings
-# run with an input nMOS of 6.86 to 20 um gave 6.35 to 11.6 mV of offset sigma over 40
-# samples where the model gave 3.5 to 5.0 mV (one more, with a starved clock nMOS, gave
-# 125 mV), and those at 4.0 to 5.67 um gave 4.07 to 5.39 mV (sizing and exploration runs
-# of 2026-12-26, design note section "Input gates sized apart"), so the input nMOS stays
-# under 6 um.
-VARIABLES = (
-    ("input_w", 1.0, 6.0),
-    ("input_l", 0.15, 0.6),
-    ("clock_w", 0.42, 4.0),
-    ("clock_pmos_w", 0.42, 2.0),
-    ("input_pmos_w", 0.42, 1.0),
-    ("input_pmos_l", 0.15, 4.0),
-    ("i2_nmos_w", 0.6, 2.0),
-    ("i2_pmos_w", 0.6, 4.0),
-    ("i4_w", 0.6, 2.0),
-    ("i6_nmos_w", 0.6, 3.0),
-    ("i6_pmos_w", 0.6, 3.0),
-    ("evaluate", 0.3, 0.8),
-    ("hold", 0.3, 0.8),
-)
 # one finger for every 2 um of width, as the hand sizing drew its input devices
 FINGER_MAX_UM = 2.0
 MODEL_ROWS = ("delay", "decision", "offset_sigma", "offset_3sigma", "area")
-# The model's reset time follows the output that was low, but A, B and the nodes of the
-# hold ring must settle as well, and the extracted netlist settles slower than the
-# schematic. A sizing run with a 723 ps reset phase left a decision at ss, 125 C, 1.62 V
-# that never settled on the schematic; one with 873 ps met every row on the schematic
-# but left the outputs at 96.8% of VDD at ss, -40 C, 1.62 V and 3.2 mV of memory at
-# ss, 125 C, 1.62 V on the extracted netlist, where 1133 ps met both (runs of
-# 2026-12-26), so the reset phase keeps at least this much.
-RESET_FLOOR_PS = 1100.0
 # The reset row asks for the outputs within 1% of VDD, but a residue of that size reaches
 # the next decision through the latch: in a sign-off run whose lowest output when CLK
 # rose was 99.80% of VDD (ss, -40 C, 1.62 V), the memory row read 0.21 mV at ss, 125 C,
@@ -64,11 +30,6 @@ RESET_FLOOR_PS = 1100.0
 # runs of 2026-12-26). The solve therefore holds the time for the
 # low output to come within 0.1% of VDD.
 SETTLED_LEVEL = 0.999
-# The input nMOS's gate loads the floating column, and the column's step row was set with
-# the 5.18 / 0.43 um input device. At 4.32 / 0.59 um the step fell by 0.16 to 0.25% of
-# VDD and left the row at ff, 125 C, 1.98 V (sign-off run of 2026-12-26), so the input
-# nMOS keeps to that gate area (um2).
-INPUT_GATE_MAX_UM2 = 5.18 * 0.43
 # Stretch rows may be out of reach, so they are not held as constraints. Energy and
 # kickback each add their shortfall against the margin, times this weight, to the cost.
 STRETCH_WEIGHT = 10.0
@@ -131,51 +92,48 @@ def build_sizing(values, spec, snap=True):
     def device(kind, width, length=minimum):
         return _device(kind, width, length, spec.kit) if snap else _loose_device(width, length)
 
-    gates = {
-        "I0": {"nmos_clk": device("nmos", values["clock_w"]),
-               "nmos_in": device("nmos", values["input_w"], values["input_l"]),
-               "pmos_clk": device("pmos", values["clock_pmos_w"]),
-               "pmos_in": device("pmos", values["input_pmos_w"], values["input_pmos_l"])},
-        "I2": {"nmos": device("nmos", values["i2_nmos_w"]), "pmos": device("pmos", values["i2_pmos_w"])},
-        "I4": {"nmos": device("nmos", values["i4_w"]), "pmos": device("pmos", values["i4_w"])},
-        "I6": {"nmos": device("nmos", values["i6_nmos_w"]), "pmos": device("pmos", values["i6_pmos_w"])},
-    }
-    for first, second in (("I0", "I1"), ("I2", "I3"), ("I4", "I5"), ("I6", "I7")):
-        gates[second] = copy.deepcopy(gates[first])
-    return {"cell": spec.topology, "grid_um": spec.kit.GRID_UM,
-            "clock": clock_split(values["evaluate"], values["hold"], spec, snap),
-            "gates": {name: gates[name] for name in sorted(gates)}}
+    topology = spec.topology
+    return {"cell": topology.NAME, "grid_um": spec.kit.GRID_UM,
+            "clock": clock_split(values, spec, snap),
+            topology.SECTION: topology.sizes(values, device)}
 
 
-def clock_split(evaluate_ns, hold_ns, spec, snap=True):
-    """Phases (ns) in whole picoseconds when snapped; reset takes what is left of the period."""
+def clock_split(values, spec, snap=True):
+    """Phases (ns) in whole picoseconds when snapped: the topology's free phases from
+    values, the others from the spec, and reset takes what is left of the period."""
+    topology = spec.topology
     period = round(spec.period / 1e-12) / 1000
-    overlap = round(spec.phases["overlap"] / 1e-12) / 1000
-    if snap:
-        evaluate_ns, hold_ns = round(evaluate_ns * 1000) / 1000, round(hold_ns * 1000) / 1000
-    reset = round((period - evaluate_ns - overlap - hold_ns) * 1000) / 1000 if snap else (
-        period - evaluate_ns - overlap - hold_ns)
-    return {"period_ns": period, "evaluate_ns": evaluate_ns, "overlap_ns": overlap,
-            "hold_ns": hold_ns, "reset_ns": reset, "edge_ps": round(spec.phases["edge"] / 1e-12)}
+    phases = {}
+    for phase in topology.PHASES[:-1]:
+        if phase in topology.FREE_PHASES:
+            phases[phase] = round(values[phase] * 1000) / 1000 if snap else values[phase]
+        else:
+            phases[phase] = round(spec.phases[phase] / 1e-12) / 1000
+    reset = period
+    for value in phases.values():
+        reset -= value
+    phases[topology.PHASES[-1]] = round(reset * 1000) / 1000 if snap else reset
+    return {"period_ns": period, **{f"{phase}_ns": value for phase, value in phases.items()},
+            "edge_ps": round(spec.phases["edge"] / 1e-12)}
 
 
 def values_of(sizing):
     """The named variables of an existing sizing."""
-    gates, clock = sizing["gates"], sizing["clock"]
-    first = gates["I0"]
-    return {"input_w": first["nmos_in"]["w"], "input_l": first["nmos_in"]["l"],
-            "clock_w": first["nmos_clk"]["w"], "clock_pmos_w": first["pmos_clk"]["w"],
-            "input_pmos_w": first["pmos_in"]["w"], "input_pmos_l": first["pmos_in"]["l"],
-            "i2_nmos_w": gates["I2"]["nmos"]["w"], "i2_pmos_w": gates["I2"]["pmos"]["w"],
-            "i4_w": gates["I4"]["nmos"]["w"],
-            "i6_nmos_w": gates["I6"]["nmos"]["w"], "i6_pmos_w": gates["I6"]["pmos"]["w"],
-            "evaluate": clock["evaluate_ns"], "hold": clock["hold_ns"]}
+    return topologies.get_topology(sizing["cell"]).values_of(sizing)
+
+
+def _model(spec):
+    model = spec.topology.MODEL
+    if model is None:
+        raise SizingFailed(f"the {spec.topology.NAME} topology has no equation model yet")
+    return model
 
 
 def predict(spec, sizing, corner, residual_v, rows):
     """The model's figure of each named row at one corner, in the row's unit; also the
     phase figures (ps) that the split must hold: A and C of the later side, and reset."""
     found = {}
+    model = _model(spec)
     process, temp, vdd = corner.process, corner.temp, corner.vdd
     if "delay" in rows:
         found["delay"] = model.timing(sizing, process, temp, vdd, spec.vcm, spec.input_delay,
@@ -195,7 +153,7 @@ def predict(spec, sizing, corner, residual_v, rows):
     if "area" in rows:
         found["area"] = model.area(sizing)
     if "energy" in rows:
-        on_time = (sizing["clock"]["evaluate_ns"] + sizing["clock"]["overlap_ns"]) * 1e-9
+        on_time = topologies.on_time_ns(spec.topology, sizing["clock"]) * 1e-9
         found["energy"] = model.energy(sizing, process, temp, vdd, spec.vcm, spec.cload, on_time) / 1e-15
     if "reset" in rows:
         found["reset"] = model.reset_time(sizing, process, temp, vdd, spec.cload, level=SETTLED_LEVEL) / 1e-12
@@ -236,7 +194,7 @@ def slacks(problem, sizing, held=None):
     spec = problem.spec
     names, values = [], []
     clock = sizing["clock"]
-    window = (clock["evaluate_ns"] + clock["overlap_ns"] + clock["hold_ns"]) * 1000
+    window = topologies.window_ns(spec.topology, clock) * 1000
     period = clock["period_ns"] * 1000
     for corner_name, rows in problem.held.items():
         if held is None:
@@ -263,11 +221,9 @@ def slacks(problem, sizing, held=None):
             names.append(f"{name}@{corner_name}")
             met = (bound - figure) / scale - problem.reserve
             values.append(met if math.isfinite(figure) else -10.0)
-    names.append("reset_phase")
-    values.append((clock["reset_ns"] * 1000 - RESET_FLOOR_PS) / period - problem.reserve)
-    size = sizing["gates"]["I0"]["nmos_in"]
-    names.append("input_gate")
-    values.append((INPUT_GATE_MAX_UM2 - size["w"] * size["l"]) / INPUT_GATE_MAX_UM2 - problem.reserve)
+    for name, value in spec.topology.conditions(sizing):
+        names.append(name)
+        values.append(value - problem.reserve)
     return names, np.array(values)
 
 
@@ -317,16 +273,16 @@ def stretch_plan(spec, picks):
     return {picks["kickback"][0]: ["kickback"]}
 
 
-def _to_unit(values):
+def _to_unit(values, variables):
     return np.array([(math.log(values[name]) - math.log(low)) / (math.log(high) - math.log(low))
-                     for name, low, high in VARIABLES])
+                     for name, low, high in variables])
 
 
-def _from_unit(x):
+def _from_unit(x, variables):
     x = np.clip(x, 0.0, 1.0)
     # clamped, because the exponential can land a rounding step past the range's end
     return {name: min(max(math.exp(math.log(low) + float(value) * (math.log(high) - math.log(low))), low), high)
-            for value, (name, low, high) in zip(x, VARIABLES)}
+            for value, (name, low, high) in zip(x, variables)}
 
 
 def worst_corners(spec, sizing, residual_v, corrections, count=WORST_CORNERS, observed=None):
@@ -424,7 +380,8 @@ class _Evaluator:
         key = tuple(np.round(x, 12))
         if key != self.key:
             self.key = key
-            sizing = build_sizing(_from_unit(x), self.problem.spec, snap=False)
+            spec = self.problem.spec
+            sizing = build_sizing(_from_unit(x, spec.topology.VARIABLES), spec, snap=False)
             held, energy, stretch = self._figures(sizing)
             self.names, self.slack = slacks(self.problem, sizing, held)
             self.cost = objective(self.problem, sizing, energy, stretch)
@@ -446,7 +403,7 @@ def _first_point(evaluator, start, bounds):
     holds every row, or else the one that comes closest. COBYLA started far from the
     offset bound stalls before it gets there."""
     low, high = np.array(bounds).T
-    sobol = qmc.Sobol(len(VARIABLES), scramble=False).random(SEARCH_POINTS)[1:]
+    sobol = qmc.Sobol(len(start), scramble=False).random(SEARCH_POINTS)[1:]
     points = [start, *(low + sobol * (high - low))]
 
     def rank(x):
@@ -456,22 +413,23 @@ def _first_point(evaluator, start, bounds):
     return min(points, key=rank)
 
 
-def reach_bounds(start, reach):
+def reach_bounds(start, reach, variables):
     """Bounds in the solver's unit space: the whole range, or within a factor reach of
     start for each variable."""
     if reach is None:
-        return [(0.0, 1.0)] * len(VARIABLES)
+        return [(0.0, 1.0)] * len(variables)
     return [(max(0.0, value - math.log(reach) / math.log(high / low)),
              min(1.0, value + math.log(reach) / math.log(high / low)))
-            for value, (_, low, high) in zip(start, VARIABLES)]
+            for value, (_, low, high) in zip(start, variables)]
 
 
 def solve(problem, start_values, evaluations=SOLVE_EVALUATIONS, reach=None):
     """The sizing that meets the held rows at least cost, from start_values, on the grid.
     With reach, each variable stays within that factor of its start, where the ratios
     that ngspice showed at the start still hold."""
-    start = np.clip(_to_unit(start_values), 0.0, 1.0)
-    bounds = reach_bounds(start, reach)
+    variables = problem.spec.topology.VARIABLES
+    start = np.clip(_to_unit(start_values, variables), 0.0, 1.0)
+    bounds = reach_bounds(start, reach, variables)
     with model_pool(problem.spec, len(problem.held) + 1 + len(problem.stretch)) as pool:
         evaluator = _Evaluator(problem, pool)
         start = _first_point(evaluator, start, bounds)
@@ -491,7 +449,7 @@ def solve(problem, start_values, evaluations=SOLVE_EVALUATIONS, reach=None):
         found = result.x
         if evaluator.slack_of(found).min() < 0 and evaluator.best is not None:
             found = evaluator.best
-    return build_sizing(_from_unit(found), problem.spec), evaluator.count
+    return build_sizing(_from_unit(found, variables), problem.spec), evaluator.count
 
 
 def solve_on_grid(problem, start_values, evaluations=SOLVE_EVALUATIONS, attempts=REPAIRS, reach=None):

@@ -19,6 +19,7 @@ from types import ModuleType
 import yaml
 
 from lapse import kit as kits
+from lapse import topologies
 
 
 class SpecError(ValueError):
@@ -52,7 +53,7 @@ class Spec:
     name: str
     path: Path
     kit: ModuleType
-    topology: str
+    topology: ModuleType
     vdd: float
     vcm: float
     vcm_range: tuple
@@ -77,7 +78,8 @@ class Spec:
 
 TOP_KEYS = ("kit", "topology", "supply", "common_mode", "common_mode_range", "load", "column",
             "delay_input", "clock_rate", "phases", "margin", "corners", "rows")
-PHASE_KEYS = ("evaluate", "overlap", "hold", "reset", "edge")
+# besides the phases that the topology names, the edge time of its clocks
+EDGE_KEY = "edge"
 CORNER_KEYS = ("name", "process", "temp", "vdd")
 CORNER_OPTIONAL = ("res", "cap")
 ROW_KEYS = ("name", "figure", "unit", "kind")
@@ -233,7 +235,11 @@ class _Reader:
             kit = kits.get_kit(kit_name)
         except ValueError as error:
             self.fail("kit", str(error))
-        topology = self.string(data["topology"], "topology", pattern=_NAME)
+        topology_name = self.string(data["topology"], "topology", pattern=_NAME)
+        try:
+            topology = topologies.get_topology(topology_name)
+        except ValueError as error:
+            self.fail("topology", str(error))
 
         vdd = self.positive(data["supply"], "supply", "V")
         vcm = self.positive(data["common_mode"], "common_mode", "V")
@@ -248,7 +254,7 @@ class _Reader:
 
         clock = self.positive(data["clock_rate"], "clock_rate", "Hz")
         period = 1 / clock
-        phases = self.phases(data["phases"], period, data["clock_rate"])
+        phases = self.phases(data["phases"], period, data["clock_rate"], topology)
 
         margin = self.number(data["margin"], "margin")
         if not 0 <= margin < 1:
@@ -276,12 +282,19 @@ class _Reader:
             self.fail(where, f"{value!r} does not hold the common mode")
         return float(low), float(high)
 
-    def phases(self, value, period, rate):
-        self.mapping(value, "phases", PHASE_KEYS)
-        phases = {key: self.positive(value[key], f"phases.{key}", "s") for key in PHASE_KEYS}
-        total = sum(phases[key] for key in ("evaluate", "overlap", "hold", "reset"))
+    def phases(self, value, period, rate, topology):
+        keys = (*topology.PHASES, EDGE_KEY)
+        if isinstance(value, dict):
+            for key in value:
+                if key not in keys:
+                    self.fail(f"phases.{key}", f"unknown key; the {topology.NAME} topology has "
+                                               f"no such phase (known: {', '.join(keys)})")
+        self.mapping(value, "phases", keys)
+        phases = {key: self.positive(value[key], f"phases.{key}", "s") for key in keys}
+        total = sum(phases[key] for key in topology.PHASES)
         if abs(total - period) > period * Decimal("1e-6"):
-            self.fail("phases", f"evaluate, overlap, hold and reset add up to "
+            named = ", ".join(topology.PHASES[:-1]) + " and " + topology.PHASES[-1]
+            self.fail("phases", f"{named} add up to "
                                 f"{float(total) * 1e9:g} ns, not the period of "
                                 f"{float(period) * 1e9:g} ns (1/{rate})")
         return phases

@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
+BENCHES = ROOT / "benches/nand2_comparator"
 FAKE = Path(__file__).resolve().parent / "cases/fake_comparator.spice"
 FAKE_COLUMN = Path(__file__).resolve().parent / "cases/fake_column.spice"
 CLOCK = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())["clock"]

@@ -8,6 +8,7 @@ import pytest
 
 from lapse import benches
 from lapse.benches import BENCHES, render_bench, render_benches, spice_time
+from lapse.topologies import nand2_comparator as NAND2
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -16,7 +17,7 @@ CLOCK = json.loads(SIZING.read_text())["clock"]
 # the hand sizing's split, 500, 50, 450 and 1000 ps, for the cases that change it
 HAND_CLOCK = json.loads((ROOT / "tests/cases/sizing_hand.json").read_text())["clock"]
 MODELS = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
-NETLIST = "../designs/nand2_comparator/nand2_comparator.spice"
+NETLIST = "../../designs/nand2_comparator/nand2_comparator.spice"
 
 
 def changed_lines(before, after):
@@ -31,11 +32,11 @@ def test_committed_sizing_renders_the_committed_decks(tmp_path):
     assert benches.main([str(SIZING), "--out", str(tmp_path)]) == 0
     for name in BENCHES:
         assert (tmp_path / f"{name}.spice").read_bytes() == \
-            (ROOT / f"benches/{name}.spice").read_bytes(), name
+            (ROOT / f"benches/nand2_comparator/{name}.spice").read_bytes(), name
 
 
 def test_title_stays_first_and_banner_names_its_template(tmp_path):
-    paths = render_benches(CLOCK, tmp_path, "generated from {template}; do not edit")
+    paths = render_benches(CLOCK, tmp_path, "generated from {template}; do not edit", topology=NAND2)
     assert [path.name for path in paths] == [f"{name}.spice" for name in BENCHES]
     for name, path in zip(BENCHES, paths):
         title, banner = path.read_text().splitlines()[:2]
@@ -48,7 +49,7 @@ def test_title_stays_first_and_banner_names_its_template(tmp_path):
 def test_changed_split_moves_only_its_own_parameters():
     clock = dict(HAND_CLOCK, evaluate_ns=0.6, hold_ns=0.35)
     for name in BENCHES:
-        assert changed_lines(render_bench(name, HAND_CLOCK), render_bench(name, clock)) == [
+        assert changed_lines(render_bench(name, HAND_CLOCK, topology=NAND2), render_bench(name, clock, topology=NAND2)) == [
             (".param teval=0.5n", ".param teval=0.6n"),
             (".param thold=0.45n", ".param thold=0.35n"),
         ]
@@ -64,7 +65,7 @@ def test_phase_values_in_spice_units(picoseconds, text):
 
 def test_float_noise_stays_on_the_grid():
     clock = dict(HAND_CLOCK, evaluate_ns=0.1 + 0.2, hold_ns=0.65)
-    assert ".param teval=0.3n\n" in render_bench("held", clock)
+    assert ".param teval=0.3n\n" in render_bench("held", clock, topology=NAND2)
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -81,28 +82,28 @@ def test_bad_clock_value_names_its_key(key, value, message):
     else:
         clock[key] = value
     with pytest.raises(ValueError, match=message):
-        render_bench("transient", clock)
+        render_bench("transient", clock, topology=NAND2)
 
 
 def test_period_that_is_not_the_sum_of_the_phases_is_an_error():
     with pytest.raises(ValueError, match="clock.period_ns"):
-        render_bench("transient", dict(CLOCK, period_ns=2.1))
+        render_bench("transient", dict(CLOCK, period_ns=2.1), topology=NAND2)
 
 
 def test_edge_as_wide_as_a_clock_pulse_is_an_error():
     # CLK is high for evaluate plus overlap, CLKN for overlap plus hold
     pulse_ps = math.ceil(CLOCK["overlap_ns"] * 1000 + min(CLOCK["evaluate_ns"], CLOCK["hold_ns"]) * 1000)
     with pytest.raises(ValueError, match="clock.edge_ps"):
-        render_bench("transient", dict(CLOCK, edge_ps=pulse_ps))
+        render_bench("transient", dict(CLOCK, edge_ps=pulse_ps), topology=NAND2)
 
 
 # settings of a run
 
 def test_settings_land_in_their_sections():
     slow = MODELS.replace(" tt", " ss")
-    deck = render_bench("offset", CLOCK, models=slow + "\n", netlist="cell.spice", vdd=1.62,
+    deck = render_bench("offset", CLOCK, topology=NAND2, models=slow + "\n", netlist="cell.spice", vdd=1.62,
                         temp=-40, options=[".option seed=7"])
-    expected = render_bench("offset", CLOCK)
+    expected = render_bench("offset", CLOCK, topology=NAND2)
     for old, new in ((MODELS, slow),
                      (f".include {NETLIST}\n", ".include cell.spice\n.temp -40\n"),
                      (".option method=gear\n", ".option method=gear\n.option seed=7\n"),
@@ -114,20 +115,20 @@ def test_settings_land_in_their_sections():
 
 def test_models_may_run_over_several_lines():
     models = ".include mismatch_tt.spice\n.option seed=2"
-    deck = render_bench("offset", CLOCK, models=models)
+    deck = render_bench("offset", CLOCK, topology=NAND2, models=models)
     assert f"\n* include\n{models}\n.include {NETLIST}\n" in deck
     assert ".lib " not in deck
 
 
 def test_bad_settings_are_errors():
     with pytest.raises(ValueError, match="vdd"):
-        render_bench("held", CLOCK, vdd=0)
+        render_bench("held", CLOCK, topology=NAND2, vdd=0)
     with pytest.raises(ValueError, match="temp"):
-        render_bench("held", CLOCK, temp="hot")
+        render_bench("held", CLOCK, topology=NAND2, temp="hot")
     with pytest.raises(ValueError, match="banner"):
-        render_bench("held", CLOCK, banner="first\nsecond")
+        render_bench("held", CLOCK, topology=NAND2, banner="first\nsecond")
     with pytest.raises(ValueError, match="slope"):
-        render_bench("slope", CLOCK)
+        render_bench("slope", CLOCK, topology=NAND2)
 
 
 # command

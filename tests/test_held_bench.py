@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches/held.spice"
+DECK = ROOT / "benches/nand2_comparator/held.spice"
 NETLIST = ROOT / "designs/nand2_comparator/nand2_comparator.spice"
 
 
@@ -17,7 +17,7 @@ def _run(tmp_path, process, temp, vdd, overlap):
     text = DECK.read_text()
     edits = [
         (r"(combined/sky130\.lib\.spice) tt", rf"\1 {process}"),
-        (r"\.include \.\./designs/nand2_comparator/nand2_comparator\.spice", f".include {NETLIST}"),
+        (r"\.include \.\./\.\./designs/nand2_comparator/nand2_comparator\.spice", f".include {NETLIST}"),
         (r"\.param vdd=1\.8\n", f".param vdd={vdd}\n.temp {temp}\n"),
         (r"\.param tover=50p", f".param tover={overlap}"),
     ]

@@ -9,6 +9,7 @@ import pytest
 from lapse import sizing as sizer
 from lapse.design import check_sizing
 from lapse.spec import load_spec
+from lapse.topologies.nand2_comparator import VARIABLES
 
 CASES = Path(__file__).resolve().parent / "cases"
 HAND = json.loads((CASES / "sizing_hand.json").read_text())
@@ -50,7 +51,7 @@ def test_clock_and_input_devices_come_from_their_own_variables(spec):
 def test_hand_clock_device_is_held_to_the_range_end(spec):
     # the hand sizing's 8 um clock nMOS lies past the 4 um end of its range
     assert sizer.build_sizing(values(), spec)["gates"]["I0"]["nmos_clk"]["w"] == 8.0
-    clamped = sizer._from_unit(sizer._to_unit(values()))
+    clamped = sizer._from_unit(sizer._to_unit(values(), VARIABLES), VARIABLES)
     assert clamped["clock_w"] == pytest.approx(4.0)
 
 
@@ -80,7 +81,7 @@ def test_loose_sizing_has_smooth_fingers(spec):
 
 def test_unit_variables_round_trip():
     start = values(input_w=4.2, hold=0.5, clock_w=1.5)
-    back = sizer._from_unit(sizer._to_unit(start))
+    back = sizer._from_unit(sizer._to_unit(start, VARIABLES), VARIABLES)
     assert all(back[name] == pytest.approx(value) for name, value in start.items())
 
 
@@ -137,15 +138,15 @@ def test_a_race_that_never_ends_counts_as_far_over(spec, monkeypatch):
 
 
 def test_reach_keeps_each_variable_within_its_factor():
-    start = sizer._to_unit(values())
-    bounds = sizer.reach_bounds(start, 1.5)
-    low = sizer._from_unit(np.array([pair[0] for pair in bounds]))
-    high = sizer._from_unit(np.array([pair[1] for pair in bounds]))
+    start = sizer._to_unit(values(), VARIABLES)
+    bounds = sizer.reach_bounds(start, 1.5, VARIABLES)
+    low = sizer._from_unit(np.array([pair[0] for pair in bounds]), VARIABLES)
+    high = sizer._from_unit(np.array([pair[1] for pair in bounds]), VARIABLES)
     # the hand's 0.5 um input length may go from 0.333 to 0.6 um, the top of its range
     assert low["input_l"] == pytest.approx(0.5 / 1.5)
     assert high["input_l"] == pytest.approx(0.6)
     assert low["i6_nmos_w"] == pytest.approx(2.0 / 1.5) and high["i6_nmos_w"] == pytest.approx(3.0)
-    assert sizer.reach_bounds(start, None) == [(0.0, 1.0)] * len(sizer.VARIABLES)
+    assert sizer.reach_bounds(start, None, VARIABLES) == [(0.0, 1.0)] * len(VARIABLES)
 
 
 # Stretch rows in the cost

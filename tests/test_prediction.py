@@ -18,6 +18,7 @@ import pytest
 
 from lapse import model
 from lapse.benches import render_bench
+from lapse.topologies import nand2_comparator as NAND2
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "designs/nand2_comparator/nand2_comparator.spice"
@@ -56,7 +57,7 @@ def figures(log, names):
 
 
 def slope_deck(process, temp, vdd):
-    deck = (ROOT / "benches/slope.spice").read_text()
+    deck = (ROOT / "benches/nand2_comparator/slope.spice").read_text()
     replacements = [
         (r"^(\.lib \S+) tt$", rf"\1 {process}"),
         (r"^\.include \.\./.*$", f".include {NETLIST}"),
@@ -210,7 +211,7 @@ def run_offset(folder, netlist):
     # the sign-off deck's search on ideal sources, and finer than sign-off's, since the
     # shift moves the offset by a few mV only
     clock = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())["clock"]
-    bench = render_bench("offset", clock, netlist="comparator.spice")
+    bench = render_bench("offset", clock, topology=NAND2, netlist="comparator.spice")
     bench, steps = re.subn(r"^\.param nsteps=13$", ".param nsteps=18", bench, flags=re.M)
     assert steps == 1, "the offset bench's step count changed"
     (folder / "offset.spice").write_text(bench)
@@ -271,7 +272,7 @@ def side_runs(tmp_path_factory):
     def transient():
         path = folder / "transient"
         path.mkdir()
-        bench = (ROOT / "benches/transient.spice").read_text()
+        bench = (ROOT / "benches/nand2_comparator/transient.spice").read_text()
         bench, count = re.subn(r"^\.include \.\./.*$", f".include {NETLIST}", bench, flags=re.M)
         assert count == 1, "the transient bench's include changed"
         (path / "transient.spice").write_text(bench)

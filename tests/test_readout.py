@@ -14,6 +14,7 @@ import pytest
 
 from lapse.benches import ROOT, render_bench
 from lapse.design import load_sizing
+from lapse.topologies import nand2_comparator as NAND2
 
 CONFIG = ROOT / "signoff/nand2_comparator.toml"
 CORNER = "tt_27_1v80"
@@ -62,7 +63,7 @@ def offset_pairs(tmp_path_factory):
     clock = load_sizing(ROOT / "designs/nand2_comparator/sizing.json")["clock"]
     for name, columns in (("offset_ideal", False), ("offset_columns", True)):
         deck = render_bench(
-            "offset", clock, columns=columns,
+            "offset", clock, topology=NAND2, columns=columns,
             netlist=str(ROOT / "designs/nand2_comparator/nand2_comparator.spice"),
             column_netlist=str(ROOT / "designs/cim_column/cim_column.spice"))
         (folder / f"{name}.spice").write_text(deck)
@@ -83,7 +84,7 @@ def test_columns_come_after_the_comparator_in_the_deck():
     # Mismatch is drawn in the order of the instances, so the comparator's devices must
     # come first for both decks to draw the same comparator.
     clock = load_sizing(ROOT / "designs/nand2_comparator/sizing.json")["clock"]
-    deck = render_bench("offset", clock, columns=True)
+    deck = render_bench("offset", clock, topology=NAND2, columns=True)
     instances = re.findall(r"^x(\w+) ", deck, flags=re.M)
     assert instances == ["dut", "colp", "colm"]
 
@@ -116,7 +117,7 @@ def test_step_row_fails_without_one_capacitor(tmp_path):
     bench = f'''
 [[bench]]
 name = "kickback"
-deck = "{ROOT / 'benches/kickback.spice'}"
+deck = "{ROOT / 'benches/nand2_comparator/kickback.spice'}"
 '''
     row = CONFIG.read_text()
     row = row[row.index("[[spec]]\nname = \"column_step\""):]

@@ -246,10 +246,10 @@ REFUSED = ("ngspice run model_fs_m40 stopped: Fatal error: detected during BSIM4
 
 
 def test_refused_device_is_named_from_the_error():
-    assert refine.failing_device(REFUSED) == ("I0", "nmos_in")
-    assert refine.failing_device(REFUSED.replace("xi0_nmos_in", "xi2_pmos")) == ("I2", "pmos")
-    assert refine.failing_device(REFUSED.replace("xi0_nmos_in", "xi0_pmos_clk")) == ("I0", "pmos_clk")
-    assert refine.failing_device("ngspice run x stopped: Error: unknown subckt") is None
+    assert refine.failing_device(REFUSED, SIZING) == ("I0", "nmos_in", "nmos")
+    assert refine.failing_device(REFUSED.replace("xi0_nmos_in", "xi2_pmos"), SIZING) == ("I2", "pmos", "pmos")
+    assert refine.failing_device(REFUSED.replace("xi0_nmos_in", "xi0_pmos_clk"), SIZING) == ("I0", "pmos_clk", "pmos")
+    assert refine.failing_device("ngspice run x stopped: Error: unknown subckt", SIZING) is None
 
 
 def test_model_check_deck_holds_every_device_once(spec):

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from lapse import benches, model
+from lapse.topologies import nand2_comparator as NAND2
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())
@@ -38,7 +39,7 @@ def waveform(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reset")
     process, temp, vdd = CORNER
     deck = benches.render_bench(
-        "transient", SIZING["clock"], netlist=str(NETLIST), vdd=vdd, temp=temp,
+        "transient", SIZING["clock"], topology=NAND2, netlist=str(NETLIST), vdd=vdd, temp=temp,
         models=f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {process}")
     (folder / "transient.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "transient.spice"], cwd=folder, capture_output=True,

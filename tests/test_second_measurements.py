@@ -16,6 +16,7 @@ import pytest
 from lapse import refine
 from lapse.benches import render_bench
 from lapse.design import load_sizing
+from lapse.topologies import nand2_comparator as NAND2
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -55,7 +56,7 @@ def test_offset_bisection_agrees_with_a_slow_ramp(tmp_path, seed):
     shutil.copy(NETLIST, tmp_path / "comparator.spice")
 
     # the sign-off deck's search on ideal sources, like the ramp's
-    bench = render_bench("offset", CLOCK, models=".include models.spice",
+    bench = render_bench("offset", CLOCK, topology=NAND2, models=".include models.spice",
                          netlist="comparator.spice")
     (tmp_path / "offset.spice").write_text(bench)
     shutil.copy(CASES / "offset_ramp.spice", tmp_path)
@@ -82,7 +83,7 @@ def crossings(time, values, level, rising):
 
 def test_decision_time_agrees_with_its_waveform(tmp_path):
     # the sign-off deck's measurement, on ideal sources
-    bench = render_bench("decision", CLOCK, netlist=str(NETLIST))
+    bench = render_bench("decision", CLOCK, topology=NAND2, netlist=str(NETLIST))
     bench, common_modes = re.subn(r"^\.param vcm=0$", ".param vcm=0.9", bench, flags=re.M)
     assert common_modes == 1
     (tmp_path / "decision.spice").write_text(bench)

@@ -181,7 +181,7 @@ def test_input_gate_draws_each_device_at_its_own_size(tmp_path, sizing):
 
 
 def test_committed_netlist_wires_the_gates_as_the_topology():
-    from lapse import topology
+    from lapse.topologies import nand2_comparator as topology
     lines = (ROOT / "designs/nand2_comparator/nand2_comparator.spice").read_text().splitlines()
     instances = {line.split()[0][1:]: line.split()[1:] for line in lines if line.startswith("xI")}
     assert set(instances) == set(topology.GATES)

@@ -10,7 +10,7 @@ from lapse.spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs/nand2_comparator.yaml"
-LIMITS = ROOT / "signoff/nand2_comparator.limits.toml"
+DOUBLE_TAIL = ROOT / "specs/double_tail.yaml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -40,9 +40,11 @@ def _row(data, name):
 
 # The committed specification
 
-def test_committed_spec_matches_the_locked_limits():
-    spec = load_spec(SPEC)
-    limits = tomllib.loads(LIMITS.read_text())
+@pytest.mark.parametrize("design", ["nand2_comparator", "double_tail"])
+def test_committed_spec_matches_the_locked_limits(design):
+    spec = load_spec(ROOT / f"specs/{design}.yaml")
+    limits = tomllib.loads((ROOT / f"signoff/{design}.limits.toml").read_text())
+    assert spec.topology.NAME == design
     assert spec.kit is sky130 and limits["kit"] == "sky130"
 
     assert len(spec.corners) == len(limits["corner"]) == 21
@@ -61,7 +63,7 @@ def test_committed_spec_matches_the_locked_limits():
 
 def test_committed_spec_values_in_si():
     spec = load_spec(SPEC)
-    assert (spec.name, spec.topology) == ("nand2_comparator", "nand2_comparator")
+    assert (spec.name, spec.topology.NAME) == ("nand2_comparator", "nand2_comparator")
     assert (spec.vdd, spec.vcm, spec.vcm_range) == (1.8, 0.9, (0.7, 1.1))
     assert spec.cload == pytest.approx(10e-15, rel=1e-12)
     assert spec.ccolumn == pytest.approx(200e-15, rel=1e-12)
@@ -253,3 +255,44 @@ def _key(data, where, key):
     if where and where[0] == "corners":
         where = ("corners", data["corners"][where[1]]["name"])
     return ".".join([*where, key])
+
+
+# Phases of the topology
+
+@pytest.fixture
+def double_tail():
+    return yaml.safe_load(DOUBLE_TAIL.read_text())
+
+
+def test_double_tail_takes_evaluate_and_reset():
+    spec = load_spec(DOUBLE_TAIL)
+    assert spec.phases == pytest.approx({"evaluate": 1e-9, "reset": 1e-9, "edge": 20e-12})
+
+
+@pytest.mark.parametrize("phase", ["overlap", "hold"])
+def test_phase_the_topology_lacks(tmp_path, double_tail, phase):
+    double_tail["phases"][phase] = "50 ps"
+    message = _rejected(_write(tmp_path, double_tail), f"phases.{phase}")
+    assert "double_tail topology has no such phase" in message
+
+
+def test_nand2_phase_left_out(tmp_path, data):
+    del data["phases"]["hold"]
+    _rejected(_write(tmp_path, data), "phases.hold")
+
+
+def test_double_tail_phase_left_out(tmp_path, double_tail):
+    del double_tail["phases"]["reset"]
+    assert "missing" in _rejected(_write(tmp_path, double_tail), "phases.reset")
+
+
+@pytest.mark.parametrize("evaluate", ["0.9 ns", "1.1 ns"])
+def test_double_tail_phases_off_the_period(tmp_path, double_tail, evaluate):
+    double_tail["phases"]["evaluate"] = evaluate
+    message = _rejected(_write(tmp_path, double_tail), "phases")
+    assert "evaluate and reset add up to" in message and "not the period of 2 ns" in message
+
+
+def test_unknown_topology(tmp_path, data):
+    data["topology"] = "strongarm"
+    assert "unknown topology 'strongarm'" in _rejected(_write(tmp_path, data), "topology")

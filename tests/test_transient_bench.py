@@ -9,9 +9,10 @@ import numpy as np
 import pytest
 
 from lapse import benches
+from lapse.topologies import nand2_comparator as NAND2
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches/transient.spice"
+DECK = ROOT / "benches/nand2_comparator/transient.spice"
 CLOCK = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())["clock"]
 VDD = 1.8
 # the deck's first CLK edge comes one reset phase in, and each decision one period later
@@ -74,7 +75,7 @@ def test_energy_matches_the_saved_waveform(tt_run):
 
 
 def test_outputs_that_never_fall_give_the_no_decision_delay(tmp_path):
-    deck = benches.render_bench("transient", CLOCK, netlist=str(ROOT / "tests/cases/stuck_comparator.spice"))
+    deck = benches.render_bench("transient", CLOCK, topology=NAND2, netlist=str(ROOT / "tests/cases/stuck_comparator.spice"))
     (tmp_path / "transient.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "transient.spice"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))

@@ -13,7 +13,7 @@ CORNERS := ff_125_1v62_rc_high,ss_m40_1v62_rc_low,ss_m40_1v62,ff_125_1v62
 
 all: $(OUT)/table.md
 
-$(OUT)/table.md: crossings.toml $(ROOT)/benches/kickback.spice
+$(OUT)/table.md: crossings.toml $(ROOT)/benches/nand2_comparator/kickback.spice
 	cd $(ROOT) && signoff sim studies/crossings/crossings.toml kickback \
 		--corner $(CORNERS) --out build/studies/crossings
 	cp $(OUT)/spec/table.md $@.tmp

@@ -18,6 +18,7 @@ from lapse import cli, model, refine
 from lapse import sizing as sizer
 from lapse.kit import sky130
 from lapse.spec import load_spec
+from lapse.topologies.nand2_comparator import VARIABLES
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
@@ -43,11 +44,11 @@ FAILED_COST = 1000.0
 
 
 def bounds():
-    return [(math.log(low), math.log(high)) for _, low, high in sizer.VARIABLES]
+    return [(math.log(low), math.log(high)) for _, low, high in VARIABLES]
 
 
 def values_of(x):
-    return {name: math.exp(float(value)) for value, (name, _, _) in zip(x, sizer.VARIABLES)}
+    return {name: math.exp(float(value)) for value, (name, _, _) in zip(x, VARIABLES)}
 
 
 def input_pair_sigma_mv(sizing):

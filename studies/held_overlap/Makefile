@@ -1,11 +1,11 @@
 # Held decisions on large inputs against the clock overlap, at schematic level
 #
-# Runs benches/held.spice on the committed schematic netlist at every locked corner
+# Runs benches/nand2_comparator/held.spice on the committed schematic netlist at every locked corner
 # with the overlap set to each of OVERLAPS (ps; negative means CLK falls before CLKN
 # rises), one ngspice run per pair, and tabulates held_lost.
 
 ROOT := ../..
-BENCH := $(ROOT)/benches/held.spice
+BENCH := $(ROOT)/benches/nand2_comparator/held.spice
 NETLIST := $(ROOT)/designs/nand2_comparator/nand2_comparator.spice
 OUT := $(ROOT)/build/studies/held_overlap
 OVERLAPS := 50 0 -50 -80 -120

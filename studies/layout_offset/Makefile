@@ -28,7 +28,7 @@ $(ROOT)/$(OUT)/%/nand2_comparator.spice: $(ROOT)/$(EXTRACTED) $(ROOT)/$(MAGIC_RC
 	python3 variants.py $* $(ROOT)/$(EXTRACTED) $(ROOT)/$(MAGIC_RC) $@
 
 # one signoff sim a variant; it runs its corners on the machine's cores
-$(ROOT)/$(OUT)/%/sim.log: $(ROOT)/$(OUT)/%/nand2_comparator.spice study.toml $(ROOT)/benches/decision.spice
+$(ROOT)/$(OUT)/%/sim.log: $(ROOT)/$(OUT)/%/nand2_comparator.spice study.toml $(ROOT)/benches/nand2_comparator/decision.spice
 	cd $(ROOT) && signoff sim studies/layout_offset/study.toml decision -D variant=$* \
 		--corner $(CORNERS) --out $(OUT)/$*/sim > $(OUT)/$*/sim.log.tmp
 	mv $@.tmp $@

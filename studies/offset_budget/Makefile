@@ -1,12 +1,12 @@
 # Offset budget: the input-referred offset that a threshold shift of each device gives
 #
 # Each run shifts the threshold of one device of the left half (I0, I2, I4, I6) by
-# SHIFT and bisects the offset with benches/offset.spice on the committed schematic
+# SHIFT and bisects the offset with benches/nand2_comparator/offset.spice on the committed schematic
 # netlist at tt. budget.py turns the shifts into sensitivities and multiplies them by
 # the kit's mismatch sigma of each device.
 
 ROOT := ../..
-BENCH := $(ROOT)/benches/offset.spice
+BENCH := $(ROOT)/benches/nand2_comparator/offset.spice
 NETLIST := $(ROOT)/designs/nand2_comparator/nand2_comparator.spice
 SIZING := $(ROOT)/designs/nand2_comparator/sizing.json
 OUT := $(ROOT)/build/studies/offset_budget
@@ -45,7 +45,7 @@ $(OUT)/shifted.spice: $(NETLIST)
 $(OUT)/%/result.txt: $(BENCH) $(OUT)/shifted.spice
 	mkdir -p $(@D)
 	sed -e 's|^\.include .*/nand2_comparator\.spice$$|.include shifted.spice|' \
-		-e 's|^\.include \.\./designs/cim_column/|.include $(abspath $(ROOT))/designs/cim_column/|' \
+		-e 's|^\.include \.\./\.\./designs/cim_column/|.include $(abspath $(ROOT))/designs/cim_column/|' \
 		-e 's/^\.param nsteps=.*/.param nsteps=$(NSTEPS)/' \
 		$(BENCH) > $(@D)/offset.spice
 	grep -qx '\.include shifted\.spice' $(@D)/offset.spice

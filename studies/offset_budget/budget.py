@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from lapse.kit.sky130 import vth_sigma_v
-from lapse.topology import pin_size
+from lapse.topologies.nand2_comparator import pin_size
 
 DEVICES = {
     "p1": ("pmos", "a", "pMOS, input a"),

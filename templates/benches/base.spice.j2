@@ -27,10 +27,8 @@
 {% endblock %}
 
 * clock phases, between 50% crossings
-.param teval={{ teval }}
-.param tover={{ tover }}
-.param thold={{ thold }}
-.param treset={{ treset }}
-.param tedge={{ tedge }}
-.param tper='teval+tover+thold+treset'
+{% for parameter, value in phases %}
+.param {{ parameter }}={{ value }}
+{% endfor %}
+.param tper='{{ period }}'
 {% block body %}{% endblock %}

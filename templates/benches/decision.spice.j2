@@ -1,6 +1,6 @@
 {% extends "benches/base.spice.j2" %}
 {% block title %}
-nand2_comparator decision: time to a correct, held decision at 1 mV beyond the offset
+{{ cell }} decision: time to a correct, held decision at 1 mV beyond the offset
 {% endblock %}
 {% block parameters %}
 .param cload=10f
@@ -59,13 +59,13 @@ Rdirectp vinp inp 1e12
 Rdirectm vinm inm 1e12
 
 * DUT first: mismatch is drawn in the order of the instances
-xdut vinp vinm clk clkn outp outm vdd 0 nand2_comparator
+xdut vinp vinm clk clkn outp outm vdd 0 {{ cell }}
 xcolp colp inp rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 xcolm colm inm rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 {% else %}
 
 * DUT
-xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+xdut inp inm clk clkn outp outm vdd 0 {{ cell }}
 {% endif %}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}

@@ -1,6 +1,6 @@
 {% extends "benches/base.spice.j2" %}
 {% block title %}
-nand2_comparator held decision: large inputs of both signs through the hold phase
+{{ cell }} held decision: large inputs of both signs through the hold phase
 {% endblock %}
 {% block body %}
 .param tstart=treset
@@ -28,7 +28,7 @@ Vinm inm 0 pwl(0 {vcm} {t2} {vcm} {t2+tedge} {vcm-0.45} {t3} {vcm-0.45} {t3+tedg
 + {t4} {vcm+0.45} {t4+tedge} {vcm} {t5} {vcm} {t5+tedge} {vcm-0.9})
 
 * DUT
-xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+xdut inp inm clk clkn outp outm vdd 0 {{ cell }}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
 

@@ -1,6 +1,6 @@
 {% extends "benches/base.spice.j2" %}
 {% block title %}
-nand2_comparator kickback: disturbance of the floating compute column over a decision, and its step for one row
+{{ cell }} kickback: disturbance of the floating compute column over a decision, and its step for one row
 {% endblock %}
 {% block parameters %}
 {{ super() -}}
@@ -50,7 +50,7 @@ Vrowp{{ row }} rowp{{ row }} 0 pwl(0 {{ '{' }}{{ start }}{{ '}' }} {tsteps+{{ or
 {% endfor %}
 
 * DUT: the comparator between the compute column (VINP) and the reference column (VINM)
-xdut colp colm clk clkn outp outm vdd 0 nand2_comparator
+xdut colp colm clk clkn outp outm vdd 0 {{ cell }}
 xcolp colp vrstp rst{% for row in range(rows) %} rowp{{ row }}{% endfor %} vdd 0 cim_column
 xcolm colm vrstm rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 Cloadp outp 0 {cload}

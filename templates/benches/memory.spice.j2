@@ -1,6 +1,6 @@
 {% extends "benches/base.spice.j2" %}
 {% block title %}
-nand2_comparator memory: offsets bisected right after a high and right after a low decision
+{{ cell }} memory: offsets bisected right after a high and right after a low decision
 {% endblock %}
 {% block body %}
 * The operating point is the reset state, so the first CLK edge comes tlead after the
@@ -32,7 +32,7 @@ Binp inp 0 v = v(common) + (v(first)*(1 - v(select)) + v(test)*v(select))/2
 Binm inm 0 v = v(common) - (v(first)*(1 - v(select)) + v(test)*v(select))/2
 
 * DUT
-xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+xdut inp inm clk clkn outp outm vdd 0 {{ cell }}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
 

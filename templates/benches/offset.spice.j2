@@ -1,6 +1,6 @@
 {% extends "benches/base.spice.j2" %}
 {% block title %}
-nand2_comparator offset: input-referred offset of one mismatch sample by bisection
+{{ cell }} offset: input-referred offset of one mismatch sample by bisection
 {% endblock %}
 {% block body %}
 * The operating point is the reset state, so the first CLK edge comes tlead after the
@@ -34,13 +34,13 @@ Vinm inm 0 dc {vcm}
 Vreset rst 0 pulse({vdd} 0 {tlead-topen-tedge/2} {tedge} {tedge} {topen+teval+tover+thold-tedge} {tper})
 
 * DUT first: mismatch is drawn in the order of the instances
-xdut colp colm clk clkn outp outm vdd 0 nand2_comparator
+xdut colp colm clk clkn outp outm vdd 0 {{ cell }}
 xcolp colp inp rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 xcolm colm inm rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 {% else %}
 
 * DUT
-xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+xdut inp inm clk clkn outp outm vdd 0 {{ cell }}
 {% endif %}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}

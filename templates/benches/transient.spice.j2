@@ -1,6 +1,6 @@
 {% extends "benches/base.spice.j2" %}
 {% block title %}
-nand2_comparator transient: clock-to-output delay and energy per decision
+{{ cell }} transient: clock-to-output delay and energy per decision
 {% endblock %}
 {% block parameters %}
 {{ super() -}}
@@ -32,7 +32,7 @@ Vinm inm 0 pwl(0 {vcm+vdiff/2} {tpos-tswap} {vcm+vdiff/2} {tpos-tswap+tedge} {vc
 + {tneg-tswap} {vcm-vdiff/2} {tneg-tswap+tedge} {vcm+vdiff/2})
 
 * DUT
-xdut inp inm clk clkn outp outm vdd 0 nand2_comparator
+xdut inp inm clk clkn outp outm vdd 0 {{ cell }}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
 

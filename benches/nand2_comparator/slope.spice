@@ -2,7 +2,7 @@ nand2_comparator slope: delay and decision time at 1, 10 and 100 mV
 
 * include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../designs/nand2_comparator/nand2_comparator.spice
+.include ../../designs/nand2_comparator/nand2_comparator.spice
 
 * options
 .option method=gear

@@ -6,23 +6,29 @@ comparator of the ultra-low-voltage comparator paper (Section II of "An ultra-lo
 voltage, ultra-low power fully synthesizable comparator built from NAND-2 gates only"),
 used as the read-out of a 16-row charge-domain compute-in-memory column. Its design is
 described in `doc/nand2_comparator.rst`, and the column, the second cell of the sign-off,
-in `doc/cim_column.rst`.
+in `doc/cim_column.rst`. The second block is the conventional double-tail comparator
+(Section II.B of the conference paper on the analysis and design of dynamic comparators). So far it has its
+specification, a hand sizing, its schematic and a first look in ngspice; its equation
+model and its sizing by LAPSE come next.
 
 ## Getting started
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make          # virtual environment, lapse size, schematics, xschem netlists, Magic layouts and GDS
+make          # virtual environment, lapse size, the double-tail's hand sizing, schematics, xschem netlists, Magic layouts and GDS
 make test     # the tests
 ```
 
 `make` starts with `lapse size specs/nand2_comparator.yaml`, which sizes the comparator on
 the equation model, refines the sizing with batches of ngspice runs and writes
 `designs/nand2_comparator/sizing.json`, the schematics, symbols and the six sign-off
-benches, with its report in `build/size/report.md` (`doc/sizing.rst`). It takes about
-five minutes on 8 cores. The column's schematic and layout come from its hand-written
-`designs/cim_column/column.json`.
+benches in `benches/nand2_comparator/`, with its report in `build/size/report.md`
+(`doc/sizing.rst`). It takes about five minutes on 8 cores. The column's schematic and
+layout come from its hand-written `designs/cim_column/column.json`. `lapse start
+specs/double_tail.yaml` writes the double-tail's `sizing.json` from its hand sizing in
+`designs/double_tail/start.yaml`, and xschem writes its netlist to
+`designs/double_tail/double_tail.spice`.
 
 `make signoff` then runs the project's sign-off, `signoff run
 signoff/nand2_comparator.toml`. CI (`.ci/run`) does all three and prints the open items.
@@ -44,8 +50,10 @@ out at three different sizings with numpy's AVX-512, AVX2 and SSE4.2 kernels on 
 AVX-512 host, and only the AVX2 kernels gave the committed one. `lapse` therefore sets
 `NPY_DISABLE_CPU_FEATURES` to leave out the AVX-512 kernels before numpy is loaded, unless
 the caller has set it, so that an AVX2 host and an AVX-512 host write the same committed
-sizing. A host without AVX2 would size differently, and CI's check that `lapse size`
-rewrites the committed files unchanged would fail there.
+sizing. The same holds for the kernels of numpy's OpenBLAS, which on an AMD EPYC host with
+AVX-512 picked its SkylakeX kernels and sized differently, so `lapse` sets
+`OPENBLAS_CORETYPE` to Haswell as well. A host without AVX2 would size differently, and
+CI's check that `lapse size` rewrites the committed files unchanged would fail there.
 
 `make layout-factor` rewrites `designs/nand2_comparator/layout_factor.json`, which
 `lapse size` reads, so the next `make` may size differently. The committed file comes
@@ -71,12 +79,14 @@ yet, which CI prints on every run.
 | path | contents |
 |---|---|
 | `lapse/` | the Python package: specification reader, sizing checks, kit grid and constants, device characterisation, equation model, sizing on the model, refinement on ngspice, schematic and bench generators, the `lapse` command |
+| `lapse/topologies/` | one module for each comparator topology: its devices and pairs, sizing variables and their ranges, Pelgrom-scaled devices, clocks and phases, reset level, deciding edge, valid window, bench folder and whether a layout exists |
 | `specs/` | the YAML specification of each block |
 | `templates/` | Jinja2 templates of the xschem schematics, symbols and sign-off benches |
 | `designs/nand2_comparator/` | `sizing.json` and the schematics and symbols that `lapse size` writes, the netlist, and the measured terms that the sizing reads (`measured.json`, `layout_factor.json`) |
 | `designs/cim_column/` | the read-out column's hand-written `column.json`, and the schematic, symbol and netlist written from it |
+| `designs/double_tail/` | the double-tail's hand sizing `start.yaml`, and the `sizing.json`, schematic, symbol and netlist written from it |
 | `layout/` | the Magic Tcl layout generators of the comparator and the column |
-| `benches/` | ngspice testbenches that sign-off runs; all but `slope.spice` are written by `lapse size` from `templates/benches/` at the sized clock |
+| `benches/NAME/` | the ngspice testbenches of each block, which sign-off runs; in `benches/nand2_comparator/` all but `slope.spice` are written by `lapse size` from `templates/benches/` at the sized clock |
 | `signoff/` | sign-off configuration, the specification's limits, `pending` |
 | `doc/` | design notes, the equation model |
 | `studies/` | runs outside sign-off behind choices of the design, each with its Makefile and results |
@@ -86,13 +96,13 @@ yet, which CI prints on every run.
 
 | bench | prints | what it runs |
 |---|---|---|
-| `benches/transient.spice` | `delay_ps`, `energy_fJ` | one decision of each sign at 10 mV from a known reset; the delay is the worse of the two, from CLK rising through VDD/2 to the falling output crossing VDD/2, and the energy is VDD times the charge drawn from VDD and through CLK and CLKN over one decision, the worse sign |
-| `benches/decision.spice` | `resolve_ps`, `reset_level_pct`, or `offset_nominal_mV`, `offset_1v1_mV` and `resolve_vcm_ps` | at the given Vcm (0.9 V for the decision row), on the two columns, the offset by bisection (plus and minus 400 mV, 13 one-decision steps), then eight clocked cycles ++--+--+ at 1 mV beyond it; the worst time from CLK rising until the outputs are on the right sides of VDD/2 and stay there until CLKN falls, the full 2000 ps for a wrong, undecided or lost cycle; and the lowest output when CLK starts to rise. Each input is set through its column's reset voltage, and the switches open 200 ps before CLK rises and close when CLKN falls. Given no Vcm, as for the offset_nominal and vcm_range rows, on ideal sources: the offset by the same bisection at 0.9, 0.7 and 1.1 V, printed as `offset_nominal_mV`, `offset_0v7_mV` and `offset_1v1_mV` (none where no offset is found, which is the case at 0.7 V), then the eight cycles at 0.7 V and at 1.1 V, the worse of the two; once 0.7 V scores the full period, the cycles at 1.1 V are not run, since they cannot change the figure |
-| `benches/offset.spice` | `offset_mV` | the offset of one mismatch sample by the same bisection on the two columns; an offset outside plus and minus 400 mV is an error |
-| `benches/kickback.spice` | `kickback_mV`, `step_pct` | two decisions at 10 mV, one of each sign, on the two columns; the largest excursion of the compute column from its level 150 ps after its switch opens until CLKN falls. Then the compute column's rows switch one at a time, and each row's step of the column as a percentage of VDD |
-| `benches/memory.spice` | `memory_mV` | offsets bisected right after a decision of each sign, and their difference |
-| `benches/held.spice` | `held_lost` | six decisions on inputs 0.45 and 0.9 V apart, both signs; a cycle is lost unless the outputs are within 10% of the rails just before CLKN falls |
-| `benches/slope.spice` | `delay_*_ps`, `decision_*_ps` | one decision at each of 1, 10 and 100 mV, each after one of the other sign; the delay as in the transient bench, and the decision time until OUTM - OUTP reaches VDD/2. Not a sign-off bench: `tests/test_prediction.py` runs it on the schematic to hold the equation model against ngspice |
+| `benches/nand2_comparator/transient.spice` | `delay_ps`, `energy_fJ` | one decision of each sign at 10 mV from a known reset; the delay is the worse of the two, from CLK rising through VDD/2 to the falling output crossing VDD/2, and the energy is VDD times the charge drawn from VDD and through CLK and CLKN over one decision, the worse sign |
+| `benches/nand2_comparator/decision.spice` | `resolve_ps`, `reset_level_pct`, or `offset_nominal_mV`, `offset_1v1_mV` and `resolve_vcm_ps` | at the given Vcm (0.9 V for the decision row), on the two columns, the offset by bisection (plus and minus 400 mV, 13 one-decision steps), then eight clocked cycles ++--+--+ at 1 mV beyond it; the worst time from CLK rising until the outputs are on the right sides of VDD/2 and stay there until CLKN falls, the full 2000 ps for a wrong, undecided or lost cycle; and the lowest output when CLK starts to rise. Each input is set through its column's reset voltage, and the switches open 200 ps before CLK rises and close when CLKN falls. Given no Vcm, as for the offset_nominal and vcm_range rows, on ideal sources: the offset by the same bisection at 0.9, 0.7 and 1.1 V, printed as `offset_nominal_mV`, `offset_0v7_mV` and `offset_1v1_mV` (none where no offset is found, which is the case at 0.7 V), then the eight cycles at 0.7 V and at 1.1 V, the worse of the two; once 0.7 V scores the full period, the cycles at 1.1 V are not run, since they cannot change the figure |
+| `benches/nand2_comparator/offset.spice` | `offset_mV` | the offset of one mismatch sample by the same bisection on the two columns; an offset outside plus and minus 400 mV is an error |
+| `benches/nand2_comparator/kickback.spice` | `kickback_mV`, `step_pct` | two decisions at 10 mV, one of each sign, on the two columns; the largest excursion of the compute column from its level 150 ps after its switch opens until CLKN falls. Then the compute column's rows switch one at a time, and each row's step of the column as a percentage of VDD |
+| `benches/nand2_comparator/memory.spice` | `memory_mV` | offsets bisected right after a decision of each sign, and their difference |
+| `benches/nand2_comparator/held.spice` | `held_lost` | six decisions on inputs 0.45 and 0.9 V apart, both signs; a cycle is lost unless the outputs are within 10% of the rails just before CLKN falls |
+| `benches/nand2_comparator/slope.spice` | `delay_*_ps`, `decision_*_ps` | one decision at each of 1, 10 and 100 mV, each after one of the other sign; the delay as in the transient bench, and the decision time until OUTM - OUTP reaches VDD/2. Not a sign-off bench: `tests/test_prediction.py` runs it on the schematic to hold the equation model against ngspice |
 
 Sign-off runs each bench on the extracted netlists: the offset bench on 40 mismatch
 samples at tt, the memory bench at tt and at ss, 1.62 V, -40 and 125 C, and the others

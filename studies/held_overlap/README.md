@@ -5,7 +5,7 @@ ring I2 to I5 must close from (1, 0) or (0, 1) before CLK falls and A and B rise
 if it does not, C and D can both end low and the outputs reset during the hold phase.
 This study asks how much of the 50 ps overlap that closure needs.
 
-`make -C studies/held_overlap -j8` runs `benches/held.spice`, the bench that sign-off
+`make -C studies/held_overlap -j8` runs `benches/nand2_comparator/held.spice`, the bench that sign-off
 runs on the extracted netlist, on the committed schematic netlist at all 21 locked
 corners, with the overlap set to 50, 0, -50, -80 and -120 ps (negative: CLK falls before
 CLKN rises). The deck of each run is made by `sed` from the bench, and every edit is

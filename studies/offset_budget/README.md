@@ -1,7 +1,7 @@
 # Offset budget
 
 Which devices set the comparator's offset. Each run shifts the threshold of one device
-by 20 mV and bisects the offset with `benches/offset.spice` on the committed schematic
+by 20 mV and bisects the offset with `benches/nand2_comparator/offset.spice` on the committed schematic
 netlist at tt (20 steps, so the offset is known to well under 1 uV). The offset that
 moves, divided by the shift, is the device's sensitivity; times the kit's threshold sigma
 of that device (`lapse/kit/sky130.py`) it is the device's share of the input-referred

@@ -23,7 +23,7 @@ Each supply is run twice.
 
 Both runs use the same deck, written by `sweep.py`. It clocks a throwaway decision of the
 negative sign and then one decision of each sign, and the input changes three quarters
-of a reset phase before CLK rises, as in `benches/transient.spice`. The delay and the
+of a reset phase before CLK rises, as in `benches/nand2_comparator/transient.spice`. The delay and the
 energy are measured as that bench measures them. The delay runs from CLK rising through
 VDD/2 to the falling output crossing VDD/2. The energy per decision is VDD times the
 charge drawn from VDD and pushed into CLK and CLKN over one period. Both are the worse of
