@@ -20,7 +20,7 @@ DOUBLE_TAIL_DESIGN := designs/$(DOUBLE_TAIL)
 DOUBLE_TAIL_VIEWS := $(DOUBLE_TAIL_DESIGN)/$(DOUBLE_TAIL).sch $(DOUBLE_TAIL_DESIGN)/$(DOUBLE_TAIL).sym
 TOPOLOGIES := $(wildcard lapse/topologies/*.py)
 
-.PHONY: all venv size start schematics netlist views layout test prediction model layout-factor characterise signoff clean
+.PHONY: all venv size start schematics netlist views layout test prediction model model-double-tail layout-factor characterise signoff clean
 
 all: venv size start schematics netlist layout
 
@@ -105,10 +105,13 @@ test: venv
 
 # Equation model: its test against ngspice, and its figures at every locked corner
 prediction: venv
-	$(PYTHON) -m pytest -q tests/test_prediction.py
+	$(PYTHON) -m pytest -q tests/test_prediction.py tests/test_prediction_double_tail.py
 
 model: venv
 	$(PYTHON) -m lapse.cli model $(SPEC) $(DESIGN)/sizing.json
+
+model-double-tail: venv
+	$(PYTHON) -m lapse.cli model specs/$(DOUBLE_TAIL).yaml $(DOUBLE_TAIL_DESIGN)/sizing.json
 
 # Sign-off over schematic figures, from the last sign-off run of the committed sizing
 layout-factor: venv

@@ -7,8 +7,9 @@ the latch each have a tail of their own, so the input pair can run on a small cu
 a low offset while the latch gets a large one. It is drawn on ``nfet_01v8`` and
 ``pfet_01v8`` alone, and for now it has its specification (``specs/double_tail.yaml``,
 the corners and rows of the locked double-tail limits), a hand sizing, its schematic and
-symbol, and a first look in ngspice. Its equation model, its sizing by ``lapse size`` and
-its sign-off come next, and it has no layout yet.
+symbol, a first look in ngspice, and its equation model, which the model document
+describes in its section "Double-tail comparator" with its comparison against ngspice.
+Its sizing by ``lapse size`` and its sign-off come next, and it has no layout yet.
 
 Circuit
 -------

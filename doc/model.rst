@@ -333,3 +333,160 @@ MIM cells that the kickback row will be judged on. The area estimate
 (284.4 um2) matches the drawn block at the hand sizing (284.3 um2 from the generator,
 285.96 um2 in the sign-off run), and at LAPSE's sizing with the input gates sized apart
 it gives 215.1 um2 against 215.3 um2 from the generator (``make`` of 2026-12-26).
+
+Double-tail comparator
+----------------------
+
+The double-tail's model is ``lapse/double_tail_model.py`` (``make model-double-tail``).
+It uses the same device law, kit constants and Pelgrom coefficients, and takes its
+latch term from the NAND2 comparator's model, so that one dropped log term breaks both
+(the ``tlatch_log`` and ``tlatch_log_double_tail`` faults).
+
+t0 has two stages, and both are stepped in time on a 1 ps grid from CLK rising, with
+fn, fp, tail1, both outputs and tail2 as the state:
+
+- The release: Mtail1 pulls tail1 down, and the input pair discharges fn and fp from
+  VDD. It ends when the faster of them has fallen to the release level, where MR1,
+  saturated with its output at the latch level, sinks half of Mtail2's current. fn
+  starts above VDD, because M3 turns off as CLK rises and leaves half its channel charge
+  and its overlap charge on fn (about 130 mV at tt in ngspice, 46 mV in the model). tail1
+  starts where the input pair lifted it from ground through the reset phase.
+- The rise: Mtail2 in series with M7 or M8 charges the output that MR1 or MR2 lets go,
+  against MR1, MR2, M9 and M10, until the leading output reaches the latch level. That
+  is the threshold of M9 and M10, or 95% of the latch's metastable level where that is
+  lower. At ss, -40 C, 1.62 V balanced outputs settle at the metastable level (0.756 V)
+  under the threshold (0.759 V), and M7 and M8 carry only part of Mtail2's current,
+  which a closed form over Mtail2 misses (third round of the review, finding 13).
+
+dV0 is the outputs' difference at the end of the rise, which the fn-fp difference built
+through MR1 and MR2. The latch then regenerates as in the NAND2 model, with tau = C_out /
+g_m,eff at the latch's metastable level, where both outputs stand at one level, tail2
+balances Mtail2 against M7 and M8, and g_m,eff is the transconductance of M9 and of M7
+less their output conductances:
+
+.. math::
+
+   t_{latch} = \max\left(\tau \ln\frac{V_{DD}}{2\,dV_0},\ 0\right), \qquad
+   t_{decision} = t_{release} + t_{rise} + t_{latch}
+
+The delay ends when the leading output crosses VDD/2. It stands dV0/2 above the
+outputs' common level V_C at the end of the rise, and must get VDD/2 - V_C above it, so
+the same term is taken with dV0/2 and VDD - 2 V_C in place of dV0 and VDD.
+
+The offset refers the Pelgrom sigma of M1, M3 and MR1 to the input by the output
+difference at the latch level that a 5 mV threshold shift leaves, over the one that a
+5 mV input leaves, each device standing for its mirror as well. M7 to M10 enter as the
+measured residual of ``designs/double_tail/measured.json``. The energy steps the whole
+evaluate phase at 10 mV and counts the charge that Mtail2 draws from VDD (the crowbar
+through M7, M8, MR1 and MR2, and the charge of tail2 and the outputs), the charge that the
+reset puts back on fn, fp and tail1, and both clocks' gate charge. The kickback is the
+charge that the input device pulls from the column as it turns on from off: both
+overlaps, its drain falling from VDD and its source from tail1's reset level to ground,
+and the channel that forms, C_ox W L (Vcm - VT), over the 200 fF column (finding 15). The
+reset time steps fn back up through M3 and the high output down through MR1 to 1% of
+VDD. The low common mode condition asks for the release within the evaluate phase at
+Vcm 0.7 V (finding 14). The area is the sum of the device outlines times 2 for wells,
+taps and wiring, a placeholder until a layout exists.
+
+Worked example at tt
+~~~~~~~~~~~~~~~~~~~~
+
+The hand sizing at tt, 27 C, 1.8 V, Vcm 0.9 V and 10 mV, with 10 fF on each output
+(values printed by the model's functions on 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - from
+   * - C_f, C_out, C_tail1, C_tail2
+     - 7.32, 16.61, 8.89, 2.53 fF
+     - M1 and M3 drains and MR1's gate; MR1, M7 and M9 drains, M8 and M10 gates and overlaps, 10 fF load; Mtail1, M1 and M2 diffusions; Mtail2, M7 and M8 diffusions
+   * - fn at the start, tail1 at the start
+     - 1.846 V, 0.354 V
+     - M3's charge and overlap; the input pair through a 1 ns reset
+   * - release level, latch level
+     - 1.026 V, 0.713 V
+     - MR1 against half of Mtail2's current; M10's threshold
+   * - t_release, t_rise
+     - 90.0 ps, 94.3 ps
+     - the stepped stages
+   * - dV0, V_C
+     - 365 mV, 536 mV
+     - the outputs at the end of the rise
+   * - V_M, g_m,eff, tau
+     - 0.882 V, 0.301 mS, 55.2 ps
+     - the latch at its metastable level, C_out over g_m,eff
+   * - t_latch, decision, delay
+     - 49.9 ps, 234.2 ps, 222.5 ps
+     - 55.2 ps times ln(0.9 / 0.365); the delay with V_C
+   * - energy
+     - 188.3 fJ
+     - 1.8 V times 63.9 fC through Mtail2, 26.3 fC to restore fn and fp, 3.1 fC for tail1 and 11.2 fC of clock gates
+   * - kickback
+     - 39.3 mV
+     - M1's overlaps (1.97 fF each) over 2.15 V and its channel (17.1 fF) over 0.21 V, on 200 fF
+   * - offset sigma
+     - 4.73 mV
+     - gains -1.01 (M1), 0 (M3) and 0.19 (MR1) on Pelgrom sigmas of 2.28, 21.4 and 9.49 mV, and a 2.32 mV residual
+
+Against ngspice
+~~~~~~~~~~~~~~~
+
+``tests/test_prediction_double_tail.py`` (part of ``make prediction``) runs
+``tests/cases/double_tail_slope.spice`` on the schematic netlist: decisions at 1, 10 and
+100 mV, each after one of the other sign, the release and rise at the model's two levels
+for the 10 mV decision, and the energy of that cycle. It runs
+``tests/cases/double_tail_kickback.spice`` with each input on 200 fF behind a switch that
+opens 200 ps before CLK rises. Figures of the run of 2026-12-26 on the hand sizing; the
+ff, 125 C, 1.98 V column is the same comparison run outside the test:
+
+.. list-table:: Model against ngspice (ps unless marked)
+   :header-rows: 1
+
+   * - figure
+     - tt, 27 C, 1.8 V
+     - ss, -40 C, 1.62 V
+     - ff, 125 C, 1.98 V
+   * - decision t(1 mV) - t(10 mV)
+     - 131.7 / 169.0, -22%
+     - 416.3 / 441.1, -6%
+     - 102.2 / 112.6, -9%
+   * - decision t(10 mV) - t(100 mV)
+     - 92.7 / 112.0, -17%
+     - 204.0 / 154.5, +32% (listed miss)
+     - 83.4 / 98.4, -15%
+   * - delay at 10 mV
+     - 222.5 / 245.2, -9%
+     - 369.0 / 323.1, +14%
+     - 206.2 / 214.1, -4%
+   * - release stage
+     - 90.0 / 127.5, -29%
+     - 98.8 / 137.2, -28%
+     - 87.6 / 125.0, -30%
+   * - rise stage
+     - 94.3 / 91.3, +3%
+     - 161.4 / 163.9, -2%
+     - 62.8 / 58.3, +8%
+   * - energy (fJ)
+     - 188.3 / 251.0, -25%
+     - 132.4 / 175.0, -24%
+     - 260.3 / 349.0, -25%
+   * - kickback (mV)
+     - 39.3 / 44.6, -12%
+     - 31.4 / 36.9, -15%
+     - 47.7 / 53.9, -12%
+
+The test holds the decision steps at both corners, the delay at 10 mV, both stages at
+ss, -40 C, 1.62 V and the energy and kickback at tt. At ss, -40 C, 1.62 V the step from
+10 to 100 mV comes out 32% long, because the model's decision at 10 mV (424 ps) is slower
+than ngspice's (382 ps) while 100 mV agrees (220 against 228 ps), and the case stays in
+as a listed miss
+(``miss:test_prediction_double_tail.test_decision_time_follows_the_input_as_ngspice``). The release comes out about 30% short at every corner. In ngspice fn
+is still rising 20 ps after CLK crosses VDD/2, while tail1 comes down, which the model,
+with CLK a step, does not see. The energy misses a quarter, most of it in the supply
+charge after the release. The offset sigma is 4.73 mV in the model against 4.12 mV
+over 40 mismatch samples at tt (ngspice runs of 2026-12-26 on the hand sizing, not kept
+in the repository); the model's gain of MR1 is about twice the one that a threshold
+shift in ngspice gave (0.19 against 0.09).

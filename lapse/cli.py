@@ -58,6 +58,7 @@ def read_simulated(path):
 def predict(spec, sizing, residual_v, corner):
     """The model's figure for every row at one corner, in each row's unit."""
     vdd, process, temp = corner.vdd, corner.process, corner.temp
+    model = spec.topology.MODEL
     figures = {}
 
     delay = model.timing(sizing, process, temp, vdd, spec.vcm, spec.input_delay, spec.cload)
@@ -165,9 +166,9 @@ def size_table(spec, sizing, residual_v, outcome, layout_run, schematic_run):
 def size(arguments):
     spec = load_spec(arguments.spec)
     topology = spec.topology
-    if topology.MODEL is None:
-        raise FigureError(f"{spec.path}: the {topology.NAME} topology has no equation model yet, so "
-                          "lapse cannot size it")
+    if not topology.SIZED:
+        raise FigureError(f"{spec.path}: lapse size does not size the {topology.NAME} topology yet; "
+                          "lapse start writes its hand sizing")
     inputs = ROOT / "designs" / topology.NAME
     design = Path(arguments.out or inputs)
     work = Path(arguments.work)
@@ -332,9 +333,6 @@ def main(argv=None):
         if topology_of(sizing) is not spec.topology:
             raise FigureError(f"{arguments.sizing} sizes a {sizing['cell']}, but {arguments.spec} "
                               f"specifies a {spec.topology.NAME}")
-        if spec.topology.MODEL is None:
-            raise FigureError(f"{arguments.spec}: the {spec.topology.NAME} topology has no equation "
-                              "model yet")
         measured = read_measured(arguments.measured or Path(arguments.sizing).parent / MEASURED)
         simulated = read_simulated(arguments.simulated or
                                    ROOT / "build/signoff" / spec.topology.NAME / "spec/values.csv")

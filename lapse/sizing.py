@@ -123,10 +123,7 @@ def values_of(sizing):
 
 
 def _model(spec):
-    model = spec.topology.MODEL
-    if model is None:
-        raise SizingFailed(f"the {spec.topology.NAME} topology has no equation model yet")
-    return model
+    return spec.topology.MODEL
 
 
 def predict(spec, sizing, corner, residual_v, rows):

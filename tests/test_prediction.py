@@ -118,7 +118,7 @@ def test_decision_time_follows_the_input_as_ngspice(points, corner, step):
     error = relative_error(predicted, simulated)
     assert abs(error) <= SLOPE_TOLERANCE, (
         f"{corner}: decision time t({step}) is {predicted:.1f} ps in the model and "
-        f"{simulated:.1f} ps in ngspice, {100 * error:+.0f}%: outside 30% of ngspice")
+        f"{simulated:.1f} ps in ngspice, {100 * error:+.0f}%: outside 30% of ngspice on the NAND2 comparator")
 
 
 # At LAPSE's sizing with the input gates sized apart the model's delay at 10 mV is 270.7 ps

@@ -45,7 +45,8 @@ def test_topology_gives_every_item(topology):
     assert topology.RESET_LEVEL in ("high", "low")
     assert topology.DECIDING_EDGE == {"high": "fall", "low": "rise"}[topology.RESET_LEVEL]
     assert topology.BENCH_FOLDER == Path("benches") / topology.NAME
-    assert isinstance(topology.HAS_LAYOUT, bool)
+    assert isinstance(topology.HAS_LAYOUT, bool) and isinstance(topology.SIZED, bool)
+    assert topology.MODEL.timing and topology.MODEL.offset_sigma and topology.MODEL.area
     assert set(topology.BENCHES) <= set(benches.BENCHES)
 
 
@@ -149,12 +150,12 @@ def test_nand2_decks_take_their_phases_and_name_from_the_topology():
     assert deck.count(" nand2_comparator\n") == 1
 
 
-def test_double_tail_is_not_sized_until_it_has_a_model(tmp_path):
+def test_double_tail_is_not_sized_until_it_has_its_benches(tmp_path):
     result = subprocess.run([sys.executable, "-m", "lapse.cli", "size", "specs/double_tail.yaml",
                              "--out", str(tmp_path / "design"), "--work", str(tmp_path / "work")],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
-    assert "double_tail topology has no equation model yet" in result.stderr
+    assert "lapse size does not size the double_tail topology yet" in result.stderr
     assert not (tmp_path / "design").exists()
 
 

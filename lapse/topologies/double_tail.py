@@ -24,6 +24,9 @@ BENCH_FOLDER = Path("benches") / NAME
 # The bench templates still drive CLKN and judge falling outputs, so none is written yet.
 BENCHES = ()
 HAS_LAYOUT = False
+# The refinement runs the topology's benches, which it has none of yet, so lapse size
+# leaves it to its hand sizing.
+SIZED = False
 
 # Each device with its kind, its drain, gate, source and bulk, and its place in the
 # schematic. For VINP above VINM, fn falls first, MR1 lets go of OUTP first and OUTP
@@ -84,7 +87,6 @@ LENGTHS = {"M1": "input_l", "M2": "input_l"}
 
 START_SOURCE = f"designs/{NAME}/start.yaml"
 START_FILE = Path(__file__).resolve().parents[2] / START_SOURCE
-MODEL = None
 
 
 class StartError(ValueError):
@@ -144,3 +146,11 @@ def values_of(sizing):
 
 def conditions(sizing):
     return []
+
+
+def __getattr__(name):
+    # the equation model imports this module, so it is reached lazily
+    if name == "MODEL":
+        from lapse import double_tail_model
+        return double_tail_model
+    raise AttributeError(name)

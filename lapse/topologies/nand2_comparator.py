@@ -24,6 +24,8 @@ VALID_WINDOW = ("evaluate", "overlap", "hold")
 BENCH_FOLDER = Path("benches") / NAME
 BENCHES = ("transient", "decision", "offset", "held", "memory", "kickback")
 HAS_LAYOUT = True
+# lapse size solves it on its model and refines it on its benches
+SIZED = True
 
 # NAND2 pins: a drives the top nMOS (drain at y), b the bottom nMOS (source at vss)
 CELL_PORTS = ["a", "b", "y", "vdd", "vss"]

@@ -8,8 +8,9 @@ used as the read-out of a 16-row charge-domain compute-in-memory column. Its des
 described in `doc/nand2_comparator.rst`, and the column, the second cell of the sign-off,
 in `doc/cim_column.rst`. The second block is the conventional double-tail comparator
 (Section II.B of the conference paper on the analysis and design of dynamic comparators). So far it has its
-specification, a hand sizing, its schematic and a first look in ngspice; its equation
-model and its sizing by LAPSE come next.
+specification, a hand sizing, its schematic, a first look in ngspice and its equation
+model, held against ngspice (`doc/model.rst`); its sizing by LAPSE and its sign-off come
+next.
 
 ## Getting started
 
@@ -39,7 +40,8 @@ their own:
 ```
 make size           # lapse size alone: sizing.json, schematics, symbols and benches
 make model          # every row predicted at every locked corner, beside the last sign-off figure
-make prediction     # the model against ngspice on the schematic (part of make test)
+make prediction     # both models against ngspice on their schematics (part of make test)
+make model-double-tail  # the double-tail's rows predicted at every locked corner
 make layout-factor  # extracted over schematic figures, from the last sign-off run of the committed sizing
 make characterise   # the device constants from single-device ngspice runs, about 2 minutes
 ```
@@ -150,7 +152,8 @@ README that gives its results and the command that made them.
 | `short_ab` | `tests/faults/short_ab.patch`, one metal2 track joining A and B in the layout | `lvs` |
 | `i0_halved` | `tests/faults/i0_halved.patch`, I0's input nMOS at half width in the layout only | `spec:offset_3sigma` |
 | `clk_swap_i4` | `tests/faults/clk_swap_i4.patch`, CLK in place of CLKN at I4 in the topology and the layout | `spec:held_large` |
-| `tlatch_log` | `tests/faults/drop_tlatch_log.patch`, the log term of tlatch dropped from `lapse/model.py` | `make prediction`, which must print "outside 30% of ngspice" |
+| `tlatch_log` | `tests/faults/drop_tlatch_log.patch`, the log term of tlatch dropped from `lapse/model.py`, which the double-tail's model shares | `make prediction`, which must print "outside 30% of ngspice on the NAND2 comparator" |
+| `tlatch_log_double_tail` | the same patch | `make prediction`, which must print "outside 30% of ngspice on the double-tail" |
 
 ## CI time
 
