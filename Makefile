@@ -125,6 +125,7 @@ characterise: venv
 
 signoff: all
 	signoff run signoff/$(TOP).toml
+	signoff run signoff/$(DOUBLE_TAIL).toml
 
 clean:
 	rm -rf build

@@ -214,7 +214,7 @@ section "Sign-off figures", unless another run is named.
      - high
      - The release is stepped through the input pair and Mtail1 at each corner and
        common mode, with tail1 lifted through the reset and fn lifted by M3 as CLK rises.
-       At Vcm 0.7 V the hand sizing releases at tt, -40 C, 1.62 V with 284 ps of the
+       At Vcm 0.7 V the hand sizing releases at tt, -40 C, 1.62 V with 230 ps of the
        evaluate phase left, and not at ss or fs, -40 C, 1.62 V, where the first look in
        ngspice finds no decision at ss either. The release stage is about 30% short
        against ngspice at every corner run.
@@ -228,7 +228,7 @@ section "Sign-off figures", unless another run is named.
      - medium
      - The model counts both overlaps over the drain's and the source's fall and the
        channel that forms, C_ox W L (Vcm - VT). At the hand sizing it gives 39.3 mV at tt
-       on 200 fF against 44.6 mV in ngspice (-12%); the 10 mV stretch row is not
+       on 200 fF against 44.9 mV in ngspice (-13%); the 10 mV stretch row is not
        expected to be met by the double-tail.
      - ``tests/test_prediction_double_tail.py``, the kickback at tt against
        ``tests/cases/double_tail_kickback.spice`` within 30%

@@ -5,11 +5,11 @@ The second block is the conventional double-tail comparator of Section II.B of t
 conference paper on the analysis and design of dynamic comparators. The input stage and
 the latch each have a tail of their own, so the input pair can run on a small current for
 a low offset while the latch gets a large one. It is drawn on ``nfet_01v8`` and
-``pfet_01v8`` alone, and for now it has its specification (``specs/double_tail.yaml``,
-the corners and rows of the locked double-tail limits), a hand sizing, its schematic and
-symbol, a first look in ngspice, and its equation model, which the model document
-describes in its section "Double-tail comparator" with its comparison against ngspice.
-Its sizing by ``lapse size`` and its sign-off come next, and it has no layout yet.
+``pfet_01v8`` alone. It has its specification (``specs/double_tail.yaml``, the corners
+and rows of the locked double-tail limits), a hand sizing, its schematic and symbol, its
+benches, its equation model (model document, section "Double-tail comparator") and a
+sign-off of its schematic in CI. It has no layout yet, and ``lapse size`` does not size
+it yet.
 
 Circuit
 -------
@@ -72,7 +72,7 @@ and every length but the input pair's is 0.15 um.
    * - M1, M2
      - 8 / 0.375, 4
    * - M3, M4
-     - 0.5 / 0.15, 1
+     - 1 / 0.15, 1
    * - MR1, MR2
      - 2.5 / 0.15, 2
    * - M7, M8
@@ -99,13 +99,151 @@ The test ran at Vcm 0.9 V, and the same deck at Vcm 0.7 V, on 2026-12-26:
      - Vcm 0.9 V
      - Vcm 0.7 V
    * - tt, 27 C, 1.8 V
-     - 245.2 ps
-     - 578.6 ps
+     - 251.7 ps
+     - 613.0 ps
    * - ss, -40 C, 1.62 V
-     - 323.1 ps
+     - 328.3 ps
      - no decision
 
-The first decision after the operating point is about 20 ps slower (262.9 and 343.3 ps at
-0.9 V, 621.8 ps at tt and 0.7 V). At ss, -40 C, 1.62 V and Vcm 0.7 V fn and fp are still
-near 1 V when CLK falls and the right output reaches only 0.32 V, so the vcm_range row
-will need a faster first stage at the cold corners.
+The first decision after the operating point is about 20 ps slower (268.6 and 347.3 ps at
+0.9 V, 654.1 ps at tt and 0.7 V). At ss, -40 C, 1.62 V and Vcm 0.7 V the right output
+reaches only 0.16 V before CLK falls, so the vcm_range row will need a faster first
+stage at the cold corners. An earlier hand sizing with 0.5 um for M3 and M4 was 6 ps
+faster, but the sign-off run showed 0.45 mV of memory at ss, -40 C, 1.62 V, where fn and
+fp were not back at VDD after the 1 ns reset; 1 um reads 0 mV.
+
+Benches
+-------
+
+The benches in ``benches/double_tail/`` are written by ``lapse start`` from the same
+templates as the NAND2 comparator's. The templates take the clocks, the valid window and
+the deciding edge from the topology: CLKB is drawn as the complement of CLK, the outputs
+are read just before CLK falls, and a decision is an output rising past VDD/2 while the
+other stays below. The decision row of the locked limits reads "held until the hold phase
+ends". The double-tail has no hold phase, so its outputs must be right and stay right until
+CLK falls, which at 500 MHz and 50% duty is the row's 1000 ps itself. There is no held
+bench. The own rows are those of the NAND2 comparator that apply: the reset level, here the
+higher output as a share of VDD when CLK rises (at most 1%), and the memory (at most
+0.2 mV at tt and at ss, 1.62 V, -40 and 125 C). The decision, offset and kickback benches
+read the comparator through the two columns, as the NAND2 comparator's do. Whether the
+columns move the double-tail's offset from the one on ideal sources has not been compared
+yet, so the offset bench stays on the columns.
+
+Sign-off on the schematic
+-------------------------
+
+``signoff run signoff/double_tail.toml`` holds the schematic to every row (the
+ROW/schematic items), and the rows themselves stay open until a layout exists. The run
+of 2026-12-26 on the hand sizing, beside the model (``make model-double-tail``) at the
+same corner:
+
+.. list-table:: Worst figure of each row on the schematic
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ngspice
+     - corner
+     - model
+   * - delay
+     - 600 ps
+     - 335.1 ps
+     - ss_m40_1v62
+     - 373.8 ps
+   * - decision
+     - 1000 ps
+     - 593.9 ps
+     - ss_m40_1v62
+     - 835.3 ps
+   * - offset sigma (40 samples)
+     - 6 mV
+     - 3.99 mV
+     - tt_27_1v80
+     - 4.69 mV
+   * - offset 3-sigma bound
+     - 18 mV
+     - -12.26 and 11.69 mV
+     - tt_27_1v80
+     - 14.1 mV
+   * - area
+     - 300 um2
+     - no layout
+     -
+     - 97.3 um2
+   * - reset (own row)
+     - 1% of VDD
+     - 0.0066%
+     - ss_125_1v62
+     -
+   * - memory (own row)
+     - 0.2 mV
+     - 0 mV
+     - all three
+     -
+   * - kickback (stretch)
+     - 10 mV
+     - 65.7 mV
+     - ff_125_1v98
+     - 47.7 mV
+   * - energy (stretch)
+     - 300 fJ
+     - 404.5 fJ
+     - fs_125_1v98
+     - 306.3 fJ
+   * - vcm_range (stretch)
+     - 1000 ps
+     - 2000 ps (no decision)
+     - 7 corners at -40 C
+     - no release at fs_m40_1v98
+
+Every binding row is met on the schematic with at least 32% of margin, and none of the
+three stretch rows is. The model's decision time is the time for the outputs to part by
+VDD/2 at 1 mV, which the decision bench does not measure: the bench runs eight cycles at
+1 mV beyond the offset and takes the time until both outputs stand on their sides of
+VDD/2.
+
+Beside the NAND2 comparator
+---------------------------
+
+The NAND2 comparator's figures are from its sign-off on the extracted netlist (design
+note of the comparator, section "Sign-off figures"), the double-tail's from its schematic,
+so the double-tail's will grow once it is laid out: the NAND2 comparator's delay grew by
+about 1.4 times from schematic to extracted netlist.
+
+.. list-table:: Worst figure and its corner
+   :header-rows: 1
+
+   * - figure
+     - NAND2 comparator, extracted
+     - double-tail, schematic
+   * - delay
+     - 431.2 ps, ss_m40_1v62
+     - 335.1 ps, ss_m40_1v62
+   * - decision
+     - 636.6 ps, sf_m40_1v62
+     - 593.9 ps, ss_m40_1v62
+   * - offset sigma
+     - 3.52 mV, tt
+     - 3.99 mV, tt
+   * - energy
+     - 698.3 fJ, ff_125_1v98 (510.4 fJ at tt)
+     - 404.5 fJ, fs_125_1v98 (264.9 fJ at tt)
+   * - kickback
+     - 12.3 mV, ff_125_1v98
+     - 65.7 mV, ff_125_1v98
+   * - decisions at Vcm 0.7 and 1.1 V
+     - no decision at any corner
+     - no decision at 7 corners at -40 C, 819.4 ps at tt
+
+The double-tail is faster at the slow corner and needs about half the energy, because its
+latch draws current only until the outputs part and the NAND2 comparator's eight gates
+all switch. Its input pair, which turns on from off each decision, kicks the column about
+five times harder.
+
+Not done yet
+------------
+
+``lapse size`` does not size the double-tail: the refinement and the sizing's constraints
+still follow the NAND2 comparator's outputs and phases, and the layout factors are still
+read by corner name rather than looked up by process, temperature and supply. The offset
+on the columns has not been compared with the one on ideal sources for the double-tail.

@@ -349,7 +349,8 @@ fn, fp, tail1, both outputs and tail2 as the state:
   VDD. It ends when the faster of them has fallen to the release level, where MR1,
   saturated with its output at the latch level, sinks half of Mtail2's current. fn
   starts above VDD, because M3 turns off as CLK rises and leaves half its channel charge
-  and its overlap charge on fn (about 130 mV at tt in ngspice, 46 mV in the model). tail1
+  and its overlap charge on fn (88 mV at tt in the model; with a 0.5 um M3 fn rose 130 mV in
+  ngspice and 46 mV in the model). tail1
   starts where the input pair lifted it from ground through the reset phase.
 - The rise: Mtail2 in series with M7 or M8 charges the output that MR1 or MR2 lets go,
   against MR1, MR2, M9 and M10, until the leading output reaches the latch level. That
@@ -401,35 +402,35 @@ The hand sizing at tt, 27 C, 1.8 V, Vcm 0.9 V and 10 mV, with 10 fF on each outp
      - value
      - from
    * - C_f, C_out, C_tail1, C_tail2
-     - 7.32, 16.61, 8.89, 2.53 fF
+     - 7.57, 16.61, 8.89, 2.53 fF
      - M1 and M3 drains and MR1's gate; MR1, M7 and M9 drains, M8 and M10 gates and overlaps, 10 fF load; Mtail1, M1 and M2 diffusions; Mtail2, M7 and M8 diffusions
    * - fn at the start, tail1 at the start
-     - 1.846 V, 0.354 V
-     - M3's charge and overlap; the input pair through a 1 ns reset
+     - 1.888 V, 0.354 V
+     - M3's channel and overlap charge; the input pair through a 1 ns reset
    * - release level, latch level
      - 1.026 V, 0.713 V
      - MR1 against half of Mtail2's current; M10's threshold
    * - t_release, t_rise
-     - 90.0 ps, 94.3 ps
+     - 97.1 ps, 93.4 ps
      - the stepped stages
    * - dV0, V_C
-     - 365 mV, 536 mV
+     - 378 mV, 528 mV
      - the outputs at the end of the rise
    * - V_M, g_m,eff, tau
      - 0.882 V, 0.301 mS, 55.2 ps
      - the latch at its metastable level, C_out over g_m,eff
    * - t_latch, decision, delay
-     - 49.9 ps, 234.2 ps, 222.5 ps
-     - 55.2 ps times ln(0.9 / 0.365); the delay with V_C
+     - 47.9 ps, 238.3 ps, 227.9 ps
+     - 55.2 ps times ln(0.9 / 0.378); the delay with V_C
    * - energy
-     - 188.3 fJ
-     - 1.8 V times 63.9 fC through Mtail2, 26.3 fC to restore fn and fp, 3.1 fC for tail1 and 11.2 fC of clock gates
+     - 196.8 fJ
+     - 1.8 V times 65.9 fC through Mtail2, 27.2 fC to restore fn and fp, 3.1 fC for tail1 and 13.1 fC of clock gates
    * - kickback
      - 39.3 mV
      - M1's overlaps (1.97 fF each) over 2.15 V and its channel (17.1 fF) over 0.21 V, on 200 fF
    * - offset sigma
-     - 4.73 mV
-     - gains -1.01 (M1), 0 (M3) and 0.19 (MR1) on Pelgrom sigmas of 2.28, 21.4 and 9.49 mV, and a 2.32 mV residual
+     - 4.69 mV
+     - gains -1.01 (M1), 0 (M3) and 0.18 (MR1) on Pelgrom sigmas of 2.28, 15.1 and 9.49 mV, and a 2.32 mV residual
 
 Against ngspice
 ~~~~~~~~~~~~~~~
@@ -439,8 +440,9 @@ Against ngspice
 100 mV, each after one of the other sign, the release and rise at the model's two levels
 for the 10 mV decision, and the energy of that cycle. It runs
 ``tests/cases/double_tail_kickback.spice`` with each input on 200 fF behind a switch that
-opens 200 ps before CLK rises. Figures of the run of 2026-12-26 on the hand sizing; the
-ff, 125 C, 1.98 V column is the same comparison run outside the test:
+opens 200 ps before CLK rises. Figures of the run of 2026-12-26 on the hand sizing, model
+against ngspice; the ff, 125 C, 1.98 V column is the same comparison run outside the
+test:
 
 .. list-table:: Model against ngspice (ps unless marked)
    :header-rows: 1
@@ -450,43 +452,44 @@ ff, 125 C, 1.98 V column is the same comparison run outside the test:
      - ss, -40 C, 1.62 V
      - ff, 125 C, 1.98 V
    * - decision t(1 mV) - t(10 mV)
-     - 131.7 / 169.0, -22%
-     - 416.3 / 441.1, -6%
-     - 102.2 / 112.6, -9%
+     - 130.7 / 168.9, -23%
+     - 412.3 / 404.4, +2%
+     - 102.3 / 112.7, -9%
    * - decision t(10 mV) - t(100 mV)
-     - 92.7 / 112.0, -17%
-     - 204.0 / 154.5, +32% (listed miss)
-     - 83.4 / 98.4, -15%
+     - 92.2 / 110.5, -17%
+     - 198.0 / 148.9, +33% (listed miss)
+     - 82.9 / 97.9, -15%
    * - delay at 10 mV
-     - 222.5 / 245.2, -9%
-     - 369.0 / 323.1, +14%
-     - 206.2 / 214.1, -4%
+     - 227.9 / 251.7, -9%
+     - 373.8 / 328.3, +14%
+     - 212.6 / 221.3, -4%
    * - release stage
-     - 90.0 / 127.5, -29%
-     - 98.8 / 137.2, -28%
-     - 87.6 / 125.0, -30%
+     - 97.1 / 135.6, -28%
+     - 105.7 / 146.6, -28%
+     - 95.8 / 133.0, -28%
    * - rise stage
-     - 94.3 / 91.3, +3%
-     - 161.4 / 163.9, -2%
-     - 62.8 / 58.3, +8%
+     - 93.4 / 90.3, +3%
+     - 158.9 / 160.5, -1%
+     - 62.8 / 58.2, +8%
    * - energy (fJ)
-     - 188.3 / 251.0, -25%
-     - 132.4 / 175.0, -24%
-     - 260.3 / 349.0, -25%
+     - 196.8 / 261.9, -25%
+     - 137.8 / 182.6, -25%
+     - 273.6 / 364.9, -25%
    * - kickback (mV)
-     - 39.3 / 44.6, -12%
-     - 31.4 / 36.9, -15%
-     - 47.7 / 53.9, -12%
+     - 39.3 / 44.9, -13%
+     - 31.4 / 37.3, -16%
+     - 47.7 / 54.1, -12%
 
 The test holds the decision steps at both corners, the delay at 10 mV, both stages at
 ss, -40 C, 1.62 V and the energy and kickback at tt. At ss, -40 C, 1.62 V the step from
-10 to 100 mV comes out 32% long, because the model's decision at 10 mV (424 ps) is slower
-than ngspice's (382 ps) while 100 mV agrees (220 against 228 ps), and the case stays in
+10 to 100 mV comes out 33% long, because the model's decision at 10 mV (423 ps) is slower
+than ngspice's (383 ps) while 100 mV agrees (225 against 234 ps), and the case stays in
 as a listed miss
-(``miss:test_prediction_double_tail.test_decision_time_follows_the_input_as_ngspice``). The release comes out about 30% short at every corner. In ngspice fn
-is still rising 20 ps after CLK crosses VDD/2, while tail1 comes down, which the model,
-with CLK a step, does not see. The energy misses a quarter, most of it in the supply
-charge after the release. The offset sigma is 4.73 mV in the model against 4.12 mV
-over 40 mismatch samples at tt (ngspice runs of 2026-12-26 on the hand sizing, not kept
-in the repository); the model's gain of MR1 is about twice the one that a threshold
-shift in ngspice gave (0.19 against 0.09).
+(``miss:test_prediction_double_tail.test_decision_time_follows_the_input_as_ngspice``).
+The release comes out about 28% short at every corner. In ngspice fn is still rising
+20 ps after CLK crosses VDD/2, while tail1 comes down, which the model, with CLK a step,
+does not see. The energy misses a quarter, most of it in the supply charge after the
+release. The offset sigma is 4.69 mV in the model against 3.99 mV over the 40 mismatch
+samples of the sign-off run of 2026-12-26 on the schematic; the model's gain of MR1 is
+about twice the one that a threshold shift in ngspice gave (0.18 against 0.09, ngspice runs
+of 2026-12-26 with a 0.5 um M3, not kept in the repository).

@@ -102,6 +102,51 @@ def clock_parameters(clock, topology):
     return {parameter: spice_time(steps[key]) for parameter, key, _ in keys}
 
 
+def clock_plan(topology):
+    """Each clock's source, net and pulse: whether it idles high (it is high through the
+    reset), and the offsets from CLK rising, as deck expressions, at which its pulse
+    starts and ends."""
+    plan = []
+    for pin, high in topology.CLOCKS:
+        net = pin.lower()
+        idle_high = topology.PHASES[-1] in high
+        pulse = [phase for phase in topology.PHASES if (phase in high) != idle_high]
+        before = [topologies.PHASE_PARAMETERS[phase] for phase in topology.PHASES[:topology.PHASES.index(pulse[0])]]
+        width = [topologies.PHASE_PARAMETERS[phase] for phase in pulse]
+        plan.append({"source": "Vclock" + net[3:], "net": net, "idle_high": idle_high,
+                     "start": "".join(f"+{item}" for item in before), "width": "+".join(width),
+                     "end": "+".join(before + width)})
+    return plan
+
+
+def pulse_lines(plan, start):
+    """The clock sources as periodic pulses, CLK rising first at start."""
+    lines = []
+    for clock in plan:
+        levels = "{vdd} 0" if clock["idle_high"] else "0 {vdd}"
+        lines.append(f"{clock['source']} {clock['net']} 0 pulse({levels} {{{start}{clock['start']}-tedge/2}} "
+                     f"{{tedge}} {{tedge}} {{{clock['width']}-tedge}} {{tper}})")
+    return "\n".join(lines)
+
+
+def pwl_lines(plan, start, cycles, window):
+    """The clock sources as piecewise-linear waves of a few cycles, CLK rising first at
+    start; a pulse that ends with the valid window ends at twindow."""
+    lines = []
+    for clock in plan:
+        idle, active = ("{vdd}", "0") if clock["idle_high"] else ("0", "{vdd}")
+        end = "twindow" if clock["end"] == window else clock["end"]
+        parts = []
+        for cycle in range(cycles):
+            shift = start + ("+tper" if cycle == 1 else f"+{cycle}*tper" if cycle else "")
+            up, down = f"{shift}{clock['start']}", f"{shift}+{end}"
+            parts.append(f"{{{up}-tedge/2}} {idle} {{{up}+tedge/2}} {active}")
+            parts.append(f"{{{down}-tedge/2}} {active} {{{down}+tedge/2}} {idle}")
+        text = f"{clock['source']} {clock['net']} 0 pwl(0 {idle} {parts[0]}"
+        lines.append("\n+ ".join([text, *parts[1:]]) + ")")
+    return "\n".join(lines)
+
+
 def _number(value, what):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise ValueError(f"{what} must be a number, not {value!r}")
@@ -135,7 +180,7 @@ def render_bench(name, clock, *, topology, models=None, netlist=None, vdd=None, 
     if name not in BENCHES:
         raise ValueError(f"no bench named {name!r}; the benches are {', '.join(BENCHES)}")
     if name not in topology.BENCHES:
-        raise ValueError(f"the templates have no {name} bench for the {topology.NAME} topology yet")
+        raise ValueError(f"the {topology.NAME} topology has no {name} bench")
     columns = columns or name == "kickback"
     if columns and name not in COLUMN_BENCHES:
         raise ValueError(f"the {name} bench has no column form")
@@ -153,8 +198,20 @@ def render_bench(name, clock, *, topology, models=None, netlist=None, vdd=None, 
     if column_netlist is None:
         column_netlist = design_include(topology, COLUMN_DESIGN)
     parameters = clock_parameters(clock, topology)
+    plan = clock_plan(topology)
+    window = "+".join(topologies.PHASE_PARAMETERS[phase] for phase in topology.VALID_WINDOW)
     fields = dict(
         cell=topology.NAME,
+        clock_nets=" ".join(clock["net"] for clock in plan),
+        clock_probes=" ".join(f"v({clock['net']})" for clock in plan),
+        clock_currents=" ".join(f"i({clock['source']})" for clock in plan),
+        clocks=plan,
+        pulses=lambda start: pulse_lines(plan, start),
+        pwl=lambda start, cycles: pwl_lines(plan, start, cycles, window),
+        window=window,
+        window_edge=next(f"{clock['net'].upper()} falls" for clock in plan
+                         if clock["end"] == window and not clock["idle_high"]),
+        rise=topology.DECIDING_EDGE == "rise",
         phases=[(parameter, parameters[parameter]) for parameter, _, _ in phase_keys(topology)],
         period="+".join(topologies.PHASE_PARAMETERS[phase] for phase in topology.PHASES),
         banner=_line(banner, "the banner") if banner else None,
@@ -171,13 +228,13 @@ def render_bench(name, clock, *, topology, models=None, netlist=None, vdd=None, 
 
 
 def render_benches(clock, out_dir, banner, *, topology, **settings):
-    """Write every bench as out_dir/NAME.spice and return the paths.
+    """Write every bench of the topology as out_dir/NAME.spice and return the paths.
 
     A "{template}" in the banner becomes the path of each deck's template. Any other
     keyword goes to render_bench.
     """
     decks = {}
-    for name in BENCHES:
+    for name in topology.BENCHES:
         named = banner.replace("{template}", f"templates/{template_name(name)}")
         decks[name] = render_bench(name, clock, topology=topology, banner=named,
                                    columns=name in COLUMN_BENCHES, **settings)

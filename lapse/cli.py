@@ -226,7 +226,8 @@ def size(arguments):
 
 
 def start(arguments):
-    """The sizing that the topology's solve starts from, written where lapse size would."""
+    """The sizing that the topology's solve starts from and the benches at its clock,
+    written where lapse size would."""
     spec = load_spec(arguments.spec)
     topology = spec.topology
     path = Path(arguments.out or ROOT / "designs" / topology.NAME / "sizing.json")
@@ -241,6 +242,10 @@ def start(arguments):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(_sizing_json(sizing))
     print(f"wrote {benches.shown_path(path)}")
+    bench_folder = Path(arguments.benches) if arguments.benches else ROOT / topology.BENCH_FOLDER
+    for written in benches.render_benches(sizing["clock"], bench_folder, benches.banner_for(path),
+                                          topology=topology):
+        print(f"wrote {benches.shown_path(written)}")
     return 0
 
 
@@ -302,6 +307,7 @@ def main(argv=None):
     start_parser = commands.add_parser("start", help="write the hand sizing that the solve starts from")
     start_parser.add_argument("spec")
     start_parser.add_argument("--out", help="sizing file (default: designs/TOPOLOGY/sizing.json)")
+    start_parser.add_argument("--benches", help="folder for the benches (default: the topology's bench folder)")
     factor_parser = commands.add_parser("layout-factor", help="extracted over schematic figures of a signed-off sizing")
     factor_parser.add_argument("spec")
     factor_parser.add_argument("sizing")

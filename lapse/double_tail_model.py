@@ -132,8 +132,8 @@ def levels(d, vdd, vcm, cload, reset_s):
     tail2 = min((pmos["vt"] + pmos["body"] * vdd) / (1 + pmos["body"]), vdd)
 
     # CLK rising lifts fn above VDD before it falls: M3 turns off and leaves half its
-    # channel charge on fn, and its gate-drain overlap couples the clock edge (about
-    # 130 mV at tt on the schematic, 2026-12-26).
+    # channel charge on fn, and its gate-drain overlap couples the clock edge (130 mV at
+    # tt on the schematic with a 0.5 um M3, 2026-12-26).
     precharge = d["M3"]
     channel = max(precharge.gate_cap() - 2 * precharge.overlap_cap(), 0.0) * max(vdd - precharge.vt, 0.0)
     kick = (precharge.overlap_cap() * vdd + channel / 2) / (node_caps(d, cload)["f"] + precharge.overlap_cap())

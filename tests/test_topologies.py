@@ -136,9 +136,10 @@ def test_nand2_clock_still_needs_its_overlap_and_hold():
         check_sizing(nand2)
 
 
-def test_double_tail_gets_no_bench_before_the_templates_serve_it():
-    with pytest.raises(ValueError, match="no transient bench for the double_tail topology"):
-        benches.render_bench("transient", SIZING["clock"], topology=double_tail)
+def test_double_tail_has_no_held_bench():
+    # the hold phase that the held bench judges is the NAND2 comparator's own
+    with pytest.raises(ValueError, match="double_tail topology has no held bench"):
+        benches.render_bench("held", SIZING["clock"], topology=double_tail)
 
 
 def test_nand2_decks_take_their_phases_and_name_from_the_topology():
@@ -184,9 +185,15 @@ def test_committed_netlist_wires_each_device_as_the_topology():
 def test_lapse_start_writes_the_committed_sizing(tmp_path):
     out = tmp_path / "sizing.json"
     result = subprocess.run([sys.executable, "-m", "lapse.cli", "start", "specs/double_tail.yaml",
-                             "--out", str(out)], capture_output=True, text=True, cwd=ROOT)
+                             "--out", str(out), "--benches", str(tmp_path / "benches")],
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     assert out.read_text() == (DESIGN / "sizing.json").read_text()
+    for name in double_tail.BENCHES:
+        written = (tmp_path / "benches" / f"{name}.spice").read_text()
+        committed = (ROOT / "benches/double_tail" / f"{name}.spice").read_text()
+        # the banner names the sizing file it was written from
+        assert written.splitlines()[2:] == committed.splitlines()[2:], name
 
 
 def test_lapse_start_leaves_a_solved_sizing_alone():

@@ -21,8 +21,8 @@ DECIDING_EDGE = "rise"
 VALID_WINDOW = ("evaluate",)
 
 BENCH_FOLDER = Path("benches") / NAME
-# The bench templates still drive CLKN and judge falling outputs, so none is written yet.
-BENCHES = ()
+# The held bench judges the hold phase, which the double-tail does not have.
+BENCHES = ("transient", "decision", "offset", "memory", "kickback")
 HAS_LAYOUT = False
 # The refinement runs the topology's benches, which it has none of yet, so lapse size
 # leaves it to its hand sizing.

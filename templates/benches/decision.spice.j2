@@ -12,11 +12,12 @@
 .param vcm=0
 {% endblock %}
 {% block body %}
+{% set first, second = ('outm', 'outp') if rise else ('outp', 'outm') %}
 * The operating point is the reset state, so the first CLK edge comes tlead after the
 * start and no simulated reset precedes it.
 {% if columns %}
 .param tlead=300p
-* Each column's switch opens topen before CLK rises and closes when CLKN falls.
+* Each column's switch opens topen before CLK rises and closes when {{ window_edge }}.
 .param topen=200p
 {% else %}
 .param tlead=100p
@@ -30,15 +31,14 @@
 * pattern: eight cycles ++--+--+ at this much beyond the offset
 .param vbeyond=1m
 .param ncycles=8
-* the pattern changes early in each reset, after CLKN has fallen
+* the pattern changes early in each reset, after {{ window_edge.replace(' falls', '') }} has fallen
 .param tswap='tlead-treset+treset/4'
 
 * sources
-* CLK of cycle k rises at tlead + k*tper, and CLKN falls teval + tover + thold later,
+* CLK of cycle k rises at tlead + k*tper, and {{ window_edge }} {{ window.replace('+', ' + ') }} later,
 * which closes the cycle; its reset fills the rest of the period.
 Vsupply vdd 0 {vdd}
-Vclock clk 0 pulse(0 {vdd} {tlead-tedge/2} {tedge} {tedge} {teval+tover-tedge} {tper})
-Vclockn clkn 0 pulse(0 {vdd} {tlead+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
+{{ pulses("tlead") }}
 Vcommon common 0 dc {vcm}
 Vdiff diff 0 dc 0
 Vamplitude amplitude 0 dc 0
@@ -52,20 +52,20 @@ Binm inm 0 v = v(common) - (v(diff) + v(amplitude)*v(pattern))/2
 * At the decision row's common mode the inputs reach the comparator through the
 * columns, as reset voltages. Without one (Vcm 0.7 and 1.1 V) the links are swapped
 * in the control block, so that the sources drive the inputs directly.
-Vreset rst 0 pulse({vdd} 0 {tlead-topen-tedge/2} {tedge} {tedge} {topen+teval+tover+thold-tedge} {tper})
+Vreset rst 0 pulse({vdd} 0 {tlead-topen-tedge/2} {tedge} {tedge} {topen+{{ window }}-tedge} {tper})
 Rcolumnp vinp colp 1e-3
 Rcolumnm vinm colm 1e-3
 Rdirectp vinp inp 1e12
 Rdirectm vinm inm 1e12
 
 * DUT first: mismatch is drawn in the order of the instances
-xdut vinp vinm clk clkn outp outm vdd 0 {{ cell }}
+xdut vinp vinm {{ clock_nets }} outp outm vdd 0 {{ cell }}
 xcolp colp inp rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 xcolm colm inm rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 {% else %}
 
 * DUT
-xdut inp inm clk clkn outp outm vdd 0 {{ cell }}
+xdut inp inm {{ clock_nets }} outp outm vdd 0 {{ cell }}
 {% endif %}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
@@ -76,9 +76,9 @@ Cloadm outm 0 {cload}
 .csparam tper='tper'
 .csparam tlead='tlead'
 .csparam tedge='tedge'
-.csparam twindow='teval+tover+thold'
-.csparam tstep='tlead+teval+tover+thold'
-.csparam tsample='tlead+teval+tover+thold-tedge'
+.csparam twindow='{{ window }}'
+.csparam tstep='tlead+{{ window }}'
+.csparam tsample='tlead+{{ window }}-tedge'
 .csparam vrange='vrange'
 .csparam nsteps='nsteps'
 .csparam vsplit='vsplit'
@@ -97,7 +97,7 @@ let vhalf = vdd/2
 compose positive values 1 1 0 0 1 0 0 1
 let tpattern = tlead + (ncycles - 1)*tper + twindow + 20e-12
 let resolve_worst = 0
-let reset_level = vdd
+let reset_level = {{ '0' if rise else 'vdd' }}
 let main = 0
 compose modes values 0.9 0.7 1.1
 compose patterns values 0 1 1
@@ -156,26 +156,35 @@ while mode lt nmodes
     destroy $run
 
     let decision = 0
-    if outp_end lt vhalf and outm_end gt vhalf
+    if {{ first }}_end lt vhalf and {{ second }}_end gt vhalf
       let decision = 1
     end
-    if outm_end lt vhalf and outp_end gt vhalf
+    if {{ second }}_end lt vhalf and {{ first }}_end gt vhalf
       let decision = -1
     end
     let side = 0
-    if outm_end - outp_end gt vsplit
+    if {{ second }}_end - {{ first }}_end gt vsplit
       let side = 1
     end
-    if outp_end - outm_end gt vsplit
+    if {{ first }}_end - {{ second }}_end gt vsplit
       let side = -1
     end
 
+{% if rise %}
+    * Both outputs still near ground is no decision at all (neither was released), not
+    * a balanced latch, and the search cannot go on from it.
+    let fired = 1
+    if outp_end lt 0.1*vdd and outm_end lt 0.1*vdd
+      let fired = 0
+    end
+{% else %}
     * Both outputs still near VDD is no decision at all (the race never fired), not a
     * balanced latch, and the search cannot go on from it.
     let fired = 1
     if outp_end gt 0.9*vdd and outm_end gt 0.9*vdd
       let fired = 0
     end
+{% endif %}
 
     * An end of the range that does not decide, or decides wrongly, leaves no offset to
     * start from, and this common mode scores the full period.
@@ -253,14 +262,21 @@ while mode lt nmodes
     tran 5p $&tpattern
     set run = $curplot
     if main eq 1
-      wrdata decision.dat v(clk) v(clkn) v(outp) v(outm){{ " v(vinp) v(vinm)" if columns else "" }}
+      wrdata decision.dat {{ clock_probes }} v(outp) v(outm){{ " v(vinp) v(vinm)" if columns else "" }}
     end
     setplot const
 
+{% if rise %}
+    * Cycle k is correct when the output of its sign is above VDD/2 and the other below
+    * when {{ window_edge }}. Its time runs from CLK rising to the last crossing into that
+    * state. Both outputs must have been reset below VDD/2 when CLK rose; otherwise, or
+    * when the end state is wrong, the cycle scores the full period.
+{% else %}
     * Cycle k is correct when the output of its sign is below VDD/2 and the other above
-    * when CLKN falls. Its time runs from CLK rising to the last crossing into that state.
+    * when {{ window_edge }}. Its time runs from CLK rising to the last crossing into that state.
     * Both outputs must have been reset above VDD/2 when CLK rose; otherwise, or when
     * the end state is wrong, the cycle scores the full period.
+{% endif %}
     let resolve = 0
     let slot = 0
     while slot lt ncycles
@@ -274,55 +290,59 @@ while mode lt nmodes
       meas tran m_reset find v(outm) at=$&treset_end
       meas tran p_end find v(outp) at=$&tend
       meas tran m_end find v(outm) at=$&tend
-      meas tran p_min min v(outp) from=$&tclk to=$&tend
-      meas tran m_min min v(outm) from=$&tclk to=$&tend
+      meas tran p_far {{ 'max' if rise else 'min' }} v(outp) from=$&tclk to=$&tend
+      meas tran m_far {{ 'max' if rise else 'min' }} v(outm) from=$&tclk to=$&tend
       setplot const
       let sign = 2*positive[$&slot] - 1
       if sign gt 0
-        let low_start = {$run}.p_start
-        let low_end = {$run}.p_end
-        let high_start = {$run}.m_start
-        let high_end = {$run}.m_end
-        let high_min = {$run}.m_min
+        let win_start = {$run}.p_start
+        let win_end = {$run}.p_end
+        let other_start = {$run}.m_start
+        let other_end = {$run}.m_end
+        let other_far = {$run}.m_far
       else
-        let low_start = {$run}.m_start
-        let low_end = {$run}.m_end
-        let high_start = {$run}.p_start
-        let high_end = {$run}.p_end
-        let high_min = {$run}.p_min
+        let win_start = {$run}.m_start
+        let win_end = {$run}.m_end
+        let other_start = {$run}.p_start
+        let other_end = {$run}.p_end
+        let other_far = {$run}.p_far
       end
-      * lowest output left by the reset when CLK starts to rise
+      * {{ 'highest' if rise else 'lowest' }} output left by the reset when CLK starts to rise
       if main eq 1
         let p_reset = {$run}.p_reset
         let m_reset = {$run}.m_reset
-        if p_reset lt reset_level
+        if p_reset {{ 'gt' if rise else 'lt' }} reset_level
           let reset_level = p_reset
         end
-        if m_reset lt reset_level
+        if m_reset {{ 'gt' if rise else 'lt' }} reset_level
           let reset_level = m_reset
         end
       end
       let slot_time = tper
-      if low_start gt vhalf and high_start gt vhalf and low_end lt vhalf and high_end gt vhalf
+{% if rise %}
+      if win_start lt vhalf and other_start lt vhalf and win_end gt vhalf and other_end lt vhalf
+{% else %}
+      if win_start gt vhalf and other_start gt vhalf and win_end lt vhalf and other_end gt vhalf
+{% endif %}
         setplot $run
         if sign gt 0
-          meas tran t_low when v(outp)=$&vhalf fall=last from=$&tclk to=$&tend
+          meas tran t_win when v(outp)=$&vhalf {{ 'rise' if rise else 'fall' }}=last from=$&tclk to=$&tend
         else
-          meas tran t_low when v(outm)=$&vhalf fall=last from=$&tclk to=$&tend
+          meas tran t_win when v(outm)=$&vhalf {{ 'rise' if rise else 'fall' }}=last from=$&tclk to=$&tend
         end
         setplot const
-        let t_settle = {$run}.t_low
-        if high_min lt vhalf
+        let t_settle = {$run}.t_win
+        if other_far {{ 'gt' if rise else 'lt' }} vhalf
           setplot $run
           if sign gt 0
-            meas tran t_high when v(outm)=$&vhalf rise=last from=$&tclk to=$&tend
+            meas tran t_other when v(outm)=$&vhalf {{ 'fall' if rise else 'rise' }}=last from=$&tclk to=$&tend
           else
-            meas tran t_high when v(outp)=$&vhalf rise=last from=$&tclk to=$&tend
+            meas tran t_other when v(outp)=$&vhalf {{ 'fall' if rise else 'rise' }}=last from=$&tclk to=$&tend
           end
           setplot const
-          let t_high = {$run}.t_high
-          if t_high gt t_settle
-            let t_settle = t_high
+          let t_other = {$run}.t_other
+          if t_other gt t_settle
+            let t_settle = t_other
           end
         end
         let slot_time = t_settle - tclk

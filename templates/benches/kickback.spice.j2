@@ -9,11 +9,11 @@
 {% endblock %}
 {% block body %}
 * The operating point is the reset state with both columns tied to their reset voltages.
-* Each column's switch opens topen before CLK rises and closes one edge after CLKN falls,
+* Each column's switch opens topen before CLK rises and closes one edge after {{ window_edge }},
 * so that neither of its edges falls in the window that is measured.
 .param tlead=300p
 .param topen=200p
-.param twindow='teval+tover+thold'
+.param twindow='{{ window }}'
 .param tswap='tlead+twindow+treset/4'
 * a row every trow once both decisions are over and the switches are open again
 .param tsteps='tlead+2*tper+trow'
@@ -22,14 +22,7 @@
 
 * sources
 Vsupply vdd 0 {vdd}
-Vclock clk 0 pwl(0 0 {tlead-tedge/2} 0 {tlead+tedge/2} {vdd}
-+ {tlead+teval+tover-tedge/2} {vdd} {tlead+teval+tover+tedge/2} 0
-+ {tlead+tper-tedge/2} 0 {tlead+tper+tedge/2} {vdd}
-+ {tlead+tper+teval+tover-tedge/2} {vdd} {tlead+tper+teval+tover+tedge/2} 0)
-Vclockn clkn 0 pwl(0 0 {tlead+teval-tedge/2} 0 {tlead+teval+tedge/2} {vdd}
-+ {tlead+twindow-tedge/2} {vdd} {tlead+twindow+tedge/2} 0
-+ {tlead+tper+teval-tedge/2} 0 {tlead+tper+teval+tedge/2} {vdd}
-+ {tlead+tper+twindow-tedge/2} {vdd} {tlead+tper+twindow+tedge/2} 0)
+{{ pwl("tlead", 2) }}
 Vreset rst 0 pwl(0 {vdd} {tlead-topen-tedge/2} {vdd} {tlead-topen+tedge/2} 0
 + {tlead+twindow+tedge/2} 0 {tlead+twindow+3*tedge/2} {vdd}
 + {tlead+tper-topen-tedge/2} {vdd} {tlead+tper-topen+tedge/2} 0
@@ -50,7 +43,7 @@ Vrowp{{ row }} rowp{{ row }} 0 pwl(0 {{ '{' }}{{ start }}{{ '}' }} {tsteps+{{ or
 {% endfor %}
 
 * DUT: the comparator between the compute column (VINP) and the reference column (VINM)
-xdut colp colm clk clkn outp outm vdd 0 {{ cell }}
+xdut colp colm {{ clock_nets }} outp outm vdd 0 {{ cell }}
 xcolp colp vrstp rst{% for row in range(rows) %} rowp{{ row }}{% endfor %} vdd 0 cim_column
 xcolm colm vrstm rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 Cloadp outp 0 {cload}
@@ -81,7 +74,7 @@ let failed = 0
 let kickback = 0
 
 * The column is taken as free from three quarters of topen after RST falls, when the
-* switch has finished opening, until CLKN falls, and the disturbance is measured from
+* switch has finished opening, until {{ window_edge }}, and the disturbance is measured from
 * its level there.
 let cycle = 0
 while cycle lt 2
@@ -102,14 +95,18 @@ while cycle lt 2
   let release_mv = 1e3*({$run}.level - {$run}.reset_level)
   echo cycle $&cycle rise_mV $&rise_mv fall_mV $&fall_mv release_mV $&release_mv
 
-  * the first decision is positive (OUTP low), the second negative
-  let low_end = {$run}.outp_end
-  let high_end = {$run}.outm_end
+  * the first decision is positive (OUTP {{ 'high' if rise else 'low' }}), the second negative
+  let win_end = {$run}.outp_end
+  let other_end = {$run}.outm_end
   if cycle eq 1
-    let low_end = {$run}.outm_end
-    let high_end = {$run}.outp_end
+    let win_end = {$run}.outm_end
+    let other_end = {$run}.outp_end
   end
-  if low_end gt vhalf or high_end lt vhalf
+{% if rise %}
+  if win_end lt vhalf or other_end gt vhalf
+{% else %}
+  if win_end gt vhalf or other_end lt vhalf
+{% endif %}
     echo error: cycle $&cycle did not decide its sign
     let failed = 1
   end

@@ -3,6 +3,7 @@
 {{ cell }} memory: offsets bisected right after a high and right after a low decision
 {% endblock %}
 {% block body %}
+{% set first, second = ('outm', 'outp') if rise else ('outp', 'outm') %}
 * The operating point is the reset state, so the first CLK edge comes tlead after the
 * start and no simulated reset precedes it.
 .param tlead=100p
@@ -15,15 +16,14 @@
 
 * first decision of each step, well clear of the offset
 .param vfirst=50m
-* the input changes early in the reset between the two decisions, after CLKN has fallen
-.param tswap='tlead+teval+tover+thold+treset/4'
+* the input changes early in the reset between the two decisions, after {{ window_edge.replace(' falls', '') }} has fallen
+.param tswap='tlead+{{ window }}+treset/4'
 
 * sources
 * Every step is two decisions from the reset state: a first one at +vfirst or -vfirst,
-* then the one at the input under test, read just before CLKN falls.
+* then the one at the input under test, read just before {{ window_edge }}.
 Vsupply vdd 0 {vdd}
-Vclock clk 0 pulse(0 {vdd} {tlead-tedge/2} {tedge} {tedge} {teval+tover-tedge} {tper})
-Vclockn clkn 0 pulse(0 {vdd} {tlead+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
+{{ pulses("tlead") }}
 Vcommon common 0 dc {vcm}
 Vfirst first 0 dc 0
 Vtest test 0 dc 0
@@ -32,15 +32,15 @@ Binp inp 0 v = v(common) + (v(first)*(1 - v(select)) + v(test)*v(select))/2
 Binm inm 0 v = v(common) - (v(first)*(1 - v(select)) + v(test)*v(select))/2
 
 * DUT
-xdut inp inm clk clkn outp outm vdd 0 {{ cell }}
+xdut inp inm {{ clock_nets }} outp outm vdd 0 {{ cell }}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
 
 * The control block cannot read .param values, so the ones it needs are copied here.
 .csparam vdd='vdd'
-.csparam tstop='tlead+tper+teval+tover+thold'
-.csparam tfirst='tlead+teval+tover+thold-tedge'
-.csparam tsample='tlead+tper+teval+tover+thold-tedge'
+.csparam tstop='tlead+tper+{{ window }}'
+.csparam tfirst='tlead+{{ window }}-tedge'
+.csparam tsample='tlead+tper+{{ window }}-tedge'
 .csparam vrange='vrange'
 .csparam nsteps='nsteps'
 .csparam vsplit='vsplit'
@@ -56,7 +56,7 @@ setplot const
 let vhalf = vdd/2
 let failed = 0
 
-* first decision high (OUTP low, VINP the higher input), then low
+* first decision high (OUTP {{ 'high' if rise else 'low' }}, VINP the higher input), then low
 foreach first_sign 1 -1
   setplot const
   let sign = $first_sign
@@ -92,10 +92,10 @@ foreach first_sign 1 -1
 
     * The first decision must be the one asked for; otherwise nothing is measured.
     let first_decision = 0
-    if outp_first lt vhalf and outm_first gt vhalf
+    if {{ first }}_first lt vhalf and {{ second }}_first gt vhalf
       let first_decision = 1
     end
-    if outm_first lt vhalf and outp_first gt vhalf
+    if {{ second }}_first lt vhalf and {{ first }}_first gt vhalf
       let first_decision = -1
     end
     if first_decision ne sign
@@ -105,21 +105,25 @@ foreach first_sign 1 -1
     end
 
     let decision = 0
-    if outp_end lt vhalf and outm_end gt vhalf
+    if {{ first }}_end lt vhalf and {{ second }}_end gt vhalf
       let decision = 1
     end
-    if outm_end lt vhalf and outp_end gt vhalf
+    if {{ second }}_end lt vhalf and {{ first }}_end gt vhalf
       let decision = -1
     end
     let side = 0
-    if outm_end - outp_end gt vsplit
+    if {{ second }}_end - {{ first }}_end gt vsplit
       let side = 1
     end
-    if outp_end - outm_end gt vsplit
+    if {{ first }}_end - {{ second }}_end gt vsplit
       let side = -1
     end
     let fired = 1
+{% if rise %}
+    if outp_end lt 0.1*vdd and outm_end lt 0.1*vdd
+{% else %}
     if outp_end gt 0.9*vdd and outm_end gt 0.9*vdd
+{% endif %}
       let fired = 0
     end
 

@@ -15,32 +15,32 @@
 
 * search range and steps
 * The range is wide on purpose: a sample whose offset lies outside it is an error, never
-* a clamped value, and a fault that halves I0's nMOS moves the offset by about 70 mV.
+* a clamped value, and a planted fault in the NAND2 comparator's layout moves its offset
+* by about 70 mV.
 .param vrange=400m
 .param nsteps=13
 .param vsplit=1m
 
 * sources
 * Every step is one decision from the reset state: CLK rises at tlead, and the outputs
-* are read just before CLKN falls.
+* are read just before {{ window_edge }}.
 Vsupply vdd 0 {vdd}
-Vclock clk 0 pulse(0 {vdd} {tlead-tedge/2} {tedge} {tedge} {teval+tover-tedge} {tper})
-Vclockn clkn 0 pulse(0 {vdd} {tlead+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
+{{ pulses("tlead") }}
 Vinp inp 0 dc {vcm}
 Vinm inm 0 dc {vcm}
 {% if columns %}
 
 * The inputs are the columns' reset voltages.
-Vreset rst 0 pulse({vdd} 0 {tlead-topen-tedge/2} {tedge} {tedge} {topen+teval+tover+thold-tedge} {tper})
+Vreset rst 0 pulse({vdd} 0 {tlead-topen-tedge/2} {tedge} {tedge} {topen+{{ window }}-tedge} {tper})
 
 * DUT first: mismatch is drawn in the order of the instances
-xdut colp colm clk clkn outp outm vdd 0 {{ cell }}
+xdut colp colm {{ clock_nets }} outp outm vdd 0 {{ cell }}
 xcolp colp inp rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 xcolm colm inm rst{% for row in range(rows) %} {{ "vdd" if row < rows // 2 else "0" }}{% endfor %} vdd 0 cim_column
 {% else %}
 
 * DUT
-xdut inp inm clk clkn outp outm vdd 0 {{ cell }}
+xdut inp inm {{ clock_nets }} outp outm vdd 0 {{ cell }}
 {% endif %}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
@@ -48,8 +48,8 @@ Cloadm outm 0 {cload}
 * The control block cannot read .param values, so the ones it needs are copied here.
 .csparam vdd='vdd'
 .csparam vcm='vcm'
-.csparam tstep='tlead+teval+tover+thold'
-.csparam tsample='tlead+teval+tover+thold-tedge'
+.csparam tstep='tlead+{{ window }}'
+.csparam tsample='tlead+{{ window }}-tedge'
 .csparam vrange='vrange'
 .csparam nsteps='nsteps'
 .csparam vsplit='vsplit'
@@ -94,6 +94,33 @@ while step le laststep
   let outm_end = {$run}.outm_end
   destroy $run
 
+{% if rise %}
+  * A decision has one output above VDD/2 and the other below; OUTP rises when VINP is
+  * the higher input. Near the trip point the latch may not have resolved by the
+  * sample, so the bisection follows the higher output, and only a split under vsplit
+  * counts as balanced.
+  let decision = 0
+  if outp_end gt vhalf and outm_end lt vhalf
+    let decision = 1
+  end
+  if outm_end gt vhalf and outp_end lt vhalf
+    let decision = -1
+  end
+  let side = 0
+  if outp_end - outm_end gt vsplit
+    let side = 1
+  end
+  if outm_end - outp_end gt vsplit
+    let side = -1
+  end
+
+  * Both outputs still near ground is no decision at all (neither was released), not a
+  * balanced latch, and the search cannot go on from it.
+  let fired = 1
+  if outp_end lt 0.1*vdd and outm_end lt 0.1*vdd
+    let fired = 0
+  end
+{% else %}
   * A decision has one output below VDD/2 and the other above; OUTP falls when VINP is
   * the higher input. Near the trip point the latch may not have resolved by the
   * sample, so the bisection follows the lower output, and only a split under vsplit
@@ -119,6 +146,7 @@ while step le laststep
   if outp_end gt 0.9*vdd and outm_end gt 0.9*vdd
     let fired = 0
   end
+{% endif %}
   echo step $&step vdiff $&vd outp $&outp_end outm $&outm_end decision $&decision
 
   * The range ends must decide, each with its own sign; otherwise the offset lies outside

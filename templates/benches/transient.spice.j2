@@ -18,21 +18,20 @@
 * input change, early in the reset before a decision
 .param tswap='3*treset/4'
 * outputs sampled just before reset starts
-.param tsample='teval+tover+thold-tedge'
+.param tsample='{{ window }}-tedge'
 * energy windows open and close late in a reset
 .param tquiet='treset/4'
 
 * sources
 Vsupply vdd 0 {vdd}
-Vclock clk 0 pulse(0 {vdd} {tstart-tedge/2} {tedge} {tedge} {teval+tover-tedge} {tper})
-Vclockn clkn 0 pulse(0 {vdd} {tstart+teval-tedge/2} {tedge} {tedge} {tover+thold-tedge} {tper})
+{{ pulses("tstart") }}
 Vinp inp 0 pwl(0 {vcm-vdiff/2} {tpos-tswap} {vcm-vdiff/2} {tpos-tswap+tedge} {vcm+vdiff/2}
 + {tneg-tswap} {vcm+vdiff/2} {tneg-tswap+tedge} {vcm-vdiff/2})
 Vinm inm 0 pwl(0 {vcm+vdiff/2} {tpos-tswap} {vcm+vdiff/2} {tpos-tswap+tedge} {vcm-vdiff/2}
 + {tneg-tswap} {vcm-vdiff/2} {tneg-tswap+tedge} {vcm+vdiff/2})
 
 * DUT
-xdut inp inm clk clkn outp outm vdd 0 {{ cell }}
+xdut inp inm {{ clock_nets }} outp outm vdd 0 {{ cell }}
 Cloadp outp 0 {cload}
 Cloadm outm 0 {cload}
 
@@ -43,40 +42,50 @@ Cloadm outm 0 {cload}
 * comparator", section "Sign-off figures").
 .tran 5p {tstop}
 
+{% if rise %}
+* Each output is watched through a copy that jumps to VDD when its window closes, so
+* that its crossing is found even when the output never rises; that cycle then counts
+* as not decided below.
+Bwatchp watchp 0 v = time < {tpos+tsample} ? v(outp) : {vdd}
+Bwatchm watchm 0 v = time < {tneg+tsample} ? v(outm) : {vdd}
+{% else %}
 * Each output is watched through a copy that drops to 0 when its window closes, so that
 * its crossing is found even when the output never falls; that cycle then counts as not
 * decided below.
 Bwatchp watchp 0 v = time < {tpos+tsample} ? v(outp) : 0
 Bwatchm watchm 0 v = time < {tneg+tsample} ? v(outm) : 0
+{% endif %}
 
-* positive input, OUTP falls
+* positive input, OUTP {{ 'rises' if rise else 'falls' }}
 .meas tran tclk_pos when v(clk)='vdd/2' rise=1 from='tpos-tquiet' to='tpos+tquiet'
-.meas tran tout_pos when v(watchp)='vdd/2' fall=1 from='tpos' to='tpos+tsample+tedge'
+.meas tran tout_pos when v(watchp)='vdd/2' {{ 'rise' if rise else 'fall' }}=1 from='tpos' to='tpos+tsample+tedge'
 .meas tran outp_pos find v(outp) at='tpos+tsample'
 .meas tran outm_pos find v(outm) at='tpos+tsample'
 .meas tran delay_pos_ps param='(tout_pos-tclk_pos)/1e-12'
 
-* negative input, OUTM falls
+* negative input, OUTM {{ 'rises' if rise else 'falls' }}
 .meas tran tclk_neg when v(clk)='vdd/2' rise=1 from='tneg-tquiet' to='tneg+tquiet'
-.meas tran tout_neg when v(watchm)='vdd/2' fall=1 from='tneg' to='tneg+tsample+tedge'
+.meas tran tout_neg when v(watchm)='vdd/2' {{ 'rise' if rise else 'fall' }}=1 from='tneg' to='tneg+tsample+tedge'
 .meas tran outp_neg find v(outp) at='tneg+tsample'
 .meas tran outm_neg find v(outm) at='tneg+tsample'
 .meas tran delay_neg_ps param='(tout_neg-tclk_neg)/1e-12'
 
 * A wrong or unsettled output pair at either sample point sets the delay to 1 us, far past any limit.
-.meas tran decided param='outp_pos < vdd/2 && outm_pos > vdd/2 && outp_neg > vdd/2 && outm_neg < vdd/2'
+{% set low, high = ('>', '<') if rise else ('<', '>') %}
+.meas tran decided param='outp_pos {{ low }} vdd/2 && outm_pos {{ high }} vdd/2 && outp_neg {{ high }} vdd/2 && outm_neg {{ low }} vdd/2'
 .meas tran delay_ps param='decided ? max(delay_pos_ps, delay_neg_ps) : 1e6'
 
 * charge per decision
 * Clock charge counts only the current pushed into the pin, because a clock driver draws from its supply only while it pulls high.
-.meas tran qsupply_pos integ i(Vsupply) from='tpos-tquiet' to='tpos+tper-tquiet'
-.meas tran qclock_pos integ par('max(-i(Vclock), 0)') from='tpos-tquiet' to='tpos+tper-tquiet'
-.meas tran qclockn_pos integ par('max(-i(Vclockn), 0)') from='tpos-tquiet' to='tpos+tper-tquiet'
-.meas tran qsupply_neg integ i(Vsupply) from='tneg-tquiet' to='tneg+tper-tquiet'
-.meas tran qclock_neg integ par('max(-i(Vclock), 0)') from='tneg-tquiet' to='tneg+tper-tquiet'
-.meas tran qclockn_neg integ par('max(-i(Vclockn), 0)') from='tneg-tquiet' to='tneg+tper-tquiet'
-.meas tran energy_pos_fj param='vdd*(qclock_pos+qclockn_pos-qsupply_pos)/1e-15'
-.meas tran energy_neg_fj param='vdd*(qclock_neg+qclockn_neg-qsupply_neg)/1e-15'
+{% for sign in ("pos", "neg") %}
+.meas tran qsupply_{{ sign }} integ i(Vsupply) from='t{{ sign }}-tquiet' to='t{{ sign }}+tper-tquiet'
+{% for clock in clocks %}
+.meas tran q{{ clock.source[1:] }}_{{ sign }} integ par('max(-i({{ clock.source }}), 0)') from='t{{ sign }}-tquiet' to='t{{ sign }}+tper-tquiet'
+{% endfor %}
+{% endfor %}
+{% for sign in ("pos", "neg") %}
+.meas tran energy_{{ sign }}_fj param='vdd*({% for clock in clocks %}q{{ clock.source[1:] }}_{{ sign }}{{ '+' if not loop.last }}{% endfor %}-qsupply_{{ sign }})/1e-15'
+{% endfor %}
 
 * worse of the two signs
 .meas tran energy_fJ param='max(energy_pos_fj, energy_neg_fj)'
@@ -87,7 +96,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata transient.dat v(clk) v(clkn) v(outp) v(outm) i(Vsupply) i(Vclock) i(Vclockn)
+wrdata transient.dat {{ clock_probes }} v(outp) v(outm) i(Vsupply) {{ clock_currents }}
 * Quit here, or batch mode runs the whole transient a second time for the .meas lines.
 quit
 .endc

@@ -32,7 +32,9 @@ specs/double_tail.yaml` writes the double-tail's `sizing.json` from its hand siz
 `designs/double_tail/double_tail.spice`.
 
 `make signoff` then runs the project's sign-off, `signoff run
-signoff/nand2_comparator.toml`. CI (`.ci/run`) does all three and prints the open items.
+signoff/nand2_comparator.toml` and `signoff run signoff/double_tail.toml`, the second on
+the double-tail's schematic alone, since it has no layout yet. CI (`.ci/run`) does all
+of it and prints the open items.
 
 The equation model (`doc/model.rst`) and the sizing (`doc/sizing.rst`) have commands of
 their own:
@@ -105,6 +107,15 @@ yet, which CI prints on every run.
 | `benches/nand2_comparator/memory.spice` | `memory_mV` | offsets bisected right after a decision of each sign, and their difference |
 | `benches/nand2_comparator/held.spice` | `held_lost` | six decisions on inputs 0.45 and 0.9 V apart, both signs; a cycle is lost unless the outputs are within 10% of the rails just before CLKN falls |
 | `benches/nand2_comparator/slope.spice` | `delay_*_ps`, `decision_*_ps` | one decision at each of 1, 10 and 100 mV, each after one of the other sign; the delay as in the transient bench, and the decision time until OUTM - OUTP reaches VDD/2. Not a sign-off bench: `tests/test_prediction.py` runs it on the schematic to hold the equation model against ngspice |
+
+The double-tail's benches in `benches/double_tail/` come from the same templates, written
+by `lapse start` at its clock: transient, decision, offset, memory and kickback, with no
+held bench because it has no hold phase. Its outputs reset low and decide with a rising
+output, so each bench reads the rising edge where the NAND2 comparator's reads the
+falling one, and the valid window ends when CLK falls. The decision row's "held until the
+hold phase ends" is therefore held until CLK falls, which at 500 MHz and 50% duty is the
+row's 1000 ps itself. `tests/test_double_tail_benches.py` runs each on a behavioural
+stand-in (`tests/cases/fake_double_tail.spice`).
 
 Sign-off runs each bench on the extracted netlists: the offset bench on 40 mismatch
 samples at tt, the memory bench at tt and at ss, 1.62 V, -40 and 125 C, and the others
