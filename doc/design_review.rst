@@ -232,3 +232,18 @@ section "Sign-off figures", unless another run is named.
        expected to be met by the double-tail.
      - ``tests/test_prediction_double_tail.py``, the kickback at tt against
        ``tests/cases/double_tail_kickback.spice`` within 30%
+   * - 20
+     - Minor findings of the third review round: the specification reader refused a zero
+       overlap or hold, both designs wrote their decks to one bench folder although the
+       decks carry the block's name, the double-tail's model had no energy or area, the
+       double-tail's valid window ends when CLK falls, and the layout factors belong to
+       one kit and topology.
+     - low
+     - The reader takes the phases that the topology names, each design writes its
+       benches to ``benches/NAME/``, the double-tail's model predicts energy (with the
+       crowbar through Mtail2, M7, M8, MR1 and MR2) and area, and its configuration and
+       design note say that its decision row is held until CLK falls. The layout factors
+       are still read by corner name, not looked up by process, temperature and supply.
+     - ``tests/test_spec.py`` (a phase the topology lacks, a missing one, phases off the
+       period); ``tests/test_topologies.py``; ``tests/test_double_tail_benches.py``;
+       the double-tail's energy in ``tests/test_prediction_double_tail.py``

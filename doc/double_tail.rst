@@ -124,10 +124,13 @@ ends". The double-tail has no hold phase, so its outputs must be right and stay 
 CLK falls, which at 500 MHz and 50% duty is the row's 1000 ps itself. There is no held
 bench. The own rows are those of the NAND2 comparator that apply: the reset level, here the
 higher output as a share of VDD when CLK rises (at most 1%), and the memory (at most
-0.2 mV at tt and at ss, 1.62 V, -40 and 125 C). The decision, offset and kickback benches
-read the comparator through the two columns, as the NAND2 comparator's do. Whether the
-columns move the double-tail's offset from the one on ideal sources has not been compared
-yet, so the offset bench stays on the columns.
+0.2 mV at tt and at ss, 1.62 V, -40 and 125 C). The decision and kickback benches read
+the comparator through the two columns, as the NAND2 comparator's do. The offset bench
+drives the inputs directly: ``tests/test_double_tail_readout.py`` finds the columns
+moving the offset of the nominal netlist and of three mismatch samples at tt by at most
+0.29 mV (-7.76 against -7.57, 2.98 against 2.78 and 0.24 against 0.54 mV), within the
+0.3 mV that the comparison allows. Over the 40 samples of sign-off the ideal sources give
+the larger sigma (4.36 against 3.99 mV on the columns).
 
 Sign-off on the schematic
 -------------------------
@@ -157,12 +160,12 @@ same corner:
      - 835.3 ps
    * - offset sigma (40 samples)
      - 6 mV
-     - 3.99 mV
+     - 4.36 mV
      - tt_27_1v80
      - 4.69 mV
    * - offset 3-sigma bound
      - 18 mV
-     - -12.26 and 11.69 mV
+     - -13.39 and 12.80 mV
      - tt_27_1v80
      - 14.1 mV
    * - area
@@ -196,7 +199,7 @@ same corner:
      - 7 corners at -40 C
      - no release at fs_m40_1v98
 
-Every binding row is met on the schematic with at least 32% of margin, and none of the
+Every binding row is met on the schematic with at least 25% of margin, and none of the
 three stretch rows is. The model's decision time is the time for the outputs to part by
 VDD/2 at 1 mV, which the decision bench does not measure: the bench runs eight cycles at
 1 mV beyond the offset and takes the time until both outputs stand on their sides of
@@ -223,8 +226,8 @@ about 1.4 times from schematic to extracted netlist.
      - 636.6 ps, sf_m40_1v62
      - 593.9 ps, ss_m40_1v62
    * - offset sigma
-     - 3.52 mV, tt
-     - 3.99 mV, tt
+     - 3.52 mV, tt, on the columns
+     - 4.36 mV, tt, on ideal sources
    * - energy
      - 698.3 fJ, ff_125_1v98 (510.4 fJ at tt)
      - 404.5 fJ, fs_125_1v98 (264.9 fJ at tt)
@@ -245,5 +248,4 @@ Not done yet
 
 ``lapse size`` does not size the double-tail: the refinement and the sizing's constraints
 still follow the NAND2 comparator's outputs and phases, and the layout factors are still
-read by corner name rather than looked up by process, temperature and supply. The offset
-on the columns has not been compared with the one on ideal sources for the double-tail.
+read by corner name rather than looked up by process, temperature and supply.

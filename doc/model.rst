@@ -489,7 +489,7 @@ as a listed miss
 The release comes out about 28% short at every corner. In ngspice fn is still rising
 20 ps after CLK crosses VDD/2, while tail1 comes down, which the model, with CLK a step,
 does not see. The energy misses a quarter, most of it in the supply charge after the
-release. The offset sigma is 4.69 mV in the model against 3.99 mV over the 40 mismatch
+release. The offset sigma is 4.69 mV in the model against 4.36 mV over the 40 mismatch
 samples of the sign-off run of 2026-12-26 on the schematic; the model's gain of MR1 is
 about twice the one that a threshold shift in ngspice gave (0.18 against 0.09, ngspice runs
 of 2026-12-26 with a 0.5 um M3, not kept in the repository).

@@ -237,7 +237,7 @@ def render_benches(clock, out_dir, banner, *, topology, **settings):
     for name in topology.BENCHES:
         named = banner.replace("{template}", f"templates/{template_name(name)}")
         decks[name] = render_bench(name, clock, topology=topology, banner=named,
-                                   columns=name in COLUMN_BENCHES, **settings)
+                                   columns=name in topology.COLUMN_BENCHES, **settings)
 
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

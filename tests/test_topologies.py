@@ -48,6 +48,7 @@ def test_topology_gives_every_item(topology):
     assert isinstance(topology.HAS_LAYOUT, bool) and isinstance(topology.SIZED, bool)
     assert topology.MODEL.timing and topology.MODEL.offset_sigma and topology.MODEL.area
     assert set(topology.BENCHES) <= set(benches.BENCHES)
+    assert set(topology.COLUMN_BENCHES) <= set(topology.BENCHES) & set(benches.COLUMN_BENCHES)
 
 
 def test_the_two_topologies_differ_where_the_plan_says():

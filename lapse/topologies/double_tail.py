@@ -23,6 +23,10 @@ VALID_WINDOW = ("evaluate",)
 BENCH_FOLDER = Path("benches") / NAME
 # The held bench judges the hold phase, which the double-tail does not have.
 BENCHES = ("transient", "decision", "offset", "memory", "kickback")
+# The columns move the offset of the nominal netlist and of three mismatch samples at tt
+# by at most 0.29 mV against ideal sources (tests/test_double_tail_readout.py), so the
+# offset bench drives the inputs directly.
+COLUMN_BENCHES = ("decision", "kickback")
 HAS_LAYOUT = False
 # The refinement runs the topology's benches, which it has none of yet, so lapse size
 # leaves it to its hand sizing.

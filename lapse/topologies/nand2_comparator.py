@@ -23,6 +23,9 @@ VALID_WINDOW = ("evaluate", "overlap", "hold")
 
 BENCH_FOLDER = Path("benches") / NAME
 BENCHES = ("transient", "decision", "offset", "held", "memory", "kickback")
+# Benches that sign-off runs on the two columns. The columns move the offset of some
+# mismatch samples by more than 0.3 mV against ideal sources, so the offset bench is one.
+COLUMN_BENCHES = ("decision", "offset", "kickback")
 HAS_LAYOUT = True
 # lapse size solves it on its model and refines it on its benches
 SIZED = True
