@@ -20,9 +20,9 @@ DOUBLE_TAIL_DESIGN := designs/$(DOUBLE_TAIL)
 DOUBLE_TAIL_VIEWS := $(DOUBLE_TAIL_DESIGN)/$(DOUBLE_TAIL).sch $(DOUBLE_TAIL_DESIGN)/$(DOUBLE_TAIL).sym
 TOPOLOGIES := $(wildcard lapse/topologies/*.py)
 
-.PHONY: all venv size start schematics netlist views layout test prediction model model-double-tail layout-factor characterise signoff clean
+.PHONY: all venv size schematics netlist views layout test prediction model model-double-tail layout-factor characterise signoff clean
 
-all: venv size start schematics netlist layout
+all: venv size schematics netlist layout
 
 # Python environment
 venv: $(VENV)/.installed
@@ -34,13 +34,11 @@ $(VENV)/.installed: pyproject.toml requirements.txt
 	touch $@
 
 # Sizing on the equation model, refined on ngspice; it writes sizing.json, the
-# schematics, symbols and benches, and build/size/report.md
+# schematics, symbols and benches of each comparator, and build/size/report.md (the
+# double-tail's in build/size/double_tail)
 size: venv
 	$(PYTHON) -m lapse.cli size $(SPEC)
-
-# The double-tail's hand sizing, until lapse can size it
-start: venv
-	$(PYTHON) -m lapse.cli start specs/$(DOUBLE_TAIL).yaml
+	$(PYTHON) -m lapse.cli size specs/$(DOUBLE_TAIL).yaml --work build/size/$(DOUBLE_TAIL)
 
 # Schematics and symbols from the sizing
 schematics: $(VIEWS) $(COLUMN_VIEWS) $(DOUBLE_TAIL_VIEWS)

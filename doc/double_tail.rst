@@ -7,9 +7,8 @@ the latch each have a tail of their own, so the input pair can run on a small cu
 a low offset while the latch gets a large one. It is drawn on ``nfet_01v8`` and
 ``pfet_01v8`` alone. It has its specification (``specs/double_tail.yaml``, the corners
 and rows of the locked double-tail limits), a hand sizing, its schematic and symbol, its
-benches, its equation model (model document, section "Double-tail comparator") and a
-sign-off of its schematic in CI. It has no layout yet, and ``lapse size`` does not size
-it yet.
+benches, its equation model (model document, section "Double-tail comparator"), a
+sizing by ``lapse size`` and a sign-off of its schematic in CI. It has no layout yet.
 
 Circuit
 -------
@@ -54,91 +53,119 @@ falls, because there is no hold phase.
 The ports are VINP, VINM, CLK, CLKB, OUTP, OUTM, VDD and VSS. The clock at 500 MHz has an
 evaluate and a reset phase of 1 ns each, with 20 ps edges, and CLKB is its complement.
 
-Hand sizing
------------
+Sizes
+-----
 
-``designs/double_tail/start.yaml`` holds the hand sizing with a reason for each size, and
-``lapse start specs/double_tail.yaml`` writes ``sizing.json`` from it, from which ``make``
-draws the schematic and symbol and has xschem write the netlist. Pairs are sized equal
-and every length but the input pair's is 0.15 um.
+``lapse size specs/double_tail.yaml`` (in ``make``) solves the sizing on the model and
+refines it on the schematic, as for the NAND2 comparator (``doc/sizing.rst``), with one
+width for each pair and tail, the input pair's length and the evaluate phase as
+variables. It starts from the hand sizing in ``designs/double_tail/start.yaml``, which
+gives the reason for each size (``lapse start`` writes it as a sizing file). The double-tail
+has no layout, so no layout factors enter, and the report says that its figures are
+schematic figures. Pairs are sized equal and every length but the input pair's is
+0.15 um. M3 and M4 keep 1 um at least, because at 0.5 um fn and fp were not back at VDD
+after the 1 ns reset at ss, -40 C, 1.62 V, and the memory bench read 0.45 mV there.
 
-.. list-table:: Hand sizing (W / L in um, fingers)
+.. list-table:: Sizes (W / L in um, fingers)
    :header-rows: 1
 
    * - devices
-     - size
+     - hand sizing
+     - LAPSE's sizing
    * - Mtail1
      - 1.5 / 0.15, 1
+     - 3.05 / 0.15, 2
    * - M1, M2
      - 8 / 0.375, 4
+     - 11.67 / 0.285, 6
    * - M3, M4
      - 1 / 0.15, 1
+     - 1.17 / 0.15, 1
    * - MR1, MR2
      - 2.5 / 0.15, 2
+     - 2.82 / 0.15, 2
    * - M7, M8
      - 3 / 0.15, 2
+     - 3.65 / 0.15, 2
    * - M9, M10
      - 0.5 / 0.15, 1
+     - 0.85 / 0.15, 1
    * - Mtail2
      - 3 / 0.15, 2
+     - 1.805 / 0.15, 1
+   * - evaluate, reset
+     - 1000, 1000 ps
+     - 987, 1013 ps
+
+The sizing run of 2026-12-26 (6 cores, 1 minute 53 seconds, 361 s of CPU) met every
+binding row with the margin in its first round: 98 ngspice runs, of which 87 were
+transient analyses and 11 operating points that check the kit's models, and 194 model
+evaluations. Its 40 offset samples gave 4.15 mV of sigma, where the 40 samples of the
+sign-off run give 5.00 mV. The solve weighs the energy and the area and trades them
+against the delay: Mtail2 is narrower, which saves energy at the fast 1.98 V corners, and
+the input pair is wider, which pays for the offset that a faster first stage costs. The
+kickback weighs nothing in the cost, since it is over three times its bound everywhere,
+where the shortfall is capped.
 
 First look
 ----------
 
-``tests/test_double_tail_first_look.py`` runs the schematic netlist through its own deck
-(``tests/cases/double_tail_first_look.spice``): three decisions of -10, +10 and -10 mV
-with 10 fF on each output. Both outputs must be below 10% of VDD when CLK rises, the right
-one must rise past VDD/2 and stay above it until CLK falls, and the other must be back
-below 10% of VDD by then. The delay runs from CLK at VDD/2 to the rising output at VDD/2.
-The test ran at Vcm 0.9 V, and the same deck at Vcm 0.7 V, on 2026-12-26:
+``tests/test_double_tail_first_look.py`` runs the committed schematic netlist through its
+own deck (``tests/cases/double_tail_first_look.spice``): three decisions of -10, +10 and
+-10 mV with 10 fF on each output. Both outputs must be below 10% of VDD when CLK rises,
+the right one must rise past VDD/2 and stay above it until CLK falls, and the other must
+be back below 10% of VDD by then. The delay runs from CLK at VDD/2 to the rising output at
+VDD/2. The test ran at Vcm 0.9 V, and the same deck at Vcm 0.7 V, on 2026-12-26:
 
-.. list-table:: Delay of the hand sizing on the schematic, second and third decisions
+.. list-table:: Delay on the schematic, second and third decisions
    :header-rows: 1
 
    * - corner
-     - Vcm 0.9 V
-     - Vcm 0.7 V
+     - hand sizing, 0.9 V
+     - hand sizing, 0.7 V
+     - LAPSE's sizing, 0.9 V
+     - LAPSE's sizing, 0.7 V
    * - tt, 27 C, 1.8 V
      - 251.7 ps
      - 613.0 ps
+     - 275.5 ps
+     - 560.8 ps
    * - ss, -40 C, 1.62 V
      - 328.3 ps
      - no decision
+     - 390.9 ps
+     - no decision
 
-The first decision after the operating point is about 20 ps slower (268.6 and 347.3 ps at
-0.9 V, 654.1 ps at tt and 0.7 V). At ss, -40 C, 1.62 V and Vcm 0.7 V the right output
-reaches only 0.16 V before CLK falls, so the vcm_range row will need a faster first
-stage at the cold corners. An earlier hand sizing with 0.5 um for M3 and M4 was 6 ps
-faster, but the sign-off run showed 0.45 mV of memory at ss, -40 C, 1.62 V, where fn and
-fp were not back at VDD after the 1 ns reset; 1 um reads 0 mV.
+The first decision after the operating point is 10 to 20 ps slower. At ss, -40 C, 1.62 V
+and Vcm 0.7 V the right output reaches only 0.15 V before CLK falls, so the vcm_range row
+needs a faster first stage at the cold corners than either sizing has.
 
 Benches
 -------
 
-The benches in ``benches/double_tail/`` are written by ``lapse start`` from the same
+The benches in ``benches/double_tail/`` are written by ``lapse size`` from the same
 templates as the NAND2 comparator's. The templates take the clocks, the valid window and
 the deciding edge from the topology: CLKB is drawn as the complement of CLK, the outputs
 are read just before CLK falls, and a decision is an output rising past VDD/2 while the
 other stays below. The decision row of the locked limits reads "held until the hold phase
 ends". The double-tail has no hold phase, so its outputs must be right and stay right until
-CLK falls, which at 500 MHz and 50% duty is the row's 1000 ps itself. There is no held
-bench. The own rows are those of the NAND2 comparator that apply: the reset level, here the
-higher output as a share of VDD when CLK rises (at most 1%), and the memory (at most
-0.2 mV at tt and at ss, 1.62 V, -40 and 125 C). The decision and kickback benches read
-the comparator through the two columns, as the NAND2 comparator's do. The offset bench
-drives the inputs directly: ``tests/test_double_tail_readout.py`` finds the columns
-moving the offset of the nominal netlist and of three mismatch samples at tt by at most
-0.29 mV (-7.76 against -7.57, 2.98 against 2.78 and 0.24 against 0.54 mV), within the
-0.3 mV that the comparison allows. Over the 40 samples of sign-off the ideal sources give
-the larger sigma (4.36 against 3.99 mV on the columns).
+CLK falls, which at 500 MHz and 50% duty is the row's 1000 ps itself (987 ps at LAPSE's
+split). There is no held bench. The own rows are those of the NAND2 comparator that
+apply: the reset level, here the higher output as a share of VDD when CLK rises (at most
+1%), and the memory (at most 0.2 mV at tt and at ss, 1.62 V, -40 and 125 C). The decision
+and kickback benches read the comparator through the two columns, as the NAND2
+comparator's do. The offset bench drives the inputs directly:
+``tests/test_double_tail_readout.py`` finds the columns moving the offset of the nominal
+netlist and of three mismatch samples at tt by at most 0.29 mV at the hand sizing and at
+LAPSE's sizing, within the 0.3 mV that the comparison allows.
 
 Sign-off on the schematic
 -------------------------
 
 ``signoff run signoff/double_tail.toml`` holds the schematic to every row (the
 ROW/schematic items), and the rows themselves stay open until a layout exists. The run
-of 2026-12-26 on the hand sizing, beside the model (``make model-double-tail``) at the
-same corner:
+of 2026-12-26 on LAPSE's sizing, beside LAPSE's model at the same corner (``lapse size``
+report, ``make model-double-tail``):
 
 .. list-table:: Worst figure of each row on the schematic
    :header-rows: 1
@@ -150,32 +177,32 @@ same corner:
      - model
    * - delay
      - 600 ps
-     - 335.1 ps
-     - ss_m40_1v62
-     - 373.8 ps
+     - 407.4 ps
+     - sf_m40_1v62
+     - 408.2 ps
    * - decision
      - 1000 ps
-     - 593.9 ps
+     - 688.2 ps
      - ss_m40_1v62
-     - 835.3 ps
+     - 804.7 ps
    * - offset sigma (40 samples)
      - 6 mV
-     - 4.36 mV
+     - 5.00 mV
      - tt_27_1v80
-     - 4.69 mV
+     - 4.7 mV
    * - offset 3-sigma bound
      - 18 mV
-     - -13.39 and 12.80 mV
+     - -15.47 and 14.52 mV
      - tt_27_1v80
      - 14.1 mV
    * - area
      - 300 um2
      - no layout
      -
-     - 97.3 um2
+     - 115.4 um2
    * - reset (own row)
      - 1% of VDD
-     - 0.0066%
+     - 0.0062%
      - ss_125_1v62
      -
    * - memory (own row)
@@ -185,25 +212,28 @@ same corner:
      -
    * - kickback (stretch)
      - 10 mV
-     - 65.7 mV
+     - 77.9 mV
      - ff_125_1v98
-     - 47.7 mV
+     - 58.7 mV
    * - energy (stretch)
      - 300 fJ
-     - 404.5 fJ
+     - 374.3 fJ
      - fs_125_1v98
-     - 306.3 fJ
+     - 290.5 fJ
    * - vcm_range (stretch)
      - 1000 ps
      - 2000 ps (no decision)
      - 7 corners at -40 C
-     - no release at fs_m40_1v98
+     - 1692.8 ps at ss_m40_1v62
 
-Every binding row is met on the schematic with at least 25% of margin, and none of the
-three stretch rows is. The model's decision time is the time for the outputs to part by
-VDD/2 at 1 mV, which the decision bench does not measure: the bench runs eight cycles at
-1 mV beyond the offset and takes the time until both outputs stand on their sides of
-VDD/2.
+Every binding row is met on the schematic, with the least margin, 14%, on the offset's
+3-sigma bound, and none of the three stretch rows is. The model's decision time is the
+time for the outputs to part by VDD/2 at 1 mV, which the decision bench does not
+measure: the bench runs eight cycles at 1 mV beyond the offset and takes the time until
+both outputs stand on their sides of VDD/2. At sf, -40 C, 1.62 V and Vcm 1.1 V each
+output of LAPSE's sizing reaches VDD/2 only in the last time step before CLK falls, which
+the decision bench first failed to measure and now scores as no decision, the full
+period (``tests/test_double_tail_benches.py``).
 
 Beside the NAND2 comparator
 ---------------------------
@@ -221,31 +251,24 @@ about 1.4 times from schematic to extracted netlist.
      - double-tail, schematic
    * - delay
      - 431.2 ps, ss_m40_1v62
-     - 335.1 ps, ss_m40_1v62
+     - 407.4 ps, sf_m40_1v62
    * - decision
      - 636.6 ps, sf_m40_1v62
-     - 593.9 ps, ss_m40_1v62
+     - 688.2 ps, ss_m40_1v62
    * - offset sigma
      - 3.52 mV, tt, on the columns
-     - 4.36 mV, tt, on ideal sources
+     - 5.00 mV, tt, on ideal sources
    * - energy
      - 698.3 fJ, ff_125_1v98 (510.4 fJ at tt)
-     - 404.5 fJ, fs_125_1v98 (264.9 fJ at tt)
+     - 374.3 fJ, fs_125_1v98 (263.8 fJ at tt)
    * - kickback
      - 12.3 mV, ff_125_1v98
-     - 65.7 mV, ff_125_1v98
+     - 77.9 mV, ff_125_1v98
    * - decisions at Vcm 0.7 and 1.1 V
      - no decision at any corner
-     - no decision at 7 corners at -40 C, 819.4 ps at tt
+     - no decision at 7 corners at -40 C, 739.2 ps at tt
 
-The double-tail is faster at the slow corner and needs about half the energy, because its
-latch draws current only until the outputs part and the NAND2 comparator's eight gates
-all switch. Its input pair, which turns on from off each decision, kicks the column about
-five times harder.
-
-Not done yet
-------------
-
-``lapse size`` does not size the double-tail: the refinement and the sizing's constraints
-still follow the NAND2 comparator's outputs and phases, and the layout factors are still
-read by corner name rather than looked up by process, temperature and supply.
+The double-tail needs about half the energy, because its latch draws current only until
+the outputs part, where the NAND2 comparator's eight gates all switch, and it decides at
+the low common mode at the warm and fast corners. Its input pair, which turns on from off
+each decision, kicks the column about six times harder.

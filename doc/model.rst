@@ -436,15 +436,15 @@ Against ngspice
 ~~~~~~~~~~~~~~~
 
 ``tests/test_prediction_double_tail.py`` (part of ``make prediction``) runs
-``tests/cases/double_tail_slope.spice`` on the schematic netlist: decisions at 1, 10 and
-100 mV, each after one of the other sign, the release and rise at the model's two levels
-for the 10 mV decision, and the energy of that cycle. It runs
+``tests/cases/double_tail_slope.spice`` on the committed schematic netlist: decisions at
+1, 10 and 100 mV, each after one of the other sign, the release and rise at the model's
+two levels for the 10 mV decision, and the energy of that cycle. It runs
 ``tests/cases/double_tail_kickback.spice`` with each input on 200 fF behind a switch that
-opens 200 ps before CLK rises. Figures of the run of 2026-12-26 on the hand sizing, model
+opens 200 ps before CLK rises. Figures of the run of 2026-12-26 on LAPSE's sizing, model
 against ngspice; the ff, 125 C, 1.98 V column is the same comparison run outside the
 test:
 
-.. list-table:: Model against ngspice (ps unless marked)
+.. list-table:: Model against ngspice at LAPSE's sizing (ps unless marked)
    :header-rows: 1
 
    * - figure
@@ -452,44 +452,43 @@ test:
      - ss, -40 C, 1.62 V
      - ff, 125 C, 1.98 V
    * - decision t(1 mV) - t(10 mV)
-     - 130.7 / 168.9, -23%
-     - 412.3 / 404.4, +2%
-     - 102.3 / 112.7, -9%
+     - 126.8 / 154.1, -18%
+     - 353.0 / 426.1, -17%
+     - 88.8 / 116.9, -24%
    * - decision t(10 mV) - t(100 mV)
-     - 92.2 / 110.5, -17%
-     - 198.0 / 148.9, +33% (listed miss)
-     - 82.9 / 97.9, -15%
+     - 98.1 / 139.9, -30%
+     - 196.0 / 226.6, -14%
+     - 88.1 / 139.4, -37%
    * - delay at 10 mV
-     - 227.9 / 251.7, -9%
-     - 373.8 / 328.3, +14%
-     - 212.6 / 221.3, -4%
+     - 241.6 / 275.5, -12%
+     - 411.9 / 390.9, +5%
+     - 210.5 / 310.1, -32%
    * - release stage
-     - 97.1 / 135.6, -28%
-     - 105.7 / 146.6, -28%
-     - 95.8 / 133.0, -28%
+     - 79.2 / 104.3, -24%
+     - 88.0 / 106.7, -18%
+     - 75.0 / 154.4, -51%
    * - rise stage
-     - 93.4 / 90.3, +3%
-     - 158.9 / 160.5, -1%
-     - 62.8 / 58.2, +8%
+     - 128.4 / 132.2, -3%
+     - 223.3 / 246.6, -9%
+     - 83.5 / 96.8, -14%
    * - energy (fJ)
-     - 196.8 / 261.9, -25%
-     - 137.8 / 182.6, -25%
-     - 273.6 / 364.9, -25%
+     - 200.8 / 264.5, -24%
+     - 148.5 / 193.4, -23%
+     - 267.3 / 377.9, -29%
    * - kickback (mV)
-     - 39.3 / 44.9, -13%
-     - 31.4 / 37.3, -16%
-     - 47.7 / 54.1, -12%
+     - 48.4 / 53.9, -10%
+     - 38.8 / 44.7, -13%
+     - 58.7 / 65.3, -10%
 
 The test holds the decision steps at both corners, the delay at 10 mV, both stages at
-ss, -40 C, 1.62 V and the energy and kickback at tt. At ss, -40 C, 1.62 V the step from
-10 to 100 mV comes out 33% long, because the model's decision at 10 mV (423 ps) is slower
-than ngspice's (383 ps) while 100 mV agrees (225 against 234 ps), and the case stays in
-as a listed miss
-(``miss:test_prediction_double_tail.test_decision_time_follows_the_input_as_ngspice``).
-The release comes out about 28% short at every corner. In ngspice fn is still rising
-20 ps after CLK crosses VDD/2, while tail1 comes down, which the model, with CLK a step,
-does not see. The energy misses a quarter, most of it in the supply charge after the
-release. The offset sigma is 4.69 mV in the model against 4.36 mV over the 40 mismatch
-samples of the sign-off run of 2026-12-26 on the schematic; the model's gain of MR1 is
-about twice the one that a threshold shift in ngspice gave (0.18 against 0.09, ngspice runs
-of 2026-12-26 with a 0.5 um M3, not kept in the repository).
+ss, -40 C, 1.62 V and the energy and kickback at tt, and every case passes; the step
+from 10 to 100 mV at tt is at the edge of its 30%. At the hand sizing the same test gave
++33% for that step at ss, -40 C, 1.62 V, a listed miss that LAPSE's sizing no longer
+shows, and the release stage came out 28% short at all three corners. At ff, 125 C,
+1.98 V the model is far faster than ngspice at LAPSE's sizing (-32% on the delay, -51% on
+the release): ngspice's release there takes longer than at tt, which the model does not
+follow. The energy misses a quarter, most of it in the supply charge after the release.
+The offset sigma is 4.69 mV in the model at the hand sizing against 4.36 mV over the 40
+mismatch samples of its sign-off run on the schematic; the model's gain of MR1 is about
+twice the one that a threshold shift in ngspice gave (0.18 against 0.09, ngspice runs of
+2026-12-26 with a 0.5 um M3, not kept in the repository).

@@ -174,6 +174,13 @@ the sign-off run of the hand sizing at commit 5d82378). The ratio was measured o
 another sizing, so it is an estimate, and the sign-off run of the new layout is the
 judge.
 
+The ratios belong to the kit and topology that they were measured on, at the corners of
+``specs/nand2_comparator.yaml``. A specification with a corner box of its own takes, at
+each of its corners, the ratio of the measured corner of the same process that is
+nearest in temperature and supply, and the report names every corner that lies outside
+the measured span (-40 to 125 C, 1.62 to 1.98 V). A topology with no layout, such as the
+double-tail, has no ratios, and its figures are schematic figures.
+
 Result
 ------
 

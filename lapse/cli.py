@@ -174,7 +174,19 @@ def size(arguments):
     work = Path(arguments.work)
     measured = read_measured(arguments.measured or inputs / MEASURED)
     residual_v = measured["offset_residual_mV"] * 1e-3
-    layout = refine.read_layout_factors(arguments.layout_factors or inputs / LAYOUT_FACTORS, spec)
+    # The factors belong to the kit and topology that they were measured on, at the
+    # corners of its own specification, and are looked up by process, temperature and
+    # supply, so that a specification with corners of its own sizes on them.
+    if topology.HAS_LAYOUT:
+        measured_spec = load_spec(ROOT / topology.FACTOR_SPEC)
+        measured = refine.read_layout_factors(arguments.layout_factors or inputs / LAYOUT_FACTORS, measured_spec)
+        layout, outside = refine.look_up_factors(measured, measured_spec, spec)
+        factor_note = (f"layout factors: from {benches.shown_path(arguments.layout_factors or inputs / LAYOUT_FACTORS)}, "
+                       f"measured at the corners of {topology.FACTOR_SPEC}"
+                       + (f"; outside their span of temperature or supply: {', '.join(outside)}" if outside else ""))
+    else:
+        layout = None
+        factor_note = f"layout factors: none, the {topology.NAME} has no layout, so these are schematic figures"
     start = sizer.build_sizing(topology.start_values(spec), spec)
 
     bar = _progress()
@@ -196,7 +208,7 @@ def size(arguments):
     failing = [f"{row} at {corner}" for row in ("delay", "decision") for corner, value in layout_run[row].items()
                if value > sizer.row(spec, row).max]
     failing += [f"reset at {corner}" for corner, value in layout_run["reset"].items()
-                if value < refine.RESET_LEVEL_PCT]
+                if refine.reset_slack(topology, value, refine.RESET_LEVEL_PCT) < 0]
     offset = outcome.offset
     if offset is None:
         failing.append("offset_sigma and offset_3sigma not run, since the corners were not met")
@@ -213,7 +225,8 @@ def size(arguments):
              "rounds met every binding row with the margin: " + ("yes" if outcome.met else "no"),
              *([f"refinement stopped after round {len(outcome.rounds)}: {outcome.rounds[-1]['stopped']}"]
                if "stopped" in outcome.rounds[-1] else []),
-             "binding rows missed at a locked corner: " + (", ".join(failing) if failing else "none")]
+             "binding rows missed at a locked corner: " + (", ".join(failing) if failing else "none"),
+             factor_note]
     text = "\n".join(lines) + "\n"
     work.mkdir(parents=True, exist_ok=True)
     (work / "report.md").write_text(text)

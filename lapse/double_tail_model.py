@@ -184,6 +184,11 @@ def evaluate(d, vdd, vinp, vinm, cload, reset_s, stop=STOP_S, level=None, whole=
 def metastable(d, vdd, cload):
     """The latch with both outputs at one level, fn and fp low: the level (V), the
     effective transconductance (S) and the regeneration time constant (s)."""
+    return dict(shared._cached(("metastable", vdd, cload, d["M7"], d["M9"], d["Mtail2"], d["MR1"],
+                                d["M8"], d["M10"]), lambda: _metastable(d, vdd, cload)))
+
+
+def _metastable(d, vdd, cload):
     pmos, nmos, tail = d["M7"], d["M9"], d["Mtail2"]
 
     def tail_level(v):
@@ -229,9 +234,9 @@ def timing(sizing, process, temp_c, vdd, vcm, vdiff, cload, table=None, shifts=N
              "t_release": t_release, "t0": t0, "dV0": dv0, "V_C": common, **regen}
     if not (math.isfinite(t_release) and math.isfinite(t0)) or dv0 <= 0:
         return {**found, "t_rise": math.inf, "tlatch": math.inf, "delay": math.inf,
-                "decision": math.inf}
+                "decision": math.inf, "evaluate_need": math.inf}
     arguments = (t_release, t0 - t_release, regen["C_reg"], regen["g_eff"], vdd, dv0)
-    return {**found, "t_rise": t0 - t_release,
+    return {**found, "t_rise": t0 - t_release, "evaluate_need": t0,
             "tlatch": float(tlatch_function(regen["C_reg"], regen["g_eff"], vdd, dv0)),
             "decision": float(decision_function(*arguments)),
             "delay": float(delay_function(*arguments, min(common, vdd / 2)))}

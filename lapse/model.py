@@ -500,7 +500,8 @@ def timing(sizing, process, temp_c, vdd, vcm, vdiff, cload, table=None, shifts=N
     lose = race(d, vdd, vcm - abs(vdiff) / 2, cload)
     regen = latch(d, vdd, cload)
     found = {"t0": win["t0"], "t_A": win["t_A"], "t_C": win["t_C"], "t_out": win["t_out"],
-             "V_M2": win["V_M2"], "t_A_later": lose["t_A"], "t_C_later": lose["t_C"], **regen}
+             "V_M2": win["V_M2"], "t_A_later": lose["t_A"], "t_C_later": lose["t_C"],
+             "evaluate_need": lose["t_A"] + lose["t_C"], **regen}
     if not math.isfinite(win["t0"]):
         return {**found, "delay": math.inf, "decision": math.inf, "lead": math.nan,
                 "dV0": 0.0, "tlatch": math.inf}

@@ -51,7 +51,8 @@ BENCH_FIGURES = {
     "decision": ("resolve_ps", "reset_level_pct"),
     "offset": ("offset_mV",),
 }
-# a reset left short of this share of VDD when CLK rises pulls the next decision
+# a reset left short of this share of VDD when CLK rises pulls the next decision (outputs
+# that reset low must be back under 100 less it)
 RESET_LEVEL_PCT = 99.0
 # the refinement holds the outputs closer, because the memory row sees a residue of
 # 0.2% of VDD (lapse/sizing.py, SETTLED_LEVEL)
@@ -437,9 +438,17 @@ def final_check(spec, sizing, folder, layout=None, worker_count=None, progress=N
 def _judge(spec, name, value):
     """Slack of a simulated figure against its row, with the margin; positive when met."""
     if name == "reset":
-        return value - SETTLED_PCT
+        return reset_slack(spec.topology, value, SETTLED_PCT)
     bound = sizer.limit(spec, name)
     return bound - value
+
+
+def reset_slack(topology, value, level_pct):
+    """How far the outputs came back past level_pct of VDD (high reset) or under 100 less
+    it (low reset) when CLK rose, in % of VDD; negative when short."""
+    if topology.RESET_LEVEL == "high":
+        return value - level_pct
+    return (100 - level_pct) - value
 
 
 def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_count=None,
@@ -515,7 +524,8 @@ def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_c
         for row_name in missed:
             missed[row_name] |= {corner for corner, value in simulated.get(row_name, {}).items()
                                  if _judge(spec, row_name, value) < 0}
-        if simulated["reset"] and min(simulated["reset"].values()) < SETTLED_PCT:
+        if simulated["reset"] and min(reset_slack(spec.topology, value, SETTLED_PCT)
+                                      for value in simulated["reset"].values()) < 0:
             corrections["reset"] = corrections.get("reset", 1.0) * RESET_STRETCH
 
         offset = None
@@ -640,8 +650,9 @@ def layout_factors(spec, sizing, extracted, folder, worker_count=None, progress=
     return factors, schematic, len(results)
 
 
-def read_layout_factors(path, spec):
-    """The layout factors file, checked for every layout row at every corner."""
+def read_layout_factors(path, measured):
+    """The layout factors file, checked for every layout row at every corner of the
+    specification it was measured at."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -653,8 +664,30 @@ def read_layout_factors(path, spec):
     if not isinstance(factors, dict):
         raise RunFailed(f"{path}: missing the key 'factors'")
     for row_name in LAYOUT_ROWS:
-        for corner in spec.corners:
+        for corner in measured.corners:
             value = factors.get(row_name, {}).get(corner.name) if isinstance(factors.get(row_name), dict) else None
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
                 raise RunFailed(f"{path}: factors.{row_name}.{corner.name} must be a positive number")
     return factors
+
+
+def look_up_factors(factors, measured, spec):
+    """The factors at each corner of spec, taken from the measured corner of the same
+    process nearest in temperature and supply, and the corners of spec that lie outside
+    the span of temperature or supply that the factors were measured over."""
+    found, outside = {}, []
+    for corner in spec.corners:
+        same = [item for item in measured.corners if item.process == corner.process]
+        if not same:
+            raise RunFailed(f"no layout factor was measured at process {corner.process} (corner {corner.name})")
+        temps = [item.temp for item in same]
+        supplies = [item.vdd for item in same]
+        temp_span = max(max(temps) - min(temps), 1.0)
+        supply_span = max(max(supplies) - min(supplies), 1e-3)
+        nearest = min(same, key=lambda item: (abs(item.temp - corner.temp) / temp_span
+                                              + abs(item.vdd - corner.vdd) / supply_span))
+        if not (min(temps) <= corner.temp <= max(temps) and min(supplies) <= corner.vdd <= max(supplies)):
+            outside.append(corner.name)
+        for row_name in LAYOUT_ROWS:
+            found.setdefault(row_name, {})[corner.name] = factors[row_name][nearest.name]
+    return found, outside

@@ -138,7 +138,7 @@ def predict(spec, sizing, corner, residual_v, rows):
     if {"decision", "evaluate", "window"} & set(rows):
         decision = model.timing(sizing, process, temp, vdd, spec.vcm, 1e-3, spec.cload)
         found["decision"] = decision["decision"] / 1e-12
-        found["evaluate"] = (decision["t_A_later"] + decision["t_C_later"]) / 1e-12
+        found["evaluate"] = decision["evaluate_need"] / 1e-12
     if {"offset_sigma", "offset_3sigma"} & set(rows):
         try:
             sigma, _ = model.offset_sigma(sizing, process, temp, vdd, spec.vcm, spec.cload, residual_v)
@@ -153,7 +153,8 @@ def predict(spec, sizing, corner, residual_v, rows):
         on_time = topologies.on_time_ns(spec.topology, sizing["clock"]) * 1e-9
         found["energy"] = model.energy(sizing, process, temp, vdd, spec.vcm, spec.cload, on_time) / 1e-15
     if "reset" in rows:
-        found["reset"] = model.reset_time(sizing, process, temp, vdd, spec.cload, level=SETTLED_LEVEL) / 1e-12
+        level = SETTLED_LEVEL if spec.topology.RESET_LEVEL == "high" else 1 - SETTLED_LEVEL
+        found["reset"] = model.reset_time(sizing, process, temp, vdd, spec.cload, level=level) / 1e-12
     if "kickback" in rows:
         found["kickback"] = model.kickback(sizing, process, temp, vdd, spec.vcm, spec.ccolumn,
                                            spec.cload) / 1e-3

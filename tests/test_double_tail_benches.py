@@ -197,3 +197,21 @@ def test_kickback_with_wrong_decisions_is_an_error(tmp_path):
     status, figures, log = run_bench(tmp_path, "kickback", MAIN, invert=1)
     assert status != 0
     assert "did not decide its sign" in log
+
+
+
+def test_output_that_reaches_half_in_the_last_step_is_scored_not_voided():
+    # At sf, -40 C, 1.62 V and Vcm 1.1 V, LAPSE's sizing leaves the output of each decision
+    # at 0.811 V when CLK falls, past VDD/2 only after the last time step of the window,
+    # where the crossing measure finds nothing and once voided the run (sign-off run of
+    # 2026-12-26). Such a cycle has not decided and scores the full period.
+    for path in (ROOT / "build/layout/cim_column.gds", ROOT / "build/netlist/double_tail.spice"):
+        assert path.is_file(), f"{path} is missing; run make all first"
+    result = subprocess.run(["signoff", "sim", "signoff/double_tail.toml", "decision", "--corner",
+                             "sf_m40_1v62", "--schematic"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=1800)
+    assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
+    log = (ROOT / "build/signoff/double_tail.sim.decision/spec/decision/sf_m40_1v62_cload_10f/run.log").read_text()
+    assert "out of interval" not in log
+    found = re.findall(r"^resolve_vcm_ps = (\S+)$", log, flags=re.M)
+    assert len(found) == 1 and float(found[0]) == PERIOD_PS

@@ -62,7 +62,8 @@ def test_weaker_input_device_sits_on_the_other_side():
 def test_kickback_grows_with_the_input_device():
     wide = copy.deepcopy(SIZING)
     for name in ("M1", "M2"):
-        wide["devices"][name] = {"w": 16.0, "l": 0.375, "nf": 8}
+        size = SIZING["devices"][name]
+        wide["devices"][name] = dict(size, w=2 * size["w"], nf=2 * size["nf"])
     assert model.kickback(wide, *TT, 0.9, 200e-15) > 1.8 * model.kickback(SIZING, *TT, 0.9, 200e-15)
 
 

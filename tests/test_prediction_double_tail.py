@@ -73,13 +73,7 @@ def differences(values, kind):
             "10 mV - 100 mV": values[f"{kind}_10mv_ps"] - values[f"{kind}_100mv_ps"]}
 
 
-# At ss, -40 C, 1.62 V the model's decision time at 10 mV is 424 ps against 382 ps in
-# ngspice while 100 mV agrees (220 against 228 ps), so the step between them comes out
-# 32% long. The latch regenerates there with its nMOS near threshold, and the model's
-# time constant at the metastable level, 371 ps, is slower than the waveform's.
-SLOW_STEP = pytest.mark.xfail(strict=True, reason="miss: the double-tail's 10 to 100 mV step at ss_m40_1v62")
-SLOPE_CASES = [pytest.param(corner, step, marks=SLOW_STEP) if (corner, step) == ("ss_m40_1v62", "10 mV - 100 mV")
-               else (corner, step) for corner in CORNERS for step in ("1 mV - 10 mV", "10 mV - 100 mV")]
+SLOPE_CASES = [(corner, step) for corner in CORNERS for step in ("1 mV - 10 mV", "10 mV - 100 mV")]
 
 
 @pytest.mark.parametrize("corner, step", SLOPE_CASES)

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from lapse import refine
 from lapse import sizing as sizer
@@ -228,6 +229,41 @@ def test_committed_layout_factors_cover_every_corner():
     spec = load_spec(ROOT / "specs/nand2_comparator.yaml")
     factors = refine.read_layout_factors(ROOT / "designs/nand2_comparator/layout_factor.json", spec)
     assert all(1.0 < value < 2.0 for row in factors.values() for value in row.values())
+    found, outside = refine.look_up_factors(factors, spec, spec)
+    assert found == {row: dict(factors[row]) for row in refine.LAYOUT_ROWS} and outside == []
+
+
+def _own_corners(tmp_path, corners):
+    """The NAND2 comparator's specification with a corner box of its own."""
+    data = yaml.safe_load((ROOT / "specs/nand2_comparator.yaml").read_text())
+    data["supply"] = "1.7 V"
+    data["corners"] = [{"name": name, "process": process, "temp": f"{temp} degC", "vdd": f"{vdd} V"}
+                       for name, process, temp, vdd in corners]
+    path = tmp_path / "own_box.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return load_spec(path)
+
+
+def test_a_corner_box_of_its_own_takes_the_nearest_measured_corner(tmp_path):
+    measured = load_spec(ROOT / "specs/nand2_comparator.yaml")
+    factors = refine.read_layout_factors(ROOT / "designs/nand2_comparator/layout_factor.json", measured)
+    spec = _own_corners(tmp_path, [("typical", "tt", 27, 1.8), ("hot_high", "ff", 100, 1.9),
+                                   ("cold_low", "ff", -20, 1.7), ("slow_low", "ss", -40, 1.5),
+                                   ("slow_hot", "ss", 150, 1.8)])
+    found, outside = refine.look_up_factors(factors, measured, spec)
+    for row in refine.LAYOUT_ROWS:
+        assert found[row]["typical"] == factors[row]["tt_27_1v80"]
+        assert found[row]["hot_high"] == factors[row]["ff_125_1v98"]
+        assert found[row]["cold_low"] == factors[row]["ff_m40_1v62"]
+        assert found[row]["slow_low"] == factors[row]["ss_m40_1v62"]
+    assert outside == ["slow_low", "slow_hot"]
+
+
+def test_a_corner_box_of_its_own_was_refused_by_name(tmp_path):
+    # the case that reading the factors at the specification's own corner names failed on
+    spec = _own_corners(tmp_path, [("typical", "tt", 27, 1.7)])
+    with pytest.raises(refine.RunFailed, match="factors.delay.typical must be a positive number"):
+        refine.read_layout_factors(ROOT / "designs/nand2_comparator/layout_factor.json", spec)
 
 
 def test_layout_factors_without_a_corner_fail(tmp_path, spec):
@@ -405,3 +441,24 @@ def test_first_solve_slows_the_reset_by_the_largest_delay_factor(spec, tmp_path,
         refine.refine(spec, SIZING, tmp_path, 0.0, layout={"delay": factors}, rounds=1, samples=8,
                       report=lambda record: None)
     assert seen[0]["reset"] == pytest.approx(1.6)
+
+
+def test_lapse_size_reads_the_factors_for_a_corner_box_of_its_own(tmp_path, monkeypatch):
+    from lapse import cli
+
+    spec = _own_corners(tmp_path, [("typical", "tt", 27, 1.7), ("slow_low", "ss", -40, 1.5)])
+    seen = {}
+
+    class Stop(Exception):
+        pass
+
+    def stop(spec, start, work, residual_v, layout=None, **settings):
+        seen["layout"] = layout
+        raise Stop
+
+    monkeypatch.setattr(refine, "refine", stop)
+    with pytest.raises(Stop):
+        cli.size(cli.argparse.Namespace(spec=str(spec.path), out=str(tmp_path / "design"),
+                                        work=str(tmp_path / "work"), measured=None, layout_factors=None,
+                                        benches=str(tmp_path / "benches"), rounds=1, workers=1))
+    assert set(seen["layout"]["delay"]) == {"typical", "slow_low"}

@@ -28,9 +28,9 @@ BENCHES = ("transient", "decision", "offset", "memory", "kickback")
 # offset bench drives the inputs directly.
 COLUMN_BENCHES = ("decision", "kickback")
 HAS_LAYOUT = False
-# The refinement runs the topology's benches, which it has none of yet, so lapse size
-# leaves it to its hand sizing.
-SIZED = False
+FACTOR_SPEC = None
+# lapse size solves it on its model and refines it on its benches
+SIZED = True
 
 # Each device with its kind, its drain, gate, source and bulk, and its place in the
 # schematic. For VINP above VINM, fn falls first, MR1 lets go of OUTP first and OUTP
@@ -70,12 +70,15 @@ def device_kind(device):
 # One width for each pair and tail, the input pair's length, and the evaluate phase; the
 # reset phase takes the rest of the period. Each width runs from the kit's least to about
 # four times the hand sizing's, and the input length from the least to four times its
-# own. No model has been held against ngspice on these ranges yet.
+# own; the model was held against ngspice at the hand sizing and at LAPSE's. M3 and M4 keep 1 um
+# at least: at 0.5 um fn and fp were not back at VDD after the 1 ns reset at ss, -40 C,
+# 1.62 V, and the memory bench read 0.45 mV there (sign-off run of 2026-12-26), which
+# neither the model nor the refinement's benches look at.
 VARIABLES = (
     ("tail1_w", 0.42, 6.0),
     ("input_w", 1.0, 32.0),
     ("input_l", 0.15, 1.5),
-    ("precharge_w", 0.42, 2.0),
+    ("precharge_w", 1.0, 4.0),
     ("intermediate_w", 0.42, 10.0),
     ("latch_pmos_w", 0.42, 12.0),
     ("latch_nmos_w", 0.42, 2.0),

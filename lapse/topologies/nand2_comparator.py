@@ -27,6 +27,8 @@ BENCHES = ("transient", "decision", "offset", "held", "memory", "kickback")
 # mismatch samples by more than 0.3 mV against ideal sources, so the offset bench is one.
 COLUMN_BENCHES = ("decision", "offset", "kickback")
 HAS_LAYOUT = True
+# the specification at whose corners designs/nand2_comparator/layout_factor.json was measured
+FACTOR_SPEC = "specs/nand2_comparator.yaml"
 # lapse size solves it on its model and refines it on its benches
 SIZED = True
 

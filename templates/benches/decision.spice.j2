@@ -297,12 +297,14 @@ while mode lt nmodes
       if sign gt 0
         let win_start = {$run}.p_start
         let win_end = {$run}.p_end
+        let win_far = {$run}.p_far
         let other_start = {$run}.m_start
         let other_end = {$run}.m_end
         let other_far = {$run}.m_far
       else
         let win_start = {$run}.m_start
         let win_end = {$run}.m_end
+        let win_far = {$run}.m_far
         let other_start = {$run}.p_start
         let other_end = {$run}.p_end
         let other_far = {$run}.p_far
@@ -318,11 +320,13 @@ while mode lt nmodes
           let reset_level = m_reset
         end
       end
+      * An output that reaches VDD/2 only between the last time step and the end of the
+      * window has no crossing that the measure below can find, and has not decided.
       let slot_time = tper
 {% if rise %}
-      if win_start lt vhalf and other_start lt vhalf and win_end gt vhalf and other_end lt vhalf
+      if win_start lt vhalf and other_start lt vhalf and win_end gt vhalf and other_end lt vhalf and win_far gt vhalf
 {% else %}
-      if win_start gt vhalf and other_start gt vhalf and win_end lt vhalf and other_end gt vhalf
+      if win_start gt vhalf and other_start gt vhalf and win_end lt vhalf and other_end gt vhalf and win_far lt vhalf
 {% endif %}
         setplot $run
         if sign gt 0

@@ -7,17 +7,16 @@ voltage, ultra-low power fully synthesizable comparator built from NAND-2 gates 
 used as the read-out of a 16-row charge-domain compute-in-memory column. Its design is
 described in `doc/nand2_comparator.rst`, and the column, the second cell of the sign-off,
 in `doc/cim_column.rst`. The second block is the conventional double-tail comparator
-(Section II.B of the conference paper on the analysis and design of dynamic comparators). So far it has its
-specification, a hand sizing, its schematic, a first look in ngspice and its equation
-model, held against ngspice (`doc/model.rst`); its sizing by LAPSE and its sign-off come
-next.
+(Section II.B of the conference paper on the analysis and design of dynamic
+comparators), sized by LAPSE and signed off on its schematic, since it has no layout yet
+(`doc/double_tail.rst`).
 
 ## Getting started
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make          # virtual environment, lapse size, the double-tail's hand sizing, schematics, xschem netlists, Magic layouts and GDS
+make          # virtual environment, lapse size of both comparators, schematics, xschem netlists, Magic layouts and GDS
 make test     # the tests
 ```
 
@@ -26,10 +25,12 @@ the equation model, refines the sizing with batches of ngspice runs and writes
 `designs/nand2_comparator/sizing.json`, the schematics, symbols and the six sign-off
 benches in `benches/nand2_comparator/`, with its report in `build/size/report.md`
 (`doc/sizing.rst`). It takes about five minutes on 8 cores. The column's schematic and
-layout come from its hand-written `designs/cim_column/column.json`. `lapse start
-specs/double_tail.yaml` writes the double-tail's `sizing.json` from its hand sizing in
-`designs/double_tail/start.yaml`, and xschem writes its netlist to
-`designs/double_tail/double_tail.spice`.
+layout come from its hand-written `designs/cim_column/column.json`. `make` then runs
+`lapse size specs/double_tail.yaml`, about two minutes on 8 cores, which starts from the
+hand sizing in `designs/double_tail/start.yaml` and writes `designs/double_tail/` and
+`benches/double_tail/` (its report in `build/size/double_tail/report.md`), and xschem
+writes the double-tail's netlist to `designs/double_tail/double_tail.spice`. `lapse start
+SPEC --out FILE` writes a topology's hand sizing as a sizing file.
 
 `make signoff` then runs the project's sign-off, `signoff run
 signoff/nand2_comparator.toml` and `signoff run signoff/double_tail.toml`, the second on
@@ -88,7 +89,7 @@ yet, which CI prints on every run.
 | `templates/` | Jinja2 templates of the xschem schematics, symbols and sign-off benches |
 | `designs/nand2_comparator/` | `sizing.json` and the schematics and symbols that `lapse size` writes, the netlist, and the measured terms that the sizing reads (`measured.json`, `layout_factor.json`) |
 | `designs/cim_column/` | the read-out column's hand-written `column.json`, and the schematic, symbol and netlist written from it |
-| `designs/double_tail/` | the double-tail's hand sizing `start.yaml`, and the `sizing.json`, schematic, symbol and netlist written from it |
+| `designs/double_tail/` | the double-tail's hand sizing `start.yaml`, the `sizing.json` and schematic and symbol that `lapse size` writes, the netlist, and the measured latch residual (`measured.json`) |
 | `layout/` | the Magic Tcl layout generators of the comparator and the column |
 | `benches/NAME/` | the ngspice testbenches of each block, which sign-off runs; in `benches/nand2_comparator/` all but `slope.spice` are written by `lapse size` from `templates/benches/` at the sized clock |
 | `signoff/` | sign-off configuration, the specification's limits, `pending` |
@@ -109,7 +110,7 @@ yet, which CI prints on every run.
 | `benches/nand2_comparator/slope.spice` | `delay_*_ps`, `decision_*_ps` | one decision at each of 1, 10 and 100 mV, each after one of the other sign; the delay as in the transient bench, and the decision time until OUTM - OUTP reaches VDD/2. Not a sign-off bench: `tests/test_prediction.py` runs it on the schematic to hold the equation model against ngspice |
 
 The double-tail's benches in `benches/double_tail/` come from the same templates, written
-by `lapse start` at its clock: transient, decision, offset, memory and kickback, with no
+by `lapse size` at its clock: transient, decision, offset, memory and kickback, with no
 held bench because it has no hold phase. Its outputs reset low and decide with a rising
 output, so each bench reads the rising edge where the NAND2 comparator's reads the
 falling one, and the valid window ends when CLK falls. The decision row's "held until the
