@@ -32,25 +32,26 @@ def _set(text, params, where):
     return text
 
 
-def run_bench(tmp_path, bench, deck_params=None, column=None, **params):
+def run_bench(tmp_path, bench, deck_params=None, column=None, benches=BENCHES, fake=FAKE,
+              cell="nand2_comparator", **params):
     """Run one bench on the stand-ins; returns (exit status, figures, log).
 
     deck_params sets .param values of the bench, column those of the column's
-    stand-in, and params those of the comparator's.
+    stand-in, and params those of the comparator's, fake for the cell of that name.
     """
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     tmp_path.mkdir(parents=True, exist_ok=True)
-    deck = (BENCHES / f"{bench}.spice").read_text()
+    deck = (benches / f"{bench}.spice").read_text()
     # the stand-in's dip starts when the deck's first CLK edge comes
     lead = re.search(r"^\.param tlead=(\S+)$", deck, flags=re.M)
     params = {"tlead": lead.group(1), **params} if lead else params
-    (tmp_path / "fake_comparator.spice").write_text(_set(FAKE.read_text(), params, "the stand-in"))
+    (tmp_path / fake.name).write_text(_set(fake.read_text(), params, "the stand-in"))
     (tmp_path / "fake_column.spice").write_text(
         _set(FAKE_COLUMN.read_text(), column or {}, "the column's stand-in"))
 
     deck, libs = re.subn(r"^\.lib .*\n", "", deck, flags=re.M)
-    deck, includes = re.subn(r"^\.include .*/nand2_comparator\.spice$",
-                             ".include fake_comparator.spice", deck, flags=re.M)
+    deck, includes = re.subn(rf"^\.include .*/{cell}\.spice$",
+                             f".include {fake.name}", deck, flags=re.M)
     deck, columns = re.subn(r"^\.include .*/cim_column\.spice$", ".include fake_column.spice",
                             deck, flags=re.M)
     assert (libs, includes) == (1, 1), "the bench's .lib and .include lines changed"
@@ -63,8 +64,10 @@ def run_bench(tmp_path, bench, deck_params=None, column=None, **params):
     result = subprocess.run(["ngspice", "-b", f"{bench}.spice"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
+    # echo lines print "name = value", and .meas lines pad the name with spaces
     figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = (\S+)$", log, flags=re.M)}
+               re.findall(r"^(\w+)\s*=\s*(\S+)$", log, flags=re.M)
+               if re.fullmatch(r"[-+0-9.eE]+", value)}
     return result.returncode, figures, log
 
 

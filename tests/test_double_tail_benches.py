@@ -13,7 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from test_bench_measurements import _set, crossing_ps
+import test_bench_measurements as measurements
+from test_bench_measurements import crossing_ps
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches/double_tail"
@@ -28,35 +29,11 @@ COLUMN = 16 * CELL + 40e-15
 
 
 def run_bench(tmp_path, bench, deck_params=None, **params):
-    """Run one bench on the stand-ins; returns (exit status, figures, log)."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    deck = (BENCHES / f"{bench}.spice").read_text()
-    lead = re.search(r"^\.param tlead=(\S+)$", deck, flags=re.M)
-    params = {"tlead": lead.group(1), **params} if lead else params
-    (tmp_path / "fake_double_tail.spice").write_text(
-        _set((CASES / "fake_double_tail.spice").read_text(), params, "the stand-in"))
-    shutil.copy(CASES / "fake_column.spice", tmp_path / "fake_column.spice")
-
-    deck, libs = re.subn(r"^\.lib .*\n", "", deck, flags=re.M)
-    deck, includes = re.subn(r"^\.include .*/double_tail\.spice$", ".include fake_double_tail.spice",
-                             deck, flags=re.M)
-    deck, columns = re.subn(r"^\.include .*/cim_column\.spice$", ".include fake_column.spice",
-                            deck, flags=re.M)
-    assert (libs, includes) == (1, 1), "the bench's .lib and .include lines changed"
-    assert columns == (1 if "cim_column\n" in deck else 0), "the column's .include line changed"
-    for name, value in (deck_params or {}).items():
-        deck, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", deck, flags=re.M)
-        assert count == 1, f"the bench has no parameter {name}"
-    (tmp_path / f"{bench}.spice").write_text(deck)
-
-    result = subprocess.run(["ngspice", "-b", f"{bench}.spice"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    figures = {name.lower(): float(value) for name, value in
-               re.findall(r"^(\w+)\s*=\s*(\S+)$", log, flags=re.M)
-               if re.fullmatch(r"[-+0-9.eE]+", value)}
-    return result.returncode, figures, log
+    """Run one bench of the double-tail on its stand-in; returns (exit status, figures, log)."""
+    status, figures, log = measurements.run_bench(tmp_path, bench, deck_params, benches=BENCHES,
+                                                  fake=CASES / "fake_double_tail.spice",
+                                                  cell="double_tail", **params)
+    return status, {name.lower(): value for name, value in figures.items()}, log
 
 
 # transient bench

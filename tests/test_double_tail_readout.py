@@ -4,7 +4,6 @@ Each case runs `signoff sim` on a scratch configuration that holds the double-ta
 schematic and the column's layout (build them first with `make all`), at tt, on the
 nominal netlist and on three mismatch samples.
 """
-import re
 import shutil
 import subprocess
 
@@ -13,11 +12,9 @@ import pytest
 from lapse.benches import ROOT, render_bench
 from lapse.design import load_sizing
 from lapse.topologies import double_tail
+from test_readout import CORNER, OFFSET_ROOM_MV, SAMPLES, run_offsets
 
 CONFIG = ROOT / "signoff/double_tail.toml"
-CORNER = "tt_27_1v80"
-SAMPLES = 3
-OFFSET_ROOM_MV = 0.3
 
 
 def signoff_sim(config, bench, *options):
@@ -27,22 +24,6 @@ def signoff_sim(config, bench, *options):
     result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", CORNER, "--schematic",
                              *options], cwd=ROOT, capture_output=True, text=True, timeout=1800)
     return result.returncode, result.stdout + result.stderr
-
-
-def run_offsets(config, bench):
-    """Offsets (mV) of the nominal netlist and of samples 1 to SAMPLES, in that order."""
-    runs = ROOT / f"build/signoff/{config.stem}.sim.{bench}/spec/{bench}"
-    offsets = []
-    for options, nominal in ((("--samples", "0"), True), (("--samples", str(SAMPLES)), False)):
-        status, log = signoff_sim(config, bench, *options)
-        assert status == 0, log[-3000:]
-        folders = [runs / CORNER] if nominal else [runs / f"{CORNER}_sample_{sample}"
-                                                    for sample in range(1, SAMPLES + 1)]
-        for path in folders:
-            found = re.findall(r"^offset_mV = (\S+)$", (path / "run.log").read_text(), flags=re.M)
-            assert len(found) == 1, f"{path}: offset_mV printed {len(found)} times"
-            offsets.append(float(found[0]))
-    return offsets
 
 
 @pytest.fixture(scope="module")
@@ -65,7 +46,8 @@ deck = "{folder / 'offset_ideal.spice'}"
 name = "offset_columns"
 deck = "{folder / 'offset_columns.spice'}"
 ''')
-    return list(zip(run_offsets(config, "offset_ideal"), run_offsets(config, "offset_columns")))
+    return list(zip(run_offsets(config, "offset_ideal", signoff_sim),
+                    run_offsets(config, "offset_columns", signoff_sim)))
 
 
 @pytest.mark.parametrize("run", [0, 1, 2, 3], ids=["nominal", "sample1", "sample2", "sample3"])

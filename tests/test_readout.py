@@ -39,13 +39,15 @@ def signoff_sim(config, bench, *options):
     return result.returncode, result.stdout + result.stderr
 
 
-def run_offsets(config, bench):
-    """Offsets (mV) of the nominal netlist and of samples 1 to SAMPLES, in that order."""
+def run_offsets(config, bench, sim=None):
+    """Offsets (mV) of the nominal netlist and of samples 1 to SAMPLES, in that order;
+    sim runs signoff sim, by default on the NAND2 comparator's layout."""
+    sim = sim or signoff_sim
     runs = ROOT / f"build/signoff/{config.stem}.sim.{bench}/spec/{bench}"
     offsets = []
     for options, folder in ((("--samples", "0"), CORNER),
                             (("--samples", str(SAMPLES)), None)):
-        status, log = signoff_sim(config, bench, *options)
+        status, log = sim(config, bench, *options)
         assert status == 0, log[-3000:]
         folders = [runs / CORNER] if folder else [runs / f"{CORNER}_sample_{sample}"
                                                    for sample in range(1, SAMPLES + 1)]
