@@ -166,6 +166,7 @@ README that gives its results and the command that made them.
 | `clk_swap_i4` | `tests/faults/clk_swap_i4.patch`, CLK in place of CLKN at I4 in the topology and the layout | `spec:held_large` |
 | `tlatch_log` | `tests/faults/drop_tlatch_log.patch`, the log term of tlatch dropped from `lapse/model.py`, which the double-tail's model shares | `make prediction`, which must print "outside 30% of ngspice on the NAND2 comparator" |
 | `tlatch_log_double_tail` | the same patch | `make prediction`, which must print "outside 30% of ngspice on the double-tail" |
+| `mr2_on_fn` (`signoff/double_tail.toml`) | `tests/faults/mr2_on_fn.patch`, MR2's gate on fn in place of fp in the double-tail's topology | `spec:delay/schematic` |
 
 ## CI time
 
