@@ -247,3 +247,14 @@ section "Sign-off figures", unless another run is named.
      - ``tests/test_spec.py`` (a phase the topology lacks, a missing one, phases off the
        period); ``tests/test_topologies.py``; ``tests/test_double_tail_benches.py``;
        the double-tail's energy in ``tests/test_prediction_double_tail.py``
+   * - 21
+     - The double-tail adds its own ``lapse size``, its tests and its bench runs to CI,
+       whose two-core run then stood at 34.3 minutes of the 50-minute target (third
+       review round, finding 16).
+     - medium
+     - The whole ``.ci/run`` with both configurations was timed on two cores before it
+       landed: 42.1 minutes of wall time and 4297 s of CPU on a clean clone of commit
+       dff9454, a wall-to-CPU ratio of 1.18. The double-tail is signed off on its
+       schematic, 128 s of the run, so no bench had to be made cheaper. Its layout will
+       need the budget taken again.
+     - the README's section "CI time"

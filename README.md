@@ -170,6 +170,23 @@ README that gives its results and the command that made them.
 
 ## CI time
 
+With the double-tail, `.ci/run` runs `lapse size` for both comparators, `make test` and
+`signoff run` on both configurations. On a clean clone of commit dff9454 with an empty
+HOME on two cores (`taskset -c 4,5 bash .ci/run`, `/usr/bin/time`, 2026-12-26), while two
+other two-core CI runs used four of the other cores, it took 2526 s (42.1 minutes) of
+wall time and 4297 s of CPU, a wall-to-CPU ratio of 1.18 on two cores, and ended in
+SIGNOFF OPEN on both configurations with only pending rows open. The NAND2 comparator's
+sign-off run took 1582 s (spec 1046 s, faults 536 s), the double-tail's 128 s (spec 122 s
+on the schematic, its fault 6 s), and `make test` 293 s; the two `lapse size` runs, the
+layouts and the netlists took the rest. The same run of commit 2023a21, before the
+double-tail's `lapse size` and its last tests, took 2261 s. No bench had to be made
+cheaper to stay inside the 50-minute target: the double-tail's benches run on its
+schematic, which is a tenth of the NAND2 comparator's extracted sign-off. Once the
+double-tail has a layout its sign-off will grow toward the NAND2 comparator's, and the
+budget must be taken again.
+
+The figures below are from before the double-tail.
+
 `.ci/run` on a clean clone builds everything, which starts with `lapse size`, runs
 `make test` and the whole `signoff run signoff/nand2_comparator.toml`. Since the read-out
 column joined the sign-off, the sign-off run alone was timed on two cores on 2026-12-26,
