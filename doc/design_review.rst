@@ -202,11 +202,12 @@ section "Sign-off figures", unless another run is named.
      - The double-tail's model steps both stages of t0 in time, the outputs through
        Mtail2 in series with M7 or M8 against MR1, MR2, M9 and M10, and ends the rise at
        the threshold of M9 and M10 or under the latch's metastable level where that is
-       lower. The rise stage is within 3% of ngspice at tt and ss, -40 C, 1.62 V (model
-       document, section "Double-tail comparator").
+       lower. At LAPSE's sizing the rise stage is within 9% of ngspice at tt and ss,
+       -40 C, 1.62 V (``make prediction`` of 2026-12-26; model document, section
+       "Double-tail comparator").
      - ``tests/test_prediction_double_tail.py``: the decision steps at tt and ss, -40 C,
-       1.62 V (one a listed miss at +32%), the delay at 10 mV, and each stage of t0
-       against the waveform at ss, -40 C, 1.62 V
+       1.62 V, the delay at 10 mV, and each stage of t0 against the waveform at ss,
+       -40 C, 1.62 V
    * - 18
      - The double-tail's first stage, fn falling until MR1 lets its output go, sets the
        low common mode limit and was left out of a t0 of the second stage alone (third
@@ -214,22 +215,24 @@ section "Sign-off figures", unless another run is named.
      - high
      - The release is stepped through the input pair and Mtail1 at each corner and
        common mode, with tail1 lifted through the reset and fn lifted by M3 as CLK rises.
-       At Vcm 0.7 V the hand sizing releases at tt, -40 C, 1.62 V with 230 ps of the
-       evaluate phase left, and not at ss or fs, -40 C, 1.62 V, where the first look in
-       ngspice finds no decision at ss either. The release stage is about 30% short
-       against ngspice at every corner run.
+       At Vcm 0.7 V the model has LAPSE's sizing release at tt, -40 C, 1.62 V with 162 ps
+       of the evaluate phase left, and not at ss or fs, -40 C, 1.62 V (model run of
+       2026-12-26). The release stage is 18 to 51% short against ngspice at the three
+       corners compared (``make prediction`` of 2026-12-26 and the same comparison at ff,
+       125 C, 1.98 V), and the vcm_range row finds no decision at seven -40 C corners,
+       tt_m40_1v62 among them (sign-off run of 2026-12-26 on the schematic).
      - ``tests/test_double_tail_model.py`` (the low common mode condition on both sides
        of the evaluate phase); the release stage in ``tests/test_prediction_double_tail.py``;
-       the vcm_range row once the double-tail is signed off
+       the vcm_range row of ``signoff/double_tail.toml`` on the schematic
    * - 19
      - The double-tail's input device turns on from off each decision, so its overlap and
        channel charge kick the column several times harder than the gate-drain term alone
        (third review round, finding 15).
      - medium
      - The model counts both overlaps over the drain's and the source's fall and the
-       channel that forms, C_ox W L (Vcm - VT). At the hand sizing it gives 39.3 mV at tt
-       on 200 fF against 44.9 mV in ngspice (-13%); the 10 mV stretch row is not
-       expected to be met by the double-tail.
+       channel that forms, C_ox W L (Vcm - VT). At LAPSE's sizing it gives 48.4 mV at tt
+       on 200 fF against 53.9 mV in ngspice (-10%, ``make prediction`` of 2026-12-26);
+       the 10 mV stretch row is not expected to be met by the double-tail.
      - ``tests/test_prediction_double_tail.py``, the kickback at tt against
        ``tests/cases/double_tail_kickback.spice`` within 30%
    * - 20

@@ -64,7 +64,8 @@ gives the reason for each size (``lapse start`` writes it as a sizing file). The
 has no layout, so no layout factors enter, and the report says that its figures are
 schematic figures. Pairs are sized equal and every length but the input pair's is
 0.15 um. M3 and M4 keep 1 um at least, because at 0.5 um fn and fp were not back at VDD
-after the 1 ns reset at ss, -40 C, 1.62 V, and the memory bench read 0.45 mV there.
+after the 1 ns reset at ss, -40 C, 1.62 V, and the memory bench read 0.45 mV there
+(sign-off run of 2026-12-26 on the first hand sizing).
 
 .. list-table:: Sizes (W / L in um, fingers)
    :header-rows: 1
@@ -157,7 +158,7 @@ and kickback benches read the comparator through the two columns, as the NAND2
 comparator's do. The offset bench drives the inputs directly:
 ``tests/test_double_tail_readout.py`` finds the columns moving the offset of the nominal
 netlist and of three mismatch samples at tt by at most 0.29 mV at the hand sizing and at
-LAPSE's sizing, within the 0.3 mV that the comparison allows.
+LAPSE's sizing (runs of 2026-12-26), within the 0.3 mV that the comparison allows.
 
 Sign-off on the schematic
 -------------------------

@@ -350,7 +350,7 @@ fn, fp, tail1, both outputs and tail2 as the state:
   saturated with its output at the latch level, sinks half of Mtail2's current. fn
   starts above VDD, because M3 turns off as CLK rises and leaves half its channel charge
   and its overlap charge on fn (88 mV at tt in the model; with a 0.5 um M3 fn rose 130 mV in
-  ngspice and 46 mV in the model). tail1
+  an ngspice waveform of 2026-12-26 and 46 mV in the model). tail1
   starts where the input pair lifted it from ground through the reset phase.
 - The rise: Mtail2 in series with M7 or M8 charges the output that MR1 or MR2 lets go,
   against MR1, MR2, M9 and M10, until the leading output reaches the latch level. That
@@ -483,12 +483,12 @@ test:
 The test holds the decision steps at both corners, the delay at 10 mV, both stages at
 ss, -40 C, 1.62 V and the energy and kickback at tt, and every case passes; the step
 from 10 to 100 mV at tt is at the edge of its 30%. At the hand sizing the same test gave
-+33% for that step at ss, -40 C, 1.62 V, a listed miss that LAPSE's sizing no longer
++33% for that step at ss, -40 C, 1.62 V (run of 2026-12-26), a listed miss that LAPSE's sizing no longer
 shows, and the release stage came out 28% short at all three corners. At ff, 125 C,
 1.98 V the model is far faster than ngspice at LAPSE's sizing (-32% on the delay, -51% on
 the release): ngspice's release there takes longer than at tt, which the model does not
 follow. The energy misses a quarter, most of it in the supply charge after the release.
 The offset sigma is 4.69 mV in the model at the hand sizing against 4.36 mV over the 40
-mismatch samples of its sign-off run on the schematic; the model's gain of MR1 is about
-twice the one that a threshold shift in ngspice gave (0.18 against 0.09, ngspice runs of
+mismatch samples of its sign-off run of 2026-12-26 on the schematic; the model's gain of
+MR1 is about twice the one that a threshold shift in ngspice gave (0.18 against 0.09, ngspice runs of
 2026-12-26 with a 0.5 um M3, not kept in the repository).

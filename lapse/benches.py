@@ -86,9 +86,8 @@ def clock_parameters(clock, topology):
 
     phases = sum(steps[f"{phase}_ns"] for phase in topology.PHASES)
     if phases != period:
-        named = ", ".join(topology.PHASES[:-1]) + " and " + topology.PHASES[-1]
         raise ValueError(
-            f"clock.period_ns = {clock['period_ns']!r} ns, but {named} add up to "
+            f"clock.period_ns = {clock['period_ns']!r} ns, but {topologies.phase_list(topology)} add up to "
             f"{spice_time(phases)}s")
 
     # A pulse that is no wider than its edge is not the clock we sized.
@@ -173,7 +172,8 @@ def render_bench(name, clock, *, topology, models=None, netlist=None, vdd=None, 
     netlist and column_netlist default to the committed netlists, as the decks in the
     topology's bench folder include them. models replaces the .lib line and may run over
     several lines. vdd replaces the deck's 1.8 V, temp adds a .temp line, and options are
-    extra lines of the options section. A banner is placed as a comment on the second line, under the title.
+    extra lines of the options section. A banner is placed as a comment on the second
+    line, under the title.
     With columns, the comparator reads the two columns (the kickback bench always
     does); rows defaults to the column file's.
     """

@@ -166,9 +166,6 @@ def size_table(spec, sizing, residual_v, outcome, layout_run, schematic_run):
 def size(arguments):
     spec = load_spec(arguments.spec)
     topology = spec.topology
-    if not topology.SIZED:
-        raise FigureError(f"{spec.path}: lapse size does not size the {topology.NAME} topology yet; "
-                          "lapse start writes its hand sizing")
     inputs = ROOT / "designs" / topology.NAME
     design = Path(arguments.out or inputs)
     work = Path(arguments.work)
@@ -178,10 +175,11 @@ def size(arguments):
     # corners of its own specification, and are looked up by process, temperature and
     # supply, so that a specification with corners of its own sizes on them.
     if topology.HAS_LAYOUT:
+        factor_path = arguments.layout_factors or inputs / LAYOUT_FACTORS
         measured_spec = load_spec(ROOT / topology.FACTOR_SPEC)
-        measured = refine.read_layout_factors(arguments.layout_factors or inputs / LAYOUT_FACTORS, measured_spec)
-        layout, outside = refine.look_up_factors(measured, measured_spec, spec)
-        factor_note = (f"layout factors: from {benches.shown_path(arguments.layout_factors or inputs / LAYOUT_FACTORS)}, "
+        factors = refine.read_layout_factors(factor_path, measured_spec)
+        layout, outside = refine.look_up_factors(factors, measured_spec, spec)
+        factor_note = (f"layout factors: from {benches.shown_path(factor_path)}, "
                        f"measured at the corners of {topology.FACTOR_SPEC}"
                        + (f"; outside their span of temperature or supply: {', '.join(outside)}" if outside else ""))
     else:
@@ -201,9 +199,8 @@ def size(arguments):
     design.mkdir(parents=True, exist_ok=True)
     (design / "sizing.json").write_text(_sizing_json(sizing))
     render.render(design / "sizing.json", design)
-    bench_folder = Path(arguments.benches) if arguments.benches else ROOT / topology.BENCH_FOLDER
-    benches.render_benches(sizing["clock"], bench_folder, benches.banner_for(design / "sizing.json"),
-                           topology=topology)
+    benches.render_benches(sizing["clock"], _bench_folder(arguments, design / "benches", topology),
+                           benches.banner_for(design / "sizing.json"), topology=topology)
 
     failing = [f"{row} at {corner}" for row in ("delay", "decision") for corner, value in layout_run[row].items()
                if value > sizer.row(spec, row).max]
@@ -255,11 +252,18 @@ def start(arguments):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(_sizing_json(sizing))
     print(f"wrote {benches.shown_path(path)}")
-    bench_folder = Path(arguments.benches) if arguments.benches else ROOT / topology.BENCH_FOLDER
-    for written in benches.render_benches(sizing["clock"], bench_folder, benches.banner_for(path),
-                                          topology=topology):
+    for written in benches.render_benches(sizing["clock"], _bench_folder(arguments, path.parent / "benches", topology),
+                                          benches.banner_for(path), topology=topology):
         print(f"wrote {benches.shown_path(written)}")
     return 0
+
+
+def _bench_folder(arguments, beside, topology):
+    """--benches, or beside a design written with --out, or else the topology's bench
+    folder, so that a design written elsewhere never rewrites the committed decks."""
+    if arguments.benches:
+        return Path(arguments.benches)
+    return beside if arguments.out else ROOT / topology.BENCH_FOLDER
 
 
 def _sizing_json(sizing):
@@ -310,7 +314,8 @@ def main(argv=None):
     size_parser.add_argument("spec")
     size_parser.add_argument("--out", help="design folder for sizing.json, schematics and symbols "
                                            "(default: designs/TOPOLOGY)")
-    size_parser.add_argument("--benches", help="folder for the benches (default: the topology's bench folder)")
+    size_parser.add_argument("--benches", help="folder for the benches (default: the topology's bench "
+                                               "folder, or OUT/benches with --out)")
     size_parser.add_argument("--work", default=str(ROOT / "build/size"), help="folder for the ngspice runs")
     size_parser.add_argument("--measured", help="measured terms (default: designs/TOPOLOGY/measured.json)")
     size_parser.add_argument("--layout-factors", help="extracted over schematic figures "
@@ -320,7 +325,8 @@ def main(argv=None):
     start_parser = commands.add_parser("start", help="write the hand sizing that the solve starts from")
     start_parser.add_argument("spec")
     start_parser.add_argument("--out", help="sizing file (default: designs/TOPOLOGY/sizing.json)")
-    start_parser.add_argument("--benches", help="folder for the benches (default: the topology's bench folder)")
+    start_parser.add_argument("--benches", help="folder for the benches (default: the topology's bench "
+                                                "folder, or beside the sizing file with --out)")
     factor_parser = commands.add_parser("layout-factor", help="extracted over schematic figures of a signed-off sizing")
     factor_parser.add_argument("spec")
     factor_parser.add_argument("sizing")

@@ -65,7 +65,7 @@ def check_sizing(sizing, kit=sky130, where="sizing"):
     phases = sum(clock[f"{phase}_ns"] for phase in topology.PHASES)
     if abs(phases - clock["period_ns"]) > 1e-9:
         raise SizingError(
-            f"{where}: {_listed(topology.PHASES)} add up to {phases:g} ns, not the "
+            f"{where}: {topologies.phase_list(topology)} add up to {phases:g} ns, not the "
             f"period of {clock['period_ns']:g} ns")
 
     units = sizing[section]
@@ -91,11 +91,6 @@ def check_sizing(sizing, kit=sky130, where="sizing"):
     for first, second in topology.PAIRS:
         if units[first] != units[second]:
             raise SizingError(f"{where}: {first} and {second} must be sized equal")
-
-
-def _listed(names):
-    names = list(names)
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def _check_device(device, limits, kit, where):

@@ -47,7 +47,6 @@ OFFSET_SIGMA = sp.sqrt(2 * sum((g * s) ** 2 for g, s in zip(GAINS, SIGMAS))
                        + shared.SIGMA_RESIDUAL ** 2)
 offset_function = sp.lambdify((*GAINS, *SIGMAS, shared.SIGMA_RESIDUAL), OFFSET_SIGMA, "numpy")
 OFFSET_DEVICES = ("M1", "M3", "MR1")
-MIRRORS = {"M1": "M2", "M3": "M4", "MR1": "MR2", "M7": "M8", "M9": "M10"}
 
 TIME_STEP_S = 1e-12
 STOP_S = 2e-9
@@ -143,8 +142,7 @@ def levels(d, vdd, vcm, cload, reset_s):
 def evaluate(d, vdd, vinp, vinm, cload, reset_s, stop=STOP_S, level=None, whole=False):
     """fn, fp, tail1, the outputs and tail2 stepped from CLK rising until the leading
     output reaches the latch level, or until stop (s), or with whole until stop in any
-    case. Returns the waveforms, the charge that MR1 and MR2 took from the latch and the
-    charge that Mtail2 drew from VDD on the way."""
+    case. Returns the waveforms and the charge that Mtail2 drew from VDD on the way."""
     caps = node_caps(d, cload)
     inputs, releases = _pair(d["M1"], d["M2"]), _pair(d["MR1"], d["MR2"])
     pmos, nmos = _pair(d["M7"], d["M8"]), _pair(d["M9"], d["M10"])
@@ -159,7 +157,7 @@ def evaluate(d, vdd, vinp, vinm, cload, reset_s, stop=STOP_S, level=None, whole=
     out = np.full((count + 1, 2), np.nan)
     f[0], out[0] = found["f_start"], 0.0
     tail1, tail2 = found["tail1"], found["tail2"]
-    crowbar = supply = 0.0
+    supply = 0.0
     end = count
     for index in range(count):
         fn, outs = f[index], out[index]
@@ -172,13 +170,12 @@ def evaluate(d, vdd, vinp, vinm, cload, reset_s, stop=STOP_S, level=None, whole=
         out[index + 1] = outs + (pull - sink - hold) * TIME_STEP_S / caps["out"]
         tail1 += (pair.sum() - tail1_device.linear_current(vdd, tail1)) * TIME_STEP_S / caps["tail1"]
         tail2 += (feed - pull.sum()) * TIME_STEP_S / caps["tail2"]
-        crowbar += float(sink.sum()) * TIME_STEP_S
         supply += feed * TIME_STEP_S
         if not whole and out[index + 1].max() >= latch:
             end = index + 1
             break
-    return {"times": times[:end + 1], "f": f[:end + 1], "out": out[:end + 1], "crowbar": crowbar,
-            "supply": supply, "caps": caps, **found, "latch": latch}
+    return {"times": times[:end + 1], "f": f[:end + 1], "out": out[:end + 1], "supply": supply,
+            "caps": caps, **found, "latch": latch}
 
 
 def metastable(d, vdd, cload):
@@ -288,11 +285,6 @@ def energy(sizing, process, temp_c, vdd, vcm, cload, on_time, table=None):
     nodes = caps["f"] * float((vdd - run["f"][-1]).sum()) + caps["tail1"] * run["tail1"]
     clocks = caps["CLK"] + caps["CLKB"]
     return float(shared.energy_function(vdd, nodes, run["supply"] / on_time, on_time, clocks))
-
-
-def clock_charges(sizing, process, temp_c, vdd, cload, table=None):
-    caps = node_caps(devices(sizing, process, temp_c, table), cload)
-    return {pin: caps[pin] * vdd for pin in ("CLK", "CLKB")}
 
 
 def kickback(sizing, process, temp_c, vdd, vcm, ccolumn, cload=10e-15, table=None):

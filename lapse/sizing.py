@@ -122,15 +122,11 @@ def values_of(sizing):
     return topologies.get_topology(sizing["cell"]).values_of(sizing)
 
 
-def _model(spec):
-    return spec.topology.MODEL
-
-
 def predict(spec, sizing, corner, residual_v, rows):
     """The model's figure of each named row at one corner, in the row's unit; also the
     phase figures (ps) that the split must hold: A and C of the later side, and reset."""
     found = {}
-    model = _model(spec)
+    model = spec.topology.MODEL
     process, temp, vdd = corner.process, corner.temp, corner.vdd
     if "delay" in rows:
         found["delay"] = model.timing(sizing, process, temp, vdd, spec.vcm, spec.input_delay,

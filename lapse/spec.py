@@ -293,8 +293,7 @@ class _Reader:
         phases = {key: self.positive(value[key], f"phases.{key}", "s") for key in keys}
         total = sum(phases[key] for key in topology.PHASES)
         if abs(total - period) > period * Decimal("1e-6"):
-            named = ", ".join(topology.PHASES[:-1]) + " and " + topology.PHASES[-1]
-            self.fail("phases", f"{named} add up to "
+            self.fail("phases", f"{topologies.phase_list(topology)} add up to "
                                 f"{float(total) * 1e9:g} ns, not the period of "
                                 f"{float(period) * 1e9:g} ns (1/{rate})")
         return phases

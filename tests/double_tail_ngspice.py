@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from lapse.refine import RunFailed, read_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "designs/double_tail/double_tail.spice"
 CASES = ROOT / "tests/cases"
@@ -42,27 +44,19 @@ def run_deck(folder, deck_name, tokens, figures):
 
 
 def figures_of(text, figures, deck_name, log=""):
-    """The named figures printed as "name = value", each exactly once."""
+    """The named figures printed as "name = value", each exactly once and finite."""
     # ngspice prints a measure that found no crossing as "name = failed", and every
     # measure that depends on it the same way.
-    values = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(.*?)\s*$", text, flags=re.M):
-        if value.split()[:1] == ["failed"]:
-            raise NgspiceError(f"{deck_name}: measure {name} failed:\n{log[-2000:]}")
-        if name not in figures:
-            continue
-        if name in values:
-            raise NgspiceError(f"{deck_name}: {name} is printed twice")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise NgspiceError(f"{deck_name}: cannot read {name} = {value}") from None
-        if not math.isfinite(values[name]):
+    failed = re.findall(r"^\s*(\w+)\s*=\s*failed", text, flags=re.M)
+    if failed:
+        raise NgspiceError(f"{deck_name}: measure {failed[0]} failed:\n{log[-2000:]}")
+    try:
+        values = read_figures(text, figures, deck_name)
+    except RunFailed as error:
+        raise NgspiceError(f"{error}:\n{log[-2000:]}") from None
+    for name, value in values.items():
+        if not math.isfinite(value):
             raise NgspiceError(f"{deck_name}: {name} = {value}")
-
-    missing = [name for name in figures if name not in values]
-    if missing:
-        raise NgspiceError(f"{deck_name}: no {', '.join(missing)} in the output:\n{log[-2000:]}")
     return values
 
 

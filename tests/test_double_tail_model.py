@@ -84,10 +84,10 @@ def test_figures_are_read_once_each():
 
 @pytest.mark.parametrize("text, message", [
     ("delay_ps = failed\n", "measure delay_ps failed"),
-    ("delay_ps = 1\ndelay_ps = 2\n", "printed twice"),
-    ("delay_ps = 1.2.3\n", "cannot read"),
+    ("delay_ps = 1\ndelay_ps = 2\n", "printed 2 times"),
+    ("delay_ps = 1.2.3\n", "is not a number"),
     ("delay_ps = nan\n", "delay_ps = nan"),
-    ("other = 3\n", "no delay_ps"),
+    ("other = 3\n", "printed 0 times"),
     ("tclk3 = failed\ndelay_ps = 3\n", "measure tclk3 failed"),
 ])
 def test_garbled_or_missing_figure_fails(text, message):

@@ -45,7 +45,7 @@ def test_topology_gives_every_item(topology):
     assert topology.RESET_LEVEL in ("high", "low")
     assert topology.DECIDING_EDGE == {"high": "fall", "low": "rise"}[topology.RESET_LEVEL]
     assert topology.BENCH_FOLDER == Path("benches") / topology.NAME
-    assert isinstance(topology.HAS_LAYOUT, bool) and isinstance(topology.SIZED, bool)
+    assert isinstance(topology.HAS_LAYOUT, bool)
     assert topology.MODEL.timing and topology.MODEL.offset_sigma and topology.MODEL.area
     assert set(topology.BENCHES) <= set(benches.BENCHES)
     assert set(topology.COLUMN_BENCHES) <= set(topology.BENCHES) & set(benches.COLUMN_BENCHES)
@@ -200,3 +200,19 @@ def test_lapse_start_leaves_a_solved_sizing_alone():
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert "was written by lapse size" in result.stderr
+
+
+def test_a_design_written_elsewhere_keeps_its_benches_beside_it(tmp_path):
+    committed = {path: path.read_text() for path in (ROOT / "benches/double_tail").glob("*.spice")}
+    out = tmp_path / "sizing.json"
+    result = subprocess.run([sys.executable, "-m", "lapse.cli", "start", "specs/double_tail.yaml", "--out", str(out)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in (tmp_path / "benches").glob("*.spice")) == sorted(
+        f"{name}.spice" for name in double_tail.BENCHES)
+    assert {path: path.read_text() for path in committed} == committed
+
+
+def test_a_cell_that_is_no_name_is_an_unknown_topology():
+    with pytest.raises(SizingError, match="unknown topology"):
+        check_sizing(_mutated(lambda s: s.update(cell=["double_tail"])))

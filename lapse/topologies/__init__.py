@@ -16,9 +16,15 @@ PHASE_PARAMETERS = {"evaluate": "teval", "overlap": "tover", "hold": "thold", "r
 
 
 def get_topology(name):
-    if name not in TOPOLOGIES:
+    if not isinstance(name, str) or name not in TOPOLOGIES:
         raise ValueError(f"unknown topology {name!r} (known: {', '.join(TOPOLOGIES)})")
     return TOPOLOGIES[name]
+
+
+def phase_list(topology):
+    """The topology's phases as a sentence names them: evaluate, overlap, hold and reset."""
+    phases = list(topology.PHASES)
+    return phases[0] if len(phases) == 1 else f"{', '.join(phases[:-1])} and {phases[-1]}"
 
 
 def clock_keys(topology):

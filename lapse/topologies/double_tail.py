@@ -29,8 +29,6 @@ BENCHES = ("transient", "decision", "offset", "memory", "kickback")
 COLUMN_BENCHES = ("decision", "kickback")
 HAS_LAYOUT = False
 FACTOR_SPEC = None
-# lapse size solves it on its model and refines it on its benches
-SIZED = True
 
 # Each device with its kind, its drain, gate, source and bulk, and its place in the
 # schematic. For VINP above VINM, fn falls first, MR1 lets go of OUTP first and OUTP

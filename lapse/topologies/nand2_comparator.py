@@ -29,8 +29,6 @@ COLUMN_BENCHES = ("decision", "offset", "kickback")
 HAS_LAYOUT = True
 # the specification at whose corners designs/nand2_comparator/layout_factor.json was measured
 FACTOR_SPEC = "specs/nand2_comparator.yaml"
-# lapse size solves it on its model and refines it on its benches
-SIZED = True
 
 # NAND2 pins: a drives the top nMOS (drain at y), b the bottom nMOS (source at vss)
 CELL_PORTS = ["a", "b", "y", "vdd", "vss"]

@@ -30,7 +30,8 @@ layout come from its hand-written `designs/cim_column/column.json`. `make` then 
 hand sizing in `designs/double_tail/start.yaml` and writes `designs/double_tail/` and
 `benches/double_tail/` (its report in `build/size/double_tail/report.md`), and xschem
 writes the double-tail's netlist to `designs/double_tail/double_tail.spice`. `lapse start
-SPEC --out FILE` writes a topology's hand sizing as a sizing file.
+SPEC --out FILE` writes a topology's hand sizing as a sizing file, with its benches in a
+`benches` folder beside it.
 
 `make signoff` then runs the project's sign-off, `signoff run
 signoff/nand2_comparator.toml` and `signoff run signoff/double_tail.toml`, the second on
