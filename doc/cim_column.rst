@@ -139,9 +139,10 @@ smallest, because its plate sits at the end of the COL strap and couples to it l
 
 The comparator's input nMOS is part of the column's load, so the step follows its gate.
 With the input gates sized apart, a 4.32 / 0.59 um input nMOS took the step to 4.67% of
-VDD at ff, 125 C, 1.98 V, under the row, and LAPSE now keeps that gate's area to the
-5.18 / 0.43 um device's. At the committed 3.24 / 0.595 um the step is 5.05 to 5.08% at tt
-and 4.82 to 5.27% over the 21 corners (sign-off runs of 2026-12-26).
+VDD at ff, 125 C, 1.98 V, under the row, and a 3.54 / 0.6 um one to 4.770% (sign-off runs
+of 2026-12-26 and 2026-12-27). LAPSE keeps that gate's area to the 3.24 / 0.595 um
+device's, which read 4.82% there. At the committed 3.3 / 0.565 um the step is 5.12 to
+5.15% at tt and 4.93 to 5.31% over the 21 corners (sign-off run of 2026-12-27).
 
 Extraction
 ----------

@@ -261,3 +261,9 @@ section "Sign-off figures", unless another run is named.
        schematic, 128 s of the run, so no bench had to be made cheaper. Its layout will
        need the budget taken again.
      - the README's section "CI time"
+   * - 22
+     - The offset was sampled at tt only, and at ff, 125 C, 1.62 V it read 6.63 mV over
+       200 samples.
+     - high
+     - ``lapse size`` samples the hot, low-supply corners too.
+     - the own row ``offset_sigma_hot`` (200 samples); ``tests/test_refine.py``

@@ -75,7 +75,7 @@ after the 1 ns reset at ss, -40 C, 1.62 V, and the memory bench read 0.45 mV the
      - LAPSE's sizing
    * - Mtail1
      - 1.5 / 0.15, 1
-     - 3.05 / 0.15, 2
+     - 3.05 / 0.15, 1
    * - M1, M2
      - 8 / 0.375, 4
      - 11.67 / 0.285, 6
@@ -87,7 +87,7 @@ after the 1 ns reset at ss, -40 C, 1.62 V, and the memory bench read 0.45 mV the
      - 2.82 / 0.15, 2
    * - M7, M8
      - 3 / 0.15, 2
-     - 3.65 / 0.15, 2
+     - 3.65 / 0.15, 1
    * - M9, M10
      - 0.5 / 0.15, 1
      - 0.85 / 0.15, 1
@@ -98,11 +98,13 @@ after the 1 ns reset at ss, -40 C, 1.62 V, and the memory bench read 0.45 mV the
      - 1000, 1000 ps
      - 987, 1013 ps
 
-The sizing run of 2026-12-26 (6 cores, 1 minute 53 seconds, 361 s of CPU) met every
-binding row with the margin in its first round: 98 ngspice runs, of which 87 were
-transient analyses and 11 operating points that check the kit's models, and 194 model
-evaluations. Its 40 offset samples gave 4.15 mV of sigma, where the 40 samples of the
-sign-off run give 5.00 mV. The solve weighs the energy and the area and trades them
+The sizing run of 2026-12-27 (3 workers, 4 minutes 32 seconds) met every binding row
+with the margin in its first round: 120 ngspice runs, of which 87 were transient analyses
+and 33 operating points that check the kit's models, and 194 model evaluations. The
+model check drew Mtail1, M7 and M8 in one finger, because the kit's models give them in
+two fingers a current off that of one finger by more than a factor 1.43 at some corner
+(M7 0.37 of it), and the solve is otherwise that of 2026-12-26. Its 40 offset samples
+gave 4.3 mV of sigma, where the 40 samples of the sign-off run give 5.17 mV. The solve weighs the energy and the area and trades them
 against the delay: Mtail2 is narrower, which saves energy at the fast 1.98 V corners, and
 the input pair is wider, which pays for the offset that a faster first stage costs. The
 kickback weighs nothing in the cost, since it is over three times its bound everywhere,
@@ -165,7 +167,7 @@ Sign-off on the schematic
 
 ``signoff run signoff/double_tail.toml`` holds the schematic to every row (the
 ROW/schematic items), and the rows themselves stay open until a layout exists. The run
-of 2026-12-26 on LAPSE's sizing, beside LAPSE's model at the same corner (``lapse size``
+of 2026-12-27 on LAPSE's sizing, beside LAPSE's model at the same corner (``lapse size``
 report, ``make model-double-tail``):
 
 .. list-table:: Worst figure of each row on the schematic
@@ -178,32 +180,32 @@ report, ``make model-double-tail``):
      - model
    * - delay
      - 600 ps
-     - 407.4 ps
+     - 419.8 ps
      - sf_m40_1v62
-     - 408.2 ps
+     - 431.6 ps
    * - decision
      - 1000 ps
-     - 688.2 ps
-     - ss_m40_1v62
-     - 804.7 ps
+     - 717.3 ps
+     - sf_m40_1v62
+     - 778.3 ps
    * - offset sigma (40 samples)
      - 6 mV
-     - 5.00 mV
+     - 5.17 mV
      - tt_27_1v80
-     - 4.7 mV
+     - 4.8 mV
    * - offset 3-sigma bound
      - 18 mV
-     - -15.47 and 14.52 mV
+     - -16.01 and 15.01 mV
      - tt_27_1v80
-     - 14.1 mV
+     - 14.3 mV
    * - area
      - 300 um2
      - no layout
      -
-     - 115.4 um2
+     - 117.6 um2
    * - reset (own row)
      - 1% of VDD
-     - 0.0062%
+     - 0.0060%
      - ss_125_1v62
      -
    * - memory (own row)
@@ -213,21 +215,21 @@ report, ``make model-double-tail``):
      -
    * - kickback (stretch)
      - 10 mV
-     - 77.9 mV
+     - 77.6 mV
      - ff_125_1v98
-     - 58.7 mV
+     - 58.6 mV
    * - energy (stretch)
      - 300 fJ
-     - 374.3 fJ
+     - 374.9 fJ
      - fs_125_1v98
-     - 290.5 fJ
+     - 297.7 fJ
    * - vcm_range (stretch)
      - 1000 ps
      - 2000 ps (no decision)
      - 7 corners at -40 C
-     - 1692.8 ps at ss_m40_1v62
+     - 1709.0 ps at ss_m40_1v62
 
-Every binding row is met on the schematic, with the least margin, 14%, on the offset's
+Every binding row is met on the schematic, with the least margin, 11%, on the offset's
 3-sigma bound, and none of the three stretch rows is. The model's decision time is the
 time for the outputs to part by VDD/2 at 1 mV, which the decision bench does not
 measure: the bench runs eight cycles at 1 mV beyond the offset and takes the time until
@@ -251,25 +253,25 @@ about 1.4 times from schematic to extracted netlist.
      - NAND2 comparator, extracted
      - double-tail, schematic
    * - delay
-     - 431.2 ps, ss_m40_1v62
-     - 407.4 ps, sf_m40_1v62
+     - 435.5 ps, ss_m40_1v62
+     - 419.8 ps, sf_m40_1v62
    * - decision
-     - 636.6 ps, sf_m40_1v62
-     - 688.2 ps, ss_m40_1v62
+     - 800.2 ps, ss_m40_1v62
+     - 717.3 ps, sf_m40_1v62
    * - offset sigma
-     - 3.52 mV, tt, on the columns
-     - 5.00 mV, tt, on ideal sources
+     - 5.89 mV at ff_125_1v62 (200 samples), 4.53 mV at tt, on the columns
+     - 5.17 mV, tt, on ideal sources
    * - energy
-     - 698.3 fJ, ff_125_1v98 (510.4 fJ at tt)
-     - 374.3 fJ, fs_125_1v98 (263.8 fJ at tt)
+     - 886.7 fJ, ff_125_1v98 (612.4 fJ at tt)
+     - 374.9 fJ, fs_125_1v98 (265.0 fJ at tt)
    * - kickback
-     - 12.3 mV, ff_125_1v98
-     - 77.9 mV, ff_125_1v98
+     - 10.5 mV, ff_125_1v62
+     - 77.6 mV, ff_125_1v98
    * - decisions at Vcm 0.7 and 1.1 V
      - no decision at any corner
-     - no decision at 7 corners at -40 C, 739.2 ps at tt
+     - no decision at 7 corners at -40 C, 737.6 ps at tt
 
 The double-tail needs about half the energy, because its latch draws current only until
 the outputs part, where the NAND2 comparator's eight gates all switch, and it decides at
 the low common mode at the warm and fast corners. Its input pair, which turns on from off
-each decision, kicks the column about six times harder.
+each decision, kicks the column about seven times harder.

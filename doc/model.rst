@@ -158,12 +158,18 @@ gives each device's sigma, and
    \sigma_{os} = \sqrt{2 \sum_{I0, I2} (g_i \sigma_{V_t,i})^2 + \sigma_{res}^2}
 
 where the factor 2 counts I1 and I3. The gates I4 to I7 have no time gain in the model.
-Their share is one measured term, 1.75 mV in ``designs/nand2_comparator/measured.json``,
-taken from the offset budget study at the hand sizing (``studies/offset_budget``,
-the devices of I4 to I7 of both halves added as squares). Most of it is the nMOS of I6
-and I7, so sigma_res is that term scaled by Pelgrom's law from the hand sizing's
-2 / 0.15 um I6 nMOS to the one being sized (``model.residual_share``). Without the
-scaling the solver shrank I6 for free.
+Their share is a measured term for each mismatch corner of the specification, in
+``designs/nand2_comparator/measured.json``, taken from the offset budget study
+(``studies/offset_budget``, the devices of I4 to I7 of both halves added as squares) on
+the sizing committed before the offset was held at the hot corners. Most of it is the
+nMOS of I6 and I7, whose share grows from 1.17 mV at tt to 3.23 mV at ff, 125 C,
+1.62 V, because the input's time gain falls at high overdrive while the latch's
+threshold mismatch stays. The file gives each term referred to a 2 / 0.15 um I6 nMOS
+(1.39, 3.23 and 3.84 mV at tt_27_1v80, tt_125_1v62 and ff_125_1v62), and sigma_res is
+that term scaled by Pelgrom's law to the I6 nMOS being sized (``model.residual_share``).
+Without the scaling the solver shrank I6 for free. The typical corner's term stands for
+the corners that the file does not name, so ``make model`` understates the offset at
+the other hot corners.
 
 Energy, kickback, common mode and area
 --------------------------------------

@@ -99,7 +99,9 @@ is sized with the gates by ``lapse size`` (``doc/sizing.rst``) and written into
 ``sizing.json`` and the benches. The hand sizing ran 500, 50, 450 and 1000 ps, and
 LAPSE's sizing before the input gates were sized apart 376, 50, 441 and 1133 ps. The
 reset is held to at least 1100 ps, because a shorter one left a memory of the last
-decision on the extracted netlist (``doc/sizing.rst``).
+decision on the extracted netlist, and the evaluate phase to at least 450 ps, because at
+357 ps the decisions on the columns after a change of sign were lost at ss, -40 C,
+1.62 V (``doc/sizing.rst``).
 
 .. list-table:: Clock phases (times between 50% crossings)
    :header-rows: 1
@@ -112,7 +114,7 @@ decision on the extracted netlist (``doc/sizing.rst``).
    * - evaluate
      - 1
      - 0
-     - 402 ps
+     - 450 ps
      - A and B discharge, C and D rise, the output latch starts to regenerate
    * - overlap
      - 1
@@ -122,12 +124,12 @@ decision on the extracted netlist (``doc/sizing.rst``).
    * - hold
      - 0
      - 1
-     - 376 ps
+     - 334 ps
      - A = B = 1, the ring holds C = D = 1, the latch finishes and keeps the decision
    * - reset
      - 0
      - 0
-     - 1172 ps
+     - 1166 ps
      - E = F = 1, C = D = 0, both outputs return to 1
 
 The outputs are valid from the decision until CLKN falls. CLKN must rise before CLK
@@ -182,27 +184,27 @@ apart). In every other gate both nMOS share one size, and so do both pMOS.
      - W / L / fingers
    * - I0, I1
      - clock nMOS (CLK, drain at A)
-     - 1.76 / 0.15 / 1
+     - 1.115 / 0.15 / 1
    * - I0, I1
      - input nMOS (VINP, source at VSS)
-     - 3.24 / 0.595 / 1
+     - 3.3 / 0.565 / 1
    * - I0, I1
      - clock pMOS
-     - 1.155 / 0.15 / 1
+     - 0.78 / 0.15 / 1
    * - I0, I1
      - input pMOS
-     - 0.54 / 2.46 / 1
+     - 0.505 / 1.255 / 1
    * - I2, I3
      - nMOS and pMOS
-     - 0.83 / 0.15 / 1 and 4 / 0.15 / 2
+     - 1.985 / 0.15 / 1 and 5.3 / 0.15 / 1
    * - I4, I5
      - nMOS and pMOS
-     - 1.08 / 0.15 / 1 and 1.08 / 0.15 / 1
+     - 1.005 / 0.15 / 1 and 1.005 / 0.15 / 1
    * - I6, I7
      - nMOS and pMOS
-     - 2.52 / 0.15 / 2 and 2.09 / 0.15 / 2
+     - 4.92 / 0.15 / 2 and 3 / 0.15 / 2
 
-The clock is split into evaluate 402 ps, overlap 50 ps, hold 376 ps and reset 1172 ps.
+The clock is split into evaluate 450 ps, overlap 50 ps, hold 334 ps and reset 1166 ps.
 
 Resizing
 --------
@@ -606,45 +608,55 @@ Sign-off figures
 ----------------
 
 The figures below come from ``signoff run signoff/nand2_comparator.toml`` on LAPSE's
-sizing with the input gates sized apart, run on eight cores on 2026-12-26 in the working
-tree of the change that committed it, on the comparator's netlist extracted with
+sizing with the offset held at the hot corners, run on eight cores on 2026-12-27 in the
+working tree of the change that committed it, on the comparator's netlist extracted with
 resistance and capacitance and the read-out column's extracted with capacitance
 (``build/signoff/nand2_comparator/spec/values.csv`` of that run). DRC, LVS and extraction
-pass for both cells, every binding row and the column's own rows are met, and the four
-faults are caught. It ended in SIGNOFF OPEN, open only on the pending ``offset_nominal``
-row (see Systematic offset). The decision, offset and kickback benches read the
+pass for both cells, every binding row and the column's own rows are met, and the five
+faults are caught. It was open only on the pending ``offset_nominal`` row (see
+Systematic offset). That run also held the ``offset_sigma_hot`` row at tt_125_1v62,
+which CI leaves out for its time. The decision, offset and kickback benches read the
 comparator through the two columns (``doc/cim_column.rst``); the other benches drive it
-from ideal sources. The sizing before this change is the sign-off run of commit 675e933
-on LAPSE's first sizing.
+from ideal sources. The sizing before this change is the sign-off run of 2026-12-26 on
+LAPSE's sizing with the input gates sized apart.
 
 .. list-table:: Rows judged once
    :header-rows: 1
 
    * - row
      - figure
-     - before the input gates were sized apart
-     - hand sizing
+     - before the offset was held at the hot corners
      - limit
    * - area
+     - 251.88 um2
      - 223.76 um2
-     - 216.16 um2
-     - 285.96 um2
      - at most 300
    * - offset_sigma, 40 samples at tt, on the columns
+     - 4.53 mV
      - 3.52 mV
-     - 4.07 mV
-     - 4.17 mV
      - at most 6
-   * - offset_3sigma, mean minus and plus 3 sigma, on the columns
+   * - offset_3sigma, mean minus and plus 3 sigma, 40 samples at tt
+     - -14.83 and 12.38 mV
      - -10.55 and 10.56 mV
-     - -12.33 and 12.09 mV
-     - -12.67 and 12.33 mV
      - within 18
+   * - offset_sigma_hot (own row), 200 samples at ff_125_1v62, on the columns
+     - 5.89 mV (mean -1.85 mV)
+     - 6.63 mV (mean 0.50 mV, over seeds 1 to 200 of the same bench)
+     - at most 6
+   * - the same at tt_125_1v62 (this run only)
+     - 5.46 mV (mean -1.39 mV)
+     - 6.07 mV
+     - at most 6
    * - memory at tt, ss -40 C 1.62 V, ss 125 C 1.62 V
+     - 0.000, 0.006, 0.000 mV
      - 0.000, 0.006, 0.024 mV
-     - 0.000, 0.012, 0.024 mV
-     - 0.000, 0.012, 0.024 mV
      - at most 0.2
+
+The offset is measured at tt (40 samples, the locked rows) and at ff and tt, 125 C,
+1.62 V (200 samples each), and it is largest at ff, 125 C, 1.62 V: 5.89 mV, 1.8% under
+the limit. Over the same 200 samples there the mean minus 3 sigma is -19.52 mV, past the
+18 mV that the 3-sigma row holds at tt. No row holds the 3-sigma bound at that corner,
+and it is not met there.
 
 .. list-table:: Extracted netlists at the 21 locked corners, 10 fF loads
    :header-rows: 1
@@ -660,273 +672,277 @@ on LAPSE's first sizing.
      - vcm_range (ps), stretch 1000
      - column step (% of VDD), 4.79 to 5.49
    * - tt_27_1v80
-     - 312.1
-     - 392.9
+     - 318.8
+     - 405.9
      - 100.00
-     - 510.4
-     - 0
-     - 8.7
-     - 0.34
-     - 2000
-     - 5.05 to 5.08
-   * - tt_m40_1v62
-     - 356.9
-     - 357.4
-     - 100.00
-     - 396.6
+     - 612.4
      - 0
      - 8.1
-     - 0.24
+     - -0.44
      - 2000
-     - 5.10 to 5.13
+     - 5.12 to 5.15
+   * - tt_m40_1v62
+     - 363.7
+     - 548.9
+     - 100.00
+     - 468.7
+     - 0
+     - 7.7
+     - -0.34
+     - 2000
+     - 5.14 to 5.17
    * - tt_m40_1v98
-     - 320.0
-     - 394.1
+     - 334.5
+     - 414.1
      - 100.00
-     - 601.8
+     - 721.7
      - 0
-     - 8.2
-     - 0.24
+     - 7.3
+     - -0.24
      - 2000
-     - 5.02 to 5.05
+     - 5.11 to 5.14
    * - tt_125_1v62
-     - 315.2
-     - 309.3
+     - 308.5
+     - 401.9
      - 100.00
-     - 430.2
-     - 0
-     - 9.2
-     - 0.44
-     - 2000
-     - 5.05 to 5.08
-   * - tt_125_1v98
-     - 289.3
-     - 364.6
-     - 100.00
-     - 669.6
-     - 0
-     - 10.6
-     - 0.34
-     - 2000
-     - 5.00 to 5.03
-   * - ss_m40_1v62
-     - 431.2
-     - 472.4
-     - 99.98
-     - 391.4
-     - 0
-     - 7.1
-     - 0.24
-     - 2000
-     - 5.25 to 5.27
-   * - ss_m40_1v98
-     - 382.2
-     - 474.2
-     - 100.00
-     - 586.7
-     - 0
-     - 7.8
-     - 0.24
-     - 2000
-     - 5.18 to 5.20
-   * - ss_125_1v62
-     - 367.9
-     - 374.8
-     - 99.99
-     - 421.9
-     - 0
-     - 8.5
-     - 0.44
-     - 2000
-     - 5.20 to 5.22
-   * - ss_125_1v98
-     - 331.4
-     - 407.6
-     - 100.00
-     - 648.6
-     - 0
-     - 10.1
-     - 0.34
-     - 2000
-     - 5.16 to 5.18
-   * - ff_m40_1v62
-     - 297.8
-     - 377.7
-     - 100.00
-     - 401.2
-     - 0
-     - 9.6
-     - 0.24
-     - 2000
-     - 4.93 to 4.97
-   * - ff_m40_1v98
-     - 271.2
-     - 331.3
-     - 100.00
-     - 618.6
-     - 0
-     - 10.1
-     - 0.24
-     - 2000
-     - 4.85 to 4.88
-   * - ff_125_1v62
-     - 272.2
-     - 258.9
-     - 100.00
-     - 441.6
-     - 0
-     - 10.6
-     - 0.54
-     - 2000
-     - 4.88 to 4.91
-   * - ff_125_1v98
-     - 255.3
-     - 321.8
-     - 100.00
-     - 698.3
-     - 0
-     - 12.3
-     - 0.34
-     - 2000
-     - 4.82 to 4.85
-   * - sf_m40_1v62
-     - 326.6
-     - 636.6
-     - 99.99
-     - 398.4
-     - 0
-     - 8.9
-     - 0.24
-     - 2000
-     - 5.10 to 5.13
-   * - sf_m40_1v98
-     - 292.1
-     - 425.3
-     - 100.00
-     - 607.9
+     - 518.4
      - 0
      - 8.8
-     - 0.24
+     - -0.83
      - 2000
-     - 5.04 to 5.06
-   * - sf_125_1v62
-     - 296.0
-     - 466.8
+     - 5.12 to 5.14
+   * - tt_125_1v98
+     - 299.2
+     - 367.8
      - 100.00
-     - 428.7
+     - 834.2
      - 0
-     - 9.8
-     - 0.44
-     - 2000
-     - 5.06 to 5.09
-   * - sf_125_1v98
-     - 275.4
-     - 394.5
-     - 100.00
-     - 668.2
-     - 0
-     - 11.1
-     - 0.34
-     - 2000
-     - 5.01 to 5.04
-   * - fs_m40_1v62
-     - 400.3
-     - 390.4
-     - 100.00
-     - 389.7
-     - 0
-     - 7.4
-     - 0.24
+     - 8.7
+     - -0.54
      - 2000
      - 5.10 to 5.13
-   * - fs_m40_1v98
-     - 356.7
-     - 319.3
+   * - ss_m40_1v62
+     - 435.5
+     - 800.2
      - 100.00
-     - 588.6
+     - 460.3
      - 0
-     - 8.2
-     - 0.15
+     - 6.8
+     - -0.24
      - 2000
-     - 5.01 to 5.04
-   * - fs_125_1v62
-     - 341.3
+     - 5.28 to 5.31
+   * - ss_m40_1v98
+     - 396.9
+     - 508.6
+     - 100.00
+     - 698.4
+     - 0
+     - 6.1
+     - -0.15
+     - 2000
+     - 5.26 to 5.28
+   * - ss_125_1v62
+     - 357.2
+     - 463.7
+     - 100.00
+     - 504.3
+     - 0
+     - 7.6
+     - -0.63
+     - 2000
+     - 5.26 to 5.28
+   * - ss_125_1v98
+     - 339.0
+     - 422.8
+     - 100.00
+     - 797.7
+     - 0
+     - 7.8
+     - -0.44
+     - 2000
+     - 5.25 to 5.27
+   * - ff_m40_1v62
+     - 302.5
      - 429.9
      - 100.00
-     - 430.0
+     - 476.0
      - 0
-     - 8.6
-     - 0.44
+     - 9.1
+     - -0.44
      - 2000
-     - 5.05 to 5.07
-   * - fs_125_1v98
-     - 306.7
-     - 275.5
+     - 4.98 to 5.01
+   * - ff_m40_1v98
+     - 283.1
+     - 338.2
      - 100.00
-     - 667.8
+     - 751.5
      - 0
-     - 10.4
-     - 0.34
+     - 9.0
+     - -0.34
      - 2000
-     - 5.00 to 5.02
+     - 4.94 to 4.98
+   * - ff_125_1v62
+     - 266.4
+     - 347.4
+     - 100.00
+     - 539.0
+     - 0
+     - 10.5
+     - -1.03
+     - 2000
+     - 4.95 to 4.98
+   * - ff_125_1v98
+     - 264.6
+     - 324.7
+     - 100.00
+     - 886.7
+     - 0
+     - 10.0
+     - -0.63
+     - 2000
+     - 4.93 to 4.96
+   * - sf_m40_1v62
+     - 327.3
+     - 692.0
+     - 100.00
+     - 470.3
+     - 0
+     - 8.5
+     - -0.44
+     - 2000
+     - 5.14 to 5.17
+   * - sf_m40_1v98
+     - 298.8
+     - 430.6
+     - 100.00
+     - 725.4
+     - 0
+     - 8.1
+     - -0.34
+     - 2000
+     - 5.12 to 5.15
+   * - sf_125_1v62
+     - 289.4
+     - 447.5
+     - 100.00
+     - 514.6
+     - 0
+     - 9.7
+     - -0.93
+     - 2000
+     - 5.12 to 5.15
+   * - sf_125_1v98
+     - 279.0
+     - 383.6
+     - 100.00
+     - 823.9
+     - 0
+     - 9.2
+     - -0.63
+     - 2000
+     - 5.10 to 5.13
+   * - fs_m40_1v62
+     - 416.6
+     - 440.0
+     - 100.00
+     - 460.8
+     - 0
+     - 7.1
+     - -0.20
+     - 2000
+     - 5.14 to 5.17
+   * - fs_m40_1v98
+     - 384.6
+     - 394.6
+     - 100.00
+     - 709.7
+     - 0
+     - 6.7
+     - -0.15
+     - 2000
+     - 5.11 to 5.13
+   * - fs_125_1v62
+     - 333.7
+     - 343.2
+     - 100.00
+     - 520.5
+     - 0
+     - 7.8
+     - -0.63
+     - 2000
+     - 5.11 to 5.14
+   * - fs_125_1v98
+     - 325.3
+     - 347.7
+     - 100.00
+     - 842.0
+     - 0
+     - 8.3
+     - -0.44
+     - 2000
+     - 5.10 to 5.12
 
-.. list-table:: Worst corner of each row, before and after the input gates were sized apart
+.. list-table:: Worst corner of each row, before and after the offset was held at the hot corners
    :header-rows: 1
 
    * - row
      - after
-     - before (commit 675e933)
+     - before
      - limit
    * - delay
+     - 435.5 ps at ss, -40 C, 1.62 V
      - 431.2 ps at ss, -40 C, 1.62 V
-     - 488.1 ps at ss, -40 C, 1.62 V
      - 600 ps
    * - decision on the columns
+     - 800.2 ps at ss, -40 C, 1.62 V
      - 636.6 ps at sf, -40 C, 1.62 V
-     - 619.3 ps at sf, -40 C, 1.62 V
      - 1000 ps
-   * - offset sigma and 3-sigma bound
-     - 3.52 and 10.56 mV
-     - 4.07 and 12.33 mV
-     - 6 and 18 mV
+   * - offset sigma, measured at tt, tt_125_1v62 and ff_125_1v62
+     - 5.89 mV at ff, 125 C, 1.62 V (200 samples)
+     - 3.52 mV at tt, the only corner sampled (6.63 mV at ff, 125 C, 1.62 V over 200 samples)
+     - 6 mV
+   * - offset 3-sigma bound at tt
+     - -14.83 and 12.38 mV
+     - -10.55 and 10.56 mV
+     - 18 mV
    * - area
+     - 251.88 um2
      - 223.76 um2
-     - 216.16 um2
      - 300 um2
    * - reset
+     - 99.997% at ss, -40 C, 1.62 V
      - 99.98% at ss, -40 C, 1.62 V
-     - 99.93% at ss, -40 C, 1.62 V
      - 99%
    * - memory
-     - 0.024 mV at ss, 125 C, 1.62 V
+     - 0.006 mV at ss, -40 C, 1.62 V
      - 0.024 mV at ss, 125 C, 1.62 V
      - 0.2 mV
    * - column step
+     - 4.93 to 5.31% of VDD
      - 4.82 to 5.27% of VDD
-     - 4.90 to 5.26% of VDD
      - 4.79 to 5.49%
    * - energy (stretch)
+     - 886.7 fJ at ff, 125 C, 1.98 V (612.4 at tt)
      - 698.3 fJ at ff, 125 C, 1.98 V (510.4 at tt)
-     - 789.5 fJ at ff, 125 C, 1.98 V (566.5 at tt)
      - 300 fJ
    * - kickback (stretch)
+     - 10.5 mV at ff, 125 C, 1.62 V, over 10 mV at 1 corner
      - 12.3 mV at ff, 125 C, 1.98 V, over 10 mV at 7 corners
-     - 20.4 mV at sf, 125 C, 1.62 V, over 10 mV at 20 corners
      - 10 mV
    * - vcm_range (stretch)
      - 2000 ps at every corner
      - 2000 ps at every corner
      - 1000 ps
 
-Every binding row keeps at least 25% of margin at its worst corner (the area; the delay
-keeps 28%), against the 10% that the sizing aims for, except the column's own step row, whose low end sits 0.7% over its limit at ff, 125 C, 1.98 V. The input
-nMOS's gate loads the floating column, and the step fell at 4.32 / 0.59 um and left the
-row; the sizing now keeps that gate's area to the 5.18 / 0.43 um device's (``doc/sizing.rst``).
-The energy fell by 10 to 12% at its worst corners and the kickback by 40%. The energy
-is lower than before but still over 300 fJ at every corner, because I2 to I7 and CLKN take
-most of it. The reset phase grew from 1133 to 1172 ps (see Clock phases). At Vcm 0.7 V no corner decides (the
-bench finds no offset, so no decision at any input), and at 1.1 V the offset at tt is
-1.12 mV. The three stretch rows are discussed in Stretch rows.
+Every binding row is met at every corner where it was run. The least margins are the
+offset sigma at ff, 125 C, 1.62 V (1.8%), the decision time (20%) and the area (16%).
+The latch devices grew, I6's nMOS from 2.52 to 4.92 um, I2's nMOS from 0.83 to 1.985 um
+and I2's pMOS from 4 um in two fingers to 5.3 um in one, because their threshold
+mismatch carries most of the offset at 125 C and 1.62 V (the offset budget study,
+``studies/offset_budget``). That costs energy, 27% more at its worst corner, and decision
+time at ss, -40 C, 1.62 V, where the longer evaluate phase (450 ps) keeps the decisions
+after a change of sign. The kickback is over 10 mV at one corner only. At Vcm 0.7 V no
+corner decides. The three stretch rows are discussed in Stretch rows.
 
 The ``held`` bench clocks six decisions on inputs 0.45 and 0.9 V apart, both signs, and
 counts a cycle as lost unless the outputs are within 10% of the rails just before CLKN

@@ -37,20 +37,22 @@ both pMOS.
      - 0.42 to 1 um, 0.15 to 4 um
      - input pMOS of I0 and I1
    * - ``i2_nmos_w``, ``i2_pmos_w``
-     - 0.6 to 2 um, 0.6 to 4 um
+     - 0.6 to 2 um, 0.6 to 8 um
      - I2 and I3
    * - ``i4_w``
      - 0.6 to 2 um
      - nMOS and pMOS of I4 and I5
    * - ``i6_nmos_w``, ``i6_pmos_w``
-     - 0.6 to 3 um
+     - 0.6 to 5 um, 0.6 to 3 um
      - I6 and I7
    * - ``evaluate``, ``hold``
-     - 0.3 to 0.8 ns
+     - 0.45 to 0.8 ns, 0.3 to 0.8 ns
      - the phases; overlap stays at the spec's 50 ps and reset takes the rest of the 2 ns
 
 The ranges span the sizes at which the model was held against ngspice, from the planning
-point to the hand sizing. A first ``lapse size`` run of 2026-12-25 with wider ranges (I2's pMOS up to 8 um, the I0
+point to the hand sizing. I2's pMOS and I6's nMOS reach further, to 8 and 5 um, because
+their threshold mismatch carries most of the offset at 125 C and 1.62 V (see Offset at
+the hot corners below). A first ``lapse size`` run of 2026-12-25 with wider ranges (I2's pMOS up to 8 um, the I0
 pMOS up to 4 um) found a sizing with 0.45 um for I2's nMOS, 5.6 um for its pMOS and
 3.6 um for I6's pMOS, at which the model put the delay at tt at 213 ps against 365 ps in
 ngspice, and at which the corners it called worst were not the ones ngspice found worst.
@@ -85,9 +87,13 @@ The cost is minimised with scipy's COBYLA subject to these conditions, each at t
 corners where the corrected model comes closest to it:
 
 - delay and decision time at most their limits less the spec's 10% margin;
-- offset sigma and the 3-sigma bound at tt at most 6 and 18 mV divided by 1.186, the
-  one-sided 95% confidence of a sigma drawn from 40 samples, because the 40 samples of
-  sign-off are another draw and can land that much higher;
+- offset sigma and the 3-sigma bound at the one of the specification's mismatch corners
+  (``mismatch_corners``: tt_27_1v80, tt_125_1v62 and ff_125_1v62) where the corrected
+  model comes closest. At tt the bound is 6 and 18 mV divided by 1.186, the one-sided 95%
+  confidence of a sigma drawn from 40 samples, because the 40 samples of sign-off are
+  another draw and can land that much higher. At the hot corners sign-off draws 200
+  samples (``mismatch_samples``), whose confidence of 1.083 is inside the 10% margin,
+  so the bound is 5.4 and 16.2 mV;
 - the area at most 270 um2;
 - A and C of the later side (1 mV input) through their thresholds within 90% of the
   evaluate phase;
@@ -104,10 +110,15 @@ corners where the corrected model comes closest to it:
   at ss, 125 C, 1.62 V that never settled on the schematic, and one with 873 ps met every
   row on the schematic but left the extracted outputs at 96.8% of VDD at ss, -40 C,
   1.62 V with 3.2 mV of memory (runs of 2026-12-26);
-- an input nMOS gate area of at most 2.23 um2, that of the 5.18 / 0.43 um device with
-  which the column's step row was set, because the gate loads the floating column. At
-  4.32 / 0.59 um the step fell by 0.16 to 0.25% of VDD and left the row at ff, 125 C,
-  1.98 V (sign-off run of 2026-12-26).
+- an input nMOS gate area of at most 1.93 um2, that of the 3.24 / 0.595 um device with
+  which the column's step row read 4.82% of VDD at ff, 125 C, 1.98 V, because the gate
+  loads the floating column. At 4.32 / 0.59 um the step fell by 0.16 to 0.25% of VDD and
+  left the row there (sign-off run of 2026-12-26), and at 3.54 / 0.6 um it read 4.770%
+  against the row's 4.79% (sign-off run of 2026-12-27);
+- an evaluate phase of at least 450 ps (the low end of its range). At 357 ps the
+  extracted comparator on the columns lost its 1 mV decisions after each change of sign
+  at ss, -40 C, 1.62 V, and the same layout with 450 ps decided them within 776 ps
+  (sign-off run and ``signoff sim`` of 2026-12-27).
 
 If COBYLA ends outside these conditions, which the stretch rows' pull on the cost can
 cause, the cheapest point it saw inside them stands.
@@ -148,9 +159,14 @@ one of three mismatch samples at tt by 1.17 mV.
    process and temperature of the locked corners checks that the kit's binned models
    accept the geometry. Some do not. nfet_01v8 at 5.685 / 0.45 um in three fingers stops
    ngspice at fs, -40 C with a negative Pclm, while the same width in one or two fingers
-   runs (single-device runs of 2026-12-25). A refused device is drawn in one finger fewer,
-   and at one finger at the next shorter length where the kit's bins meet, until the
-   check passes.
+   runs (single-device runs of 2026-12-25). Others run but are modelled far too weak.
+   pfet_01v8 at 5.55 / 0.15 um carries 0.13 mA in three fingers and 0.95 mA in two, at
+   tt with its gate at 0 V and its drain at 0.9 V, and a sizing run with that I2 pMOS lost
+   its decisions at 400 mV at tt (runs of 2026-12-27). The same operating point therefore
+   holds each device beside a twin of the same W and L in one finger, and a device with
+   less than 0.7 of its twin's current at any of those corners counts as refused. A
+   refused device is drawn in one finger fewer, and at one finger at the next shorter
+   length where the kit's bins meet, until the check passes.
 2. The transient and decision benches run at the two corners the corrected model finds
    worst for delay, decision and reset, and at every corner that missed in an earlier
    round.
@@ -159,10 +175,11 @@ one of three mismatch samples at tt by 1.17 mV.
    corner at its own ratio where it has one, and moves no variable by more than a factor
    of 1.5 from the sizing that ran, where those ratios still hold.
 4. When those runs meet their rows, the same benches run at all 21 locked corners.
-5. When every corner meets, 40 mismatch samples of the offset bench run at tt with
-   fixed seeds (4211 to 4250), through the kit's continuous models with their mismatch
-   switched on, since the mismatch sections of the combined library do not load in
-   ngspice. Their sigma and 3-sigma bound correct the model's offset.
+5. When every corner meets, 40 mismatch samples of the offset bench run at each
+   mismatch corner with fixed seeds (4211 to 4250), through the kit's continuous models
+   with their mismatch switched on, since the mismatch sections of the combined library
+   do not load in ngspice. The sigma and 3-sigma bound of each corner must be met, and
+   their ratio to the model is held at that corner in the next solve.
 6. The loop stops when every row is met, or after four rounds.
 
 The delay and decision figures of sign-off come from the extracted netlist with
@@ -184,12 +201,18 @@ double-tail, has no ratios, and its figures are schematic figures.
 Result
 ------
 
-``make size`` on 2026-12-26 (8 cores, about 5 minutes; the report is
-``build/size/report.md``) met every binding row in the first round, with the input gates
-sized apart. The first solve took 332 model evaluations. The round ran 22 operating
-points, the transient and decision benches at the model's worst corner and row pairs,
-both benches at all 21 corners, and 40 offset samples: 109 ngspice runs, of which 87
-were transient analyses.
+``make size`` on 2026-12-27 (8 cores, 14 minutes; the report is ``build/size/report.md``)
+ran one round. The first solve took 883 model evaluations. The round ran 55 operating
+points of the model check, the transient and decision benches at the model's worst
+corners and at all 21 corners, and 40 offset samples at each of the three mismatch
+corners: 222 ngspice runs, of which 167 were transient analyses. Every binding row is met
+at every locked corner, but not with the margin at the hot corners: the offset sigma
+at ff, 125 C, 1.62 V is 5.47 mV against the 5.4 mV that the solve holds there, and the
+3-sigma bound 16.75 mV against 16.2 mV. With those ratios to the model the corrected
+model finds no sizing inside the 270 um2 of area and the input nMOS's gate area, so the
+round's sizing stands, and the report says that the rounds did not meet every row with
+the margin. Sign-off's 200 samples are the judge of the hot corners (design note,
+section "Sign-off figures").
 
 .. list-table:: LAPSE's sizing (W / L in um, fingers)
    :header-rows: 1
@@ -199,21 +222,21 @@ were transient analyses.
      - size
    * - I0, I1
      - clock nMOS, input nMOS
-     - 1.76 / 0.15, 1 and 3.24 / 0.595, 1
+     - 1.115 / 0.15, 1 and 3.3 / 0.565, 1
    * - I0, I1
      - clock pMOS, input pMOS
-     - 1.155 / 0.15, 1 and 0.54 / 2.46, 1
+     - 0.78 / 0.15, 1 and 0.505 / 1.255, 1
    * - I2, I3
      - nMOS, pMOS
-     - 0.83 / 0.15, 1 and 4 / 0.15, 2
+     - 1.985 / 0.15, 1 and 5.3 / 0.15, 1
    * - I4, I5
      - nMOS, pMOS
-     - 1.08 / 0.15, 1 and 1.08 / 0.15, 1
+     - 1.005 / 0.15, 1 and 1.005 / 0.15, 1
    * - I6, I7
      - nMOS, pMOS
-     - 2.52 / 0.15, 2 and 2.09 / 0.15, 2
+     - 4.92 / 0.15, 2 and 3 / 0.15, 2
 
-The phases are 402 ps evaluate, 50 ps overlap, 376 ps hold and 1172 ps reset.
+The phases are 450 ps evaluate, 50 ps overlap, 334 ps hold and 1166 ps reset.
 
 .. list-table:: The same run, worst corner of each row (schematic, combined library)
    :header-rows: 1
@@ -225,47 +248,53 @@ The phases are 402 ps evaluate, 50 ps overlap, 376 ps hold and 1172 ps reset.
      - ngspice times the layout factor
      - limit
    * - delay, ss -40 C 1.62 V
-     - 369.8 ps
-     - 426.8 ps
-     - 290.1 ps
-     - 434.9 ps
+     - 391.4 ps
+     - 475.5 ps
+     - 325.3 ps
+     - 487.8 ps
      - 600 ps
    * - decision, sf -40 C 1.62 V
-     - 456.7 ps
-     - 459.1 ps
-     - 373.3 ps
-     - 547.9 ps
+     - 427.3 ps
+     - 482.6 ps
+     - 393.0 ps
+     - 576.9 ps
      - 1000 ps
-   * - offset sigma, tt, 40 samples
-     - 5.0 mV
-     - 4.6 mV
-     - 4.57 mV
+   * - offset sigma, 40 samples, at tt, tt_125_1v62 and ff_125_1v62
+     - 4.7, 5.1 and 5.3 mV
+     - 4.5, 5.4 and 5.5 mV
+     - 4.45, 5.41 and 5.47 mV
      -
      - 6 mV
-   * - offset 3-sigma bound
-     - 15.1 mV
-     - 13.8 mV
-     - 13.77 mV
+   * - offset 3-sigma bound, the same samples
+     - 14.2, 15.3 and 15.8 mV
+     - 13.4, 16.6 and 16.8 mV
+     - 13.44, 16.55 and 16.75 mV
      -
      - 18 mV
    * - area (model)
-     - 221.9 um2
+     - 250.2 um2
      -
      -
      -
      - 300 um2
    * - energy, tt (stretch)
-     - 264.4 fJ
+     - 357.6 fJ
      -
-     - 346.6 fJ
+     - 454.7 fJ
      -
      - 300 fJ
 
-The fitted factors were 1.154 for delay, 1.005 for decision and 0.907 for the offset
-sigma, and the reset started at 1.619, the largest delay factor of the layout. The
-model's delay is the earlier of the decision and the common level of the outputs
-crossing VDD/2, and it is high at this sizing (26% and 35% over ngspice at tt and ss,
-27 C, 1.62 V, a listed miss of ``make prediction``).
+The fitted factors were 1.215 for delay, 1.129 for decision and 0.937 for the offset
+sigma at tt, and the reset started at 1.619, the largest delay factor of the layout.
+At the hot corners ngspice's offset is 1.06 and 1.03 times the model's, with the
+measured residual of each corner (``doc/model.rst``).
+
+The sizing before the offset was held at the hot corners came from the same command on
+2026-12-26: I0 and I1 at 1.76 / 0.15 um clock nMOS, 3.24 / 0.595 um input nMOS,
+1.155 / 0.15 um clock pMOS and 0.54 / 2.46 um input pMOS, I2 0.83 / 4 um in two pMOS
+fingers, I4 1.08 um, I6 2.52 / 2.09 um in two fingers, and phases of 402, 50, 376 and
+1172 ps, in 109 ngspice runs. Its offset sigma at ff, 125 C, 1.62 V was 6.63 mV over
+200 samples of the extracted netlist.
 
 The sizing before the input gates were sized apart came from the same command on
 2026-12-25: I0 and I1 at 5.18 / 0.43 um nMOS in two fingers and 0.955 / 0.15 um pMOS, I2

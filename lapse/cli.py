@@ -30,9 +30,23 @@ def read_measured(path):
     except json.JSONDecodeError as error:
         raise FigureError(f"{path}: not valid JSON at line {error.lineno}: {error.msg}") from None
     value = data.get("offset_residual_mV") if isinstance(data, dict) else None
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not value >= 0:
-        raise FigureError(f"{path}: offset_residual_mV must be a number of at least 0")
+    values = value.values() if isinstance(value, dict) and value else [value]
+    for item in values:
+        if not isinstance(item, (int, float)) or isinstance(item, bool) or not item >= 0:
+            raise FigureError(f"{path}: offset_residual_mV must be a number of at least 0, "
+                              "or a mapping of such numbers by corner")
     return data
+
+
+def residual_volts(measured, spec):
+    """The offset residual in V: one number, or a mapping by corner name whose first entry
+    (the typical corner where it was measured) stands for every corner that it does not
+    name, the spec's typical corner among them when the spec names its corners otherwise."""
+    value = measured["offset_residual_mV"]
+    if not isinstance(value, dict):
+        return value * 1e-3
+    first = next(iter(value.values()))
+    return {spec.corners[0].name: first * 1e-3, **{name: item * 1e-3 for name, item in value.items()}}
 
 
 def read_simulated(path):
@@ -66,7 +80,8 @@ def predict(spec, sizing, residual_v, corner):
     decision = model.timing(sizing, process, temp, vdd, spec.vcm, 1e-3, spec.cload)
     figures["decision"] = decision["decision"] / 1e-12
 
-    sigma, _ = model.offset_sigma(sizing, process, temp, vdd, spec.vcm, spec.cload, residual_v)
+    sigma, _ = model.offset_sigma(sizing, process, temp, vdd, spec.vcm, spec.cload,
+                                  sizer.residual_at(spec, residual_v, corner.name))
     figures["offset_sigma"] = sigma / 1e-3
     figures["offset_3sigma"] = 3 * sigma / 1e-3
 
@@ -136,22 +151,26 @@ def size_table(spec, sizing, residual_v, outcome, layout_run, schematic_run):
     lines = ["| row | corner | model | corrected | ngspice | with layout | limit |",
              "|---|---|---|---|---|---|---|"]
     offset = outcome.offset or {}
-    simulated = {"offset_sigma": offset.get("sigma"), "offset_3sigma": offset.get("bound")}
+    simulated = {(row_name, corner): found[figure] for corner, found in offset.items()
+                 for row_name, figure in (("offset_sigma", "sigma"), ("offset_3sigma", "bound"))}
     per_corner = {corner.name: predict(spec, sizing, residual_v, corner) for corner in spec.corners}
     for row in spec.rows:
         limit = " ".join(part for part in (
             f"min {row.min:g}" if row.min is not None else "",
             f"max {row.max:g}" if row.max is not None else "") if part) + f" {row.unit}"
-        corners = [spec.corners[0]] if row.samples else spec.corners
+        corners = [spec.corner(name) for name in spec.mismatch_corners] if row.samples else spec.corners
         for corner in corners:
             figure = per_corner[corner.name].get(row.name)
-            factor = outcome.corrections.get(row.name)
+            if row.samples:
+                factor = outcome.observed.get((row.name, corner.name), outcome.corrections.get(row.name))
+            else:
+                factor = outcome.corrections.get(row.name)
             corrected = figure * factor if figure is not None and factor is not None else None
             if row.name in refine.FIGURES:
                 measured = schematic_run.get(row.name, {}).get(corner.name)
                 laid = layout_run.get(row.name, {}).get(corner.name)
-            elif row.name in simulated:
-                measured = laid = simulated[row.name]
+            elif (row.name, corner.name) in simulated:
+                measured = laid = simulated[row.name, corner.name]
             else:
                 measured = laid = None
             if row.name in refine.LAYOUT_ROWS and laid is not None:
@@ -170,7 +189,7 @@ def size(arguments):
     design = Path(arguments.out or inputs)
     work = Path(arguments.work)
     measured = read_measured(arguments.measured or inputs / MEASURED)
-    residual_v = measured["offset_residual_mV"] * 1e-3
+    residual_v = residual_volts(measured, spec)
     # The factors belong to the kit and topology that they were measured on, at the
     # corners of its own specification, and are looked up by process, temperature and
     # supply, so that a specification with corners of its own sizes on them.
@@ -210,8 +229,8 @@ def size(arguments):
     if offset is None:
         failing.append("offset_sigma and offset_3sigma not run, since the corners were not met")
     else:
-        failing += [f"{row} at {spec.corners[0].name}" for row, value in
-                    (("offset_sigma", offset["sigma"]), ("offset_3sigma", offset["bound"]))
+        failing += [f"{row} at {corner}" for corner, found in offset.items() for row, value in
+                    (("offset_sigma", found["sigma"]), ("offset_3sigma", found["bound"]))
                     if value > sizer.row(spec, row).max]
     lines = [f"# lapse size {benches.shown_path(spec.path)}", "", sizing_table(sizing), "",
              size_table(spec, sizing, residual_v, outcome, layout_run, schematic_run), "",
@@ -279,8 +298,8 @@ def _round_line(record):
     worst = min(record["slack"].items(), key=lambda item: item[1])
     offset = record["offset"]
     text = f"round {record['round']}: tightest {worst[0]} ({worst[1]:+.1f})"
-    if offset:
-        text += f", offset sigma {offset['sigma']:.2f} mV, 3-sigma bound {offset['bound']:.2f} mV"
+    for corner, found in (offset or {}).items():
+        text += f", offset at {corner}: sigma {found['sigma']:.2f} mV, 3-sigma bound {found['bound']:.2f} mV"
     print(text + (", every row met" if record["met"] else ""), file=sys.stderr)
 
 
@@ -361,7 +380,7 @@ def main(argv=None):
         measured = read_measured(arguments.measured or Path(arguments.sizing).parent / MEASURED)
         simulated = read_simulated(arguments.simulated or
                                    ROOT / "build/signoff" / spec.topology.NAME / "spec/values.csv")
-        table = model_table(spec, sizing, measured["offset_residual_mV"] * 1e-3, simulated)
+        table = model_table(spec, sizing, residual_volts(measured, spec), simulated)
     except (SpecError, SizingError, FigureError, model.ModelError, ValueError) as error:
         print(f"lapse: {error}", file=sys.stderr)
         return 1

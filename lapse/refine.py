@@ -36,6 +36,13 @@ REACH = 1.5
 # to 2.85 mV (offset budget study on both sizings, 2026-12-26).
 FIRST_REACH = 1.5
 MODEL_REPAIRS = 6
+# Some multi-finger geometries fall in a bin of the kit's models that was fitted for wider
+# fingers. pfet_01v8 at 5.55 / 0.15 um in three fingers carries 0.13 mA at tt with its gate
+# at 0 V, against 0.95 mA in two fingers, and a sizing run with that I2 pMOS lost its large
+# decisions; nfet_01v8 at 3.54 / 0.6 um in two fingers carries 3.5 mA at ss, -40 C with
+# its gate at 1.62 V, against 0.63 mA in one (runs of 2026-12-27). A device whose current
+# is off the one-finger current by more than this factor either way is redrawn.
+CURRENT_RATIO_MIN = 0.7
 # lengths (um) at which the bins of the kit's nfet_01v8 and pfet_01v8 models meet
 BIN_LENGTHS_UM = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 SAMPLE_SEED = 4211
@@ -294,19 +301,34 @@ def _size(sizing, unit, key):
 
 def model_check_deck(sizing, corner):
     """One operating point with every device of the sizing on, so that ngspice checks the
-    kit's model of each geometry at this process and temperature."""
+    kit's model of each geometry at this process and temperature, and the drain current
+    of each device beside that of the same W and L in one finger."""
     lines = [f"Kit model check at {corner.process}, {corner.temp:g} C",
              f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}",
              f".temp {corner.temp:g}", f"vsupply vdd 0 {corner.vdd:g}"]
     models = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
+    ratios = []
     for instance, unit, key, kind in checked_devices(sizing):
         size = _size(sizing, unit, key)
-        bulk = "0" if kind == "nmos" else "vdd"
-        source, gate_net = ("0", "vdd") if kind == "nmos" else ("vdd", "0")
-        lines.append(f"{instance} vdd {gate_net} {source} {bulk} {models[kind]} "
-                     f"L={size['l']:g} W={size['w']:g} nf={size['nf']}")
-    lines += [".control", "set num_threads=1", "op", "echo model_check = 1", "quit", ".endc", ".end", ""]
+        for name, fingers in ((instance, size["nf"]), (f"{instance}_one", 1)):
+            # a 0 V source at the drain carries the device's current
+            if kind == "nmos":
+                lines.append(f"v{name} vdd d{name} 0")
+                pins = f"d{name} vdd 0 0"
+            else:
+                lines.append(f"v{name} d{name} 0 0")
+                pins = f"d{name} 0 vdd vdd"
+            lines.append(f"{name} {pins} {models[kind]} L={size['l']:g} W={size['w']:g} nf={fingers}")
+        ratios.append(f"let ratio = abs(i(v{instance}))/abs(i(v{instance}_one))")
+        ratios.append(f"echo {current_name(instance)} = $&ratio")
+    lines += [".control", "set num_threads=1", "op", *ratios, "echo model_check = 1", "quit", ".endc",
+              ".end", ""]
     return "\n".join(lines)
+
+
+def current_name(instance):
+    """The figure that the model check prints for one device: its current over the one-finger one."""
+    return f"current_ratio_{instance.lower()}"
 
 
 def failing_device(error_text, sizing):
@@ -317,45 +339,63 @@ def failing_device(error_text, sizing):
     return None
 
 
+def weak_device(results, sizing):
+    """(unit, entry, kind) of the first device whose current is off one finger's."""
+    for instance, unit, key, kind in checked_devices(sizing):
+        if any(not CURRENT_RATIO_MIN <= figures[current_name(instance)] <= 1 / CURRENT_RATIO_MIN
+               for figures in results.values()):
+            return unit, key, kind
+    return None
+
+
 def settle_models(spec, sizing, folder, worker_count=None):
-    """The sizing with each device the kit's binned models refuse at some corner drawn
-    in fewer, wider fingers. nfet_01v8 at 5.685 / 0.45 um in three fingers gets a negative
-    Pclm at fs, -40 C, and ngspice stops, while the same width in one or two fingers runs.
-    Returns the sizing and the runs spent."""
+    """The sizing with each device the kit's binned models refuse at some corner, or
+    model far off the same W and L in one finger, drawn in fewer, wider fingers.
+    nfet_01v8 at 5.685 / 0.45 um in three fingers gets a negative Pclm at fs, -40 C, and
+    ngspice stops, while the same width in one or two fingers runs. Returns the sizing and
+    the runs spent."""
     sizing = copy.deepcopy(sizing)
     section = spec.topology.SECTION
     spent = 0
     for attempt in range(MODEL_REPAIRS + 1):
-        decks = {f"model_{corner.process}_{_temp_name(corner.temp)}": (model_check_deck(sizing, corner),
-                                                                       ("model_check",))
+        figures = ("model_check", *(current_name(instance) for instance, *_ in checked_devices(sizing)))
+        decks = {f"model_{corner.process}_{_temp_name(corner.temp)}": (model_check_deck(sizing, corner), figures)
                  for corner in model_corners(spec)}
+        spent += len(decks)
         try:
-            spent += len(decks)
-            run_batch(decks, Path(folder) / f"check{attempt}", worker_count)
-            return sizing, spent
-        except RunFailed as error:
-            device = failing_device(str(error), sizing)
+            results = run_batch(decks, Path(folder) / f"check{attempt}", worker_count)
+            device = weak_device(results, sizing)
+            if device is None:
+                return sizing, spent
+            label = device[0] if device[1] is None else f"{device[0]} {device[1]}"
+            error = (f"the kit's model gives {label} a current off that of one finger by more "
+                     f"than a factor {1 / CURRENT_RATIO_MIN:.3g}")
+        except RunFailed as failure:
+            error = str(failure)
+            device = failing_device(error, sizing)
             if device is None or attempt == MODEL_REPAIRS:
                 raise
-            unit, key, kind = device
-            size = _size(sizing, unit, key)
-            label = unit if key is None else f"{unit} {key}"
-            if size["nf"] > 1:
-                width, length, fingers = spec.kit.snap_device(kind, size["w"], size["l"], size["nf"] - 1)
+        if attempt == MODEL_REPAIRS:
+            raise RunFailed(error)
+        unit, key, kind = device
+        size = _size(sizing, unit, key)
+        label = unit if key is None else f"{unit} {key}"
+        if size["nf"] > 1:
+            width, length, fingers = spec.kit.snap_device(kind, size["w"], size["l"], size["nf"] - 1)
+        else:
+            # one finger and still refused: the next shorter length at which the kit's
+            # bins meet, where the model was fitted
+            shorter = [value for value in BIN_LENGTHS_UM if value < size["l"] - 1e-9]
+            if not shorter:
+                raise RunFailed(f"the kit's model refuses {label} at {size['w']:g} / "
+                                f"{size['l']:g} um in one finger: {error}") from None
+            width, length, fingers = spec.kit.snap_device(kind, size["w"], shorter[-1], 1)
+        for name in _pair(spec.topology, unit):
+            resized = {"w": width, "l": length, "nf": fingers}
+            if key is None:
+                sizing[section][name] = resized
             else:
-                # one finger and still refused: the next shorter length at which the kit's
-                # bins meet, where the model was fitted
-                shorter = [value for value in BIN_LENGTHS_UM if value < size["l"] - 1e-9]
-                if not shorter:
-                    raise RunFailed(f"the kit's model refuses {label} at {size['w']:g} / "
-                                    f"{size['l']:g} um in one finger: {error}") from None
-                width, length, fingers = spec.kit.snap_device(kind, size["w"], shorter[-1], 1)
-            for name in _pair(spec.topology, unit):
-                resized = {"w": width, "l": length, "nf": fingers}
-                if key is None:
-                    sizing[section][name] = resized
-                else:
-                    sizing[section][name][key] = resized
+                sizing[section][name][key] = resized
 
 
 def _pair(topology, unit):
@@ -409,7 +449,9 @@ class Outcome:
     evaluations: int
     met: bool
     corrections: dict
+    # offset statistics by mismatch corner, and the ratio of each to the model
     offset: dict | None
+    observed: dict
     final: dict
 
 
@@ -530,19 +572,30 @@ def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_c
 
         offset = None
         if min(slack.values()) >= 0:
-            sample_jobs = {f"offset_sample{index:03d}": Job(f"offset_sample{index:03d}", "offset",
-                                                            typical, seed + index)
-                           for index in range(samples)}
+            sample_jobs = {}
+            for corner_name in spec.mismatch_corners:
+                for index in range(samples):
+                    name = f"offset_{corner_name}_sample{index:03d}"
+                    sample_jobs[name] = Job(name, "offset", spec.corner(corner_name), seed + index)
             decks = {name: (deck(job, sizing, path, spec), BENCH_FIGURES["offset"])
                      for name, job in sample_jobs.items()}
             results = run_batch(decks, place / "samples", worker_count, progress)
             spend(results)
-            offset = offset_statistics(value["offset_mV"] for value in results.values())
-            model_sigma = sizer.predict(spec, sizing, typical, residual_v, ("offset_sigma",))
-            corrections["offset_sigma"] = offset["sigma"] / model_sigma["offset_sigma"]
-            corrections["offset_3sigma"] = offset["bound"] / model_sigma["offset_3sigma"]
-            slack["offset_sigma"] = sizer.limit(spec, "offset_sigma") - offset["sigma"]
-            slack["offset_3sigma"] = sizer.limit(spec, "offset_3sigma") - offset["bound"]
+            offset = {}
+            for corner_name in spec.mismatch_corners:
+                found = offset_statistics(results[f"offset_{corner_name}_sample{index:03d}"]["offset_mV"]
+                                          for index in range(samples))
+                offset[corner_name] = found
+                # each mismatch corner keeps its own ratio to the model, the typical one
+                # the row's factor as well
+                model_sigma = sizer.predict(spec, sizing, spec.corner(corner_name), residual_v,
+                                            ("offset_sigma",))
+                for row_name, figure in (("offset_sigma", "sigma"), ("offset_3sigma", "bound")):
+                    ratio = found[figure] / model_sigma[row_name]
+                    observed[row_name, corner_name] = ratio
+                    if corner_name == typical.name:
+                        corrections[row_name] = ratio
+                    slack[f"{row_name}@{corner_name}"] = sizer.limit(spec, row_name, corner_name) - found[figure]
 
         met = min(slack.values()) >= 0 and offset is not None
         predicted = {row_name: {corner: table[corner][row_name] for corner in simulated[row_name]}
@@ -569,7 +622,9 @@ def refine(spec, start, folder, residual_v, layout=None, rounds=ROUNDS, worker_c
     last = history[-1]
     return Outcome(sizing=last["sizing"], rounds=history, runs=counts["runs"],
                    transients=counts["transients"], evaluations=counts["evaluations"],
-                   met=last["met"], corrections=dict(corrections), offset=last["offset"], final=final)
+                   met=last["met"], corrections=dict(corrections), offset=last["offset"],
+                   observed={key: value for key, value in observed.items() if key[0] in sizer.MISMATCH_ROWS},
+                   final=final)
 
 
 def _corner_slack(spec, simulated, table, corrections):

@@ -33,8 +33,8 @@ SETTLED_LEVEL = 0.999
 # Stretch rows may be out of reach, so they are not held as constraints. Energy and
 # kickback each add their shortfall against the margin, times this weight, to the cost.
 STRETCH_WEIGHT = 10.0
-# rows that the offset bench measures at the typical corner only
-TYPICAL_ROWS = ("offset_sigma", "offset_3sigma")
+# rows that the offset bench measures on mismatch samples, at the spec's mismatch corners
+MISMATCH_ROWS = ("offset_sigma", "offset_3sigma")
 SOLVE_EVALUATIONS = 200
 WORST_CORNERS = 1
 REPAIRS = 4
@@ -136,8 +136,9 @@ def predict(spec, sizing, corner, residual_v, rows):
         found["decision"] = decision["decision"] / 1e-12
         found["evaluate"] = decision["evaluate_need"] / 1e-12
     if {"offset_sigma", "offset_3sigma"} & set(rows):
+        residual = residual_at(spec, residual_v, corner.name)
         try:
-            sigma, _ = model.offset_sigma(sizing, process, temp, vdd, spec.vcm, spec.cload, residual_v)
+            sigma, _ = model.offset_sigma(sizing, process, temp, vdd, spec.vcm, spec.cload, residual)
         except model.ModelError:
             # a race that does not fire has no offset to refer
             sigma = math.inf
@@ -157,6 +158,15 @@ def predict(spec, sizing, corner, residual_v, rows):
     return found
 
 
+def residual_at(spec, residual_v, corner_name):
+    """The measured offset residual (V) at one corner. residual_v is one number for every
+    corner, or a mapping by corner name whose typical entry stands for the corners that it
+    does not name."""
+    if isinstance(residual_v, dict):
+        return residual_v.get(corner_name, residual_v[spec.corners[0].name])
+    return residual_v
+
+
 def row(spec, name):
     for item in spec.rows:
         if item.name == name:
@@ -164,15 +174,20 @@ def row(spec, name):
     raise KeyError(name)
 
 
-def limit(spec, name):
+def limit(spec, name, corner=None):
     """The bound a figure must stay under, less the spec's margin; offset_3sigma is held
     by its size. A row judged on mismatch samples keeps the one-sided 95% confidence of
     a sigma drawn from that many samples in hand where that is more than the margin,
-    because another draw of the same count can land that much higher (19% for 40)."""
+    because another draw of the same count can land that much higher (19% for 40). At a
+    mismatch corner other than the typical one the count is the spec's mismatch_samples,
+    which sign-off draws there."""
     item = row(spec, name)
     bound = item.max * (1 - spec.margin)
     if item.samples:
-        bound = min(bound, item.max / sigma_confidence(item.samples))
+        samples = item.samples
+        if corner is not None and corner != spec.corners[0].name and spec.mismatch_samples:
+            samples = spec.mismatch_samples
+        bound = min(bound, item.max / sigma_confidence(samples))
     return bound
 
 
@@ -200,7 +215,7 @@ def slacks(problem, sizing, held=None):
             # still gives a negative slack
             scale = period
             if name in MODEL_ROWS:
-                bound = scale = limit(spec, name)
+                bound = scale = limit(spec, name, corner_name)
                 figure = figures[name] * problem.correction(name, corner_name)
             elif name == "evaluate":
                 bound, figure = clock["evaluate_ns"] * 1000 * (1 - spec.margin), figures["evaluate"]
@@ -288,17 +303,16 @@ def worst_corners(spec, sizing, residual_v, corrections, count=WORST_CORNERS, ob
     for corner in spec.corners:
         table[corner.name] = predict(spec, sizing, corner, residual_v,
                                      ("delay", "decision", "energy", "reset", "area", "kickback"))
-    typical = spec.corners[0].name
-    table[typical].update(predict(spec, sizing, spec.corners[0], residual_v, TYPICAL_ROWS))
+    for corner_name in spec.mismatch_corners:
+        table[corner_name].update(predict(spec, sizing, spec.corner(corner_name), residual_v, MISMATCH_ROWS))
     picks = {}
-    for name in ("delay", "decision", "energy", "reset", "kickback"):
+    for name in ("delay", "decision", "energy", "reset", "kickback", *MISMATCH_ROWS):
         def corrected(corner):
             return table[corner][name] * observed.get((name, corner), corrections.get(name, 1.0))
 
-        ranked = sorted(table, key=lambda corner: -corrected(corner))
+        candidates = spec.mismatch_corners if name in MISMATCH_ROWS else table
+        ranked = sorted(candidates, key=lambda corner: -corrected(corner))
         picks[name] = ranked[:count]
-    for name in TYPICAL_ROWS:
-        picks[name] = [typical]
     return picks, table
 
 

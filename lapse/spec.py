@@ -66,6 +66,10 @@ class Spec:
     margin: float
     corners: tuple
     rows: tuple
+    # corners at which the sizing draws its mismatch samples, the typical one first
+    mismatch_corners: tuple = ()
+    # samples that sign-off draws at the mismatch corners other than the typical one
+    mismatch_samples: int | None = None
 
     def corner(self, name):
         for corner in self.corners:
@@ -78,6 +82,7 @@ class Spec:
 
 TOP_KEYS = ("kit", "topology", "supply", "common_mode", "common_mode_range", "load", "column",
             "delay_input", "clock_rate", "phases", "margin", "corners", "rows")
+TOP_OPTIONAL = ("mismatch_corners", "mismatch_samples")
 # besides the phases that the topology names, the edge time of its clocks
 EDGE_KEY = "edge"
 CORNER_KEYS = ("name", "process", "temp", "vdd")
@@ -228,7 +233,7 @@ class _Reader:
         if not isinstance(data, dict):
             raise SpecError(f"{self.path}: the top level must be a mapping of "
                             f"{', '.join(TOP_KEYS)}")
-        self.mapping(data, "", TOP_KEYS)
+        self.mapping(data, "", TOP_KEYS, TOP_OPTIONAL)
 
         kit_name = self.string(data["kit"], "kit")
         try:
@@ -262,12 +267,41 @@ class _Reader:
 
         corners = self.corners(data["corners"], kit)
         rows = self.rows(data["rows"])
+        mismatch_corners = self.mismatch_corners(data.get("mismatch_corners"), corners)
+        mismatch_samples = data.get("mismatch_samples")
+        if "mismatch_samples" in data:
+            if isinstance(mismatch_samples, bool) or not isinstance(mismatch_samples, int) or mismatch_samples < 2:
+                self.fail("mismatch_samples", f"must be a whole number of at least 2, not {mismatch_samples!r}")
+            if len(mismatch_corners) < 2:
+                self.fail("mismatch_samples", "needs mismatch corners besides the typical one")
+        elif len(mismatch_corners) > 1:
+            self.fail("mismatch_samples", "missing; it goes with mismatch corners besides the typical one")
         return Spec(
             name=self.path.stem, path=self.path, kit=kit, topology=topology,
             vdd=float(vdd), vcm=float(vcm), vcm_range=vcm_range, cload=float(cload),
             ccolumn=float(ccolumn), clock_hz=float(clock), period=float(period),
             phases={key: float(value) for key, value in phases.items()},
-            input_delay=float(input_delay), margin=float(margin), corners=corners, rows=rows)
+            input_delay=float(input_delay), margin=float(margin), corners=corners, rows=rows,
+            mismatch_corners=mismatch_corners, mismatch_samples=mismatch_samples)
+
+    def mismatch_corners(self, value, corners):
+        where = "mismatch_corners"
+        typical = corners[0].name
+        if value is None:
+            return (typical,)
+        if not isinstance(value, list) or not value:
+            self.fail(where, f"must be a list of corner names, not {value!r}")
+        known = [corner.name for corner in corners]
+        for index, name in enumerate(value):
+            if not isinstance(name, str) or name not in known:
+                self.fail(f"{where}[{index}]", f"no corner named {name!r} "
+                                               f"(known: {', '.join(known)})")
+            if name in value[:index]:
+                self.fail(f"{where}[{index}]", f"{name!r} is named twice")
+        if value[0] != typical:
+            self.fail(where, f"must start with the typical corner {typical!r}, "
+                             f"where the rows' own samples run")
+        return tuple(value)
 
     def vcm_range(self, value, vdd, vcm):
         where = "common_mode_range"

@@ -106,7 +106,7 @@ def test_settings_land_in_their_sections():
     expected = render_bench("offset", CLOCK, topology=NAND2)
     for old, new in ((MODELS, slow),
                      (f".include {NETLIST}\n", ".include cell.spice\n.temp -40\n"),
-                     (".option method=gear\n", ".option method=gear\n.option seed=7\n"),
+                     (".option method=gear klu\n", ".option method=gear klu\n.option seed=7\n"),
                      (".param vdd=1.8\n", ".param vdd=1.62\n")):
         assert expected.count(old) == 1
         expected = expected.replace(old, new)

@@ -29,6 +29,14 @@ CORNERS = ("tt_27_1v80", "ff_125_1v62")
 LIMIT_MV = 0.5
 
 
+def sparse_deck(bench, copy):
+    """The bench on ngspice's own sparse solver, as studies/layout_offset/Makefile writes it."""
+    text = bench.read_text()
+    assert text.count(".option method=gear klu\n") == 1, f"{bench}: no KLU option line"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text.replace(".option method=gear klu\n", ".option method=gear\n"))
+
+
 def test_magic_extraction_holds_the_nominal_offset():
     assert shutil.which("signoff"), "signoff is not on PATH"
     layout = ROOT / "build/layout/nand2_comparator.gds"
@@ -40,6 +48,8 @@ def test_magic_extraction_holds_the_nominal_offset():
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text("\n".join(variants.magic_netlist(magic)) + "\n")
 
+    sparse_deck(ROOT / "benches/nand2_comparator/decision.spice",
+                ROOT / "build/sparse_benches/decision.spice")
     result = subprocess.run(
         ["signoff", "sim", "studies/layout_offset/study.toml", "decision", "-D", f"variant={VARIANT}",
          "--corner", ",".join(CORNERS), "--out", f"{OUT}/sim"],

@@ -203,7 +203,24 @@ def test_measured_terms_are_read(tmp_path):
     assert cli.read_measured(path)["offset_residual_mV"] == 1.5
 
 
+def test_residual_by_corner_stands_for_the_corners_it_does_not_name(tmp_path):
+    from lapse import sizing as sizer
+    from lapse.spec import load_spec
+
+    spec = load_spec(ROOT / "specs/nand2_comparator.yaml")
+    path = tmp_path / "measured.json"
+    path.write_text('{"offset_residual_mV": {"tt_27_1v80": 1.5, "ff_125_1v62": 3.0}}')
+    residual = cli.residual_volts(cli.read_measured(path), spec)
+    assert sizer.residual_at(spec, residual, "ff_125_1v62") == pytest.approx(3.0e-3)
+    assert sizer.residual_at(spec, residual, "tt_27_1v80") == pytest.approx(1.5e-3)
+    assert sizer.residual_at(spec, residual, "ss_m40_1v62") == pytest.approx(1.5e-3)
+    assert sizer.residual_at(spec, 2.0e-3, "ff_125_1v62") == 2.0e-3
+
+
 @pytest.mark.parametrize("text, message", [
+    ('{"offset_residual_mV": {"tt_27_1v80": 1.5, "ff_125_1v62": -1}}', "must be a number of at least 0"),
+    ('{"offset_residual_mV": {"tt_27_1v80": "1.5"}}', "must be a number of at least 0"),
+    ('{"offset_residual_mV": {}}', "must be a number of at least 0"),
     ('{"offset_residual_mV": -0.1}', "must be a number of at least 0"),
     ('{"offset_residual_mV": "1"}', "must be a number of at least 0"),
     ('{"offset": 1}', "must be a number of at least 0"),

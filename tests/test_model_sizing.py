@@ -96,6 +96,17 @@ def test_sampled_rows_keep_the_confidence_of_40_samples(spec):
     assert sizer.limit(spec, "offset_3sigma") == pytest.approx(18 / 1.1863, rel=1e-4)
 
 
+def test_hot_mismatch_corners_take_the_samples_of_signoff():
+    from lapse.spec import load_spec
+
+    spec = load_spec(Path(__file__).resolve().parent.parent / "specs/nand2_comparator.yaml")
+    # 200 samples: 1 + 1.645 / sqrt(398) = 1.0825, inside the 10% margin, so 5.4 mV
+    assert sizer.limit(spec, "offset_sigma", "ff_125_1v62") == pytest.approx(5.4)
+    assert sizer.limit(spec, "offset_sigma", "tt_125_1v62") == pytest.approx(5.4)
+    assert sizer.limit(spec, "offset_sigma", "tt_27_1v80") == pytest.approx(6 / 1.1863, rel=1e-4)
+    assert sizer.limit(spec, "offset_3sigma", "ff_125_1v62") == pytest.approx(16.2)
+
+
 def test_many_samples_fall_back_to_the_margin():
     assert 1 + 1.645 / math.sqrt(2 * 999) < 1 / 0.9
     assert sizer.sigma_confidence(1000) < 1 / (1 - 0.1)
@@ -197,8 +208,8 @@ def test_reset_phase_keeps_its_floor(spec, reset_ps, met):
 
 
 # 5.18 x 0.43 = 2.2274 um2
-@pytest.mark.parametrize("width, length, met", [(5.18, 0.43, True), (5.185, 0.43, False), (5.0, 0.45, False),
-                                               (4.945, 0.45, True)])
+@pytest.mark.parametrize("width, length, met", [(3.24, 0.595, True), (3.245, 0.595, False), (3.3, 0.59, False),
+                                               (3.265, 0.59, True)])
 def test_input_gate_keeps_to_its_area(spec, width, length, met):
     sizing = json.loads(json.dumps(HAND))
     for gate in ("I0", "I1"):

@@ -33,8 +33,20 @@ def run_budget(folder):
                           cwd=ROOT)
 
 
+def line_of(output, start):
+    lines = [line for line in output.splitlines() if line.startswith(start)]
+    assert len(lines) == 1, output
+    return lines[0]
+
+
 def total_of(output):
-    return float(output.strip().splitlines()[-1].split(":")[-1].split()[0])
+    return float(line_of(output, "Root sum of squares over all 32").split(":")[-1].split()[0])
+
+
+def residual_of(output):
+    """The I4 to I7 share as found, and referred to the model's I6 nMOS."""
+    words = line_of(output, "Root sum of squares over I4 to I7").split(":")[-1].split()
+    return float(words[0]), float(words[2])
 
 
 def test_total_is_the_root_sum_of_squares(tmp_path):
@@ -61,6 +73,19 @@ def test_larger_share_counts_the_same_in_both_orders(tmp_path, first, second):
               for gate, moved in ((first, 4.0), (second, 1.0))}
     expected = math.sqrt(2 * sum(share ** 2 for share in shares.values()))
     assert total_of(result.stdout) == pytest.approx(expected, abs=0.01)
+
+
+def test_residual_counts_i4_to_i7_and_refers_it_to_the_model_size(tmp_path):
+    # I6's top nMOS moves 4 mV and I2's pMOS -6 mV; only I6 and its mirror are residual
+    write_runs(tmp_path, {("I6", "n1"): 4.0, ("I2", "p1"): -6.0})
+    result = run_budget(tmp_path)
+    assert result.returncode == 0, result.stderr
+    size = json.loads(SIZING.read_text())["gates"]["I6"]["nmos"]
+    share = 4.0 / 20.0 * vth_sigma_v("nmos", size["w"], size["l"]) * 1e3
+    found, referred = residual_of(result.stdout)
+    assert found == pytest.approx(math.sqrt(2) * share, abs=0.001)
+    assert referred == pytest.approx(math.sqrt(2) * share * vth_sigma_v("nmos", 2.0, 0.15)
+                                     / vth_sigma_v("nmos", size["w"], size["l"]), abs=0.001)
 
 
 def test_missing_run_fails(tmp_path):

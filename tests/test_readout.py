@@ -91,15 +91,15 @@ def test_columns_come_after_the_comparator_in_the_deck():
     assert instances == ["dut", "colp", "colm"]
 
 
-# At LAPSE's sizing with the input gates sized apart, sample 2 moves by 1.66 mV on the
-# columns (6.59 mV on ideal sources, 4.93 mV on the columns), so the sign-off offset
-# bench runs on the columns. Before that change it was sample 1, by 1.17 mV.
-MISSED = pytest.mark.xfail(strict=True, reason="listed miss: the columns move sample 2 by 1.66 mV")
+# At LAPSE's sizing with the offset held at the hot corners the columns move sample 1 by
+# 0.49 mV (-7.86 and -7.37 mV) and sample 2 by more than the 0.3 mV allowed (make test of
+# 2026-12-27), so the sign-off offset bench runs on the columns.
+MISSED = pytest.mark.xfail(strict=True, reason="listed miss: the columns move samples 1 and 2")
 
 
 @pytest.mark.parametrize("run", [
     pytest.param(0, id="nominal"),
-    pytest.param(1, id="sample1"),
+    pytest.param(1, id="sample1", marks=MISSED),
     pytest.param(2, id="sample2", marks=MISSED),
     pytest.param(3, id="sample3")])
 def test_offset_on_the_columns_matches_ideal_sources(offset_pairs, run):

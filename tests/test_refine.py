@@ -135,8 +135,9 @@ class StandIn:
     """ngspice figures as the model's times a factor for each round, and offset samples
     from a fixed draw."""
 
-    def __init__(self, spec, factors, sigma_mv=3.0):
+    def __init__(self, spec, factors, sigma_mv=3.0, sigma_by_corner=None):
         self.spec, self.factors, self.sigma_mv = spec, factors, sigma_mv
+        self.sigma_by_corner = sigma_by_corner or {}
         self.batches = 0
 
     def run_batch(self, decks, folder, worker_count=None, progress=None):
@@ -144,7 +145,18 @@ class StandIn:
         self.batches += 1
         found = {}
         draw = np.random.default_rng(5).normal(0.0, self.sigma_mv, len(decks))
+        for corner_name, sigma in self.sigma_by_corner.items():
+            names = sorted(name for name in decks if name.startswith(f"offset_{corner_name}_"))
+            if not names:
+                continue
+            # a draw scaled to this sample sigma exactly, about a zero mean
+            values = np.random.default_rng(7).normal(0.0, 1.0, len(names))
+            values = (values - values.mean()) / values.std(ddof=1) * sigma
+            for name, value in zip(names, values):
+                found[name] = {"offset_mV": float(value)}
         for index, name in enumerate(sorted(decks)):
+            if name in found:
+                continue
             if name.startswith("offset"):
                 found[name] = {"offset_mV": float(draw[index])}
                 continue
@@ -197,6 +209,37 @@ def test_refinement_runs_mismatch_only_once_the_corners_are_met(spec, tmp_path, 
     assert outcome.rounds[0]["offset"] is None and outcome.rounds[1]["offset"] is not None
 
 
+def _hot_spec(tmp_path):
+    data = yaml.safe_load((CASES / "spec_refine.yaml").read_text())
+    data["mismatch_corners"] = ["tt_27_1v80", "ff_125_1v98"]
+    data["mismatch_samples"] = 200
+    path = tmp_path / "spec_hot.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return load_spec(path)
+
+
+@pytest.mark.parametrize("scale, met", [(0.99, True), (1.01, False)])
+def test_offset_at_a_mismatch_corner_holds_the_round(tmp_path, monkeypatch, quick, scale, met):
+    # the hot corner's samples just inside and just past the sampled sigma's bound
+    spec = _hot_spec(tmp_path)
+    bound = sizer.limit(spec, "offset_sigma", "ff_125_1v98")
+    stand_in = StandIn(spec, [1.2], sigma_by_corner={"tt_27_1v80": 2.0, "ff_125_1v98": bound * scale})
+    monkeypatch.setattr(refine, "run_batch", stand_in.run_batch)
+    outcome = refine.refine(spec, SIZING, tmp_path / "work", 0.0, rounds=1, samples=8,
+                            report=lambda record: None)
+    assert set(outcome.offset) == {"tt_27_1v80", "ff_125_1v98"}
+    assert outcome.offset["ff_125_1v98"]["sigma"] == pytest.approx(bound * scale)
+    assert outcome.offset["tt_27_1v80"]["sigma"] == pytest.approx(2.0)
+    assert outcome.met is met
+    slack = outcome.rounds[-1]["slack"]
+    assert (slack["offset_sigma@ff_125_1v98"] >= 0) is met
+    # each corner keeps its own ratio to the model, the typical one the row's factor too
+    typical = sizer.predict(spec, SIZING, spec.corner("tt_27_1v80"), 0.0, ("offset_sigma",))
+    hot = sizer.predict(spec, SIZING, spec.corner("ff_125_1v98"), 0.0, ("offset_sigma",))
+    assert outcome.observed["offset_sigma", "ff_125_1v98"] == pytest.approx(bound * scale / hot["offset_sigma"])
+    assert outcome.corrections["offset_sigma"] == pytest.approx(2.0 / typical["offset_sigma"])
+
+
 # layout factors
 
 def test_extracted_figures_are_read_by_row_and_corner(tmp_path):
@@ -239,6 +282,8 @@ def _own_corners(tmp_path, corners):
     data["supply"] = "1.7 V"
     data["corners"] = [{"name": name, "process": process, "temp": f"{temp} degC", "vdd": f"{vdd} V"}
                        for name, process, temp, vdd in corners]
+    # the committed mismatch corners are not in this box, so it samples at its typical one
+    del data["mismatch_corners"], data["mismatch_samples"]
     path = tmp_path / "own_box.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
     return load_spec(path)
@@ -292,10 +337,14 @@ def test_model_check_deck_holds_every_device_once(spec):
     deck = refine.model_check_deck(SIZING, spec.corner("ss_m40_1v62"))
     assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" in deck
     assert ".temp -40" in deck
-    assert deck.count("sky130_fd_pr__nfet_01v8 L=") == 5
-    assert deck.count("sky130_fd_pr__pfet_01v8 L=") == 5
-    assert "xI0_nmos_in vdd vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4" in deck
-    assert "xI0_nmos_clk vdd vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4" in deck
+    # each device and its one-finger twin
+    assert deck.count("sky130_fd_pr__nfet_01v8 L=") == 10
+    assert deck.count("sky130_fd_pr__pfet_01v8 L=") == 10
+    assert "xI0_nmos_in dxI0_nmos_in vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4" in deck
+    assert "xI0_nmos_in_one dxI0_nmos_in_one vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1" in deck
+    assert "xI0_nmos_clk dxI0_nmos_clk vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4" in deck
+    assert "xI2_pmos dxI2_pmos 0 vdd vdd sky130_fd_pr__pfet_01v8" in deck
+    assert "echo current_ratio_xi2_pmos = $&ratio" in deck
 
 
 def test_model_corners_take_each_process_and_temperature_once(spec):
@@ -312,7 +361,7 @@ def refuse_once(monkeypatch):
         calls.append(decks)
         if len(calls) == 1:
             raise refine.RunFailed(REFUSED)
-        return {name: {"model_check": 1.0} for name in decks}
+        return {name: {figure: 1.0 for figure in figures} for name, (_, figures) in decks.items()}
 
     monkeypatch.setattr(refine, "run_batch", run_batch)
 
@@ -347,6 +396,56 @@ def test_refused_single_finger_at_the_shortest_length_fails(spec, monkeypatch):
     monkeypatch.setattr(refine, "run_batch", run_batch)
     with pytest.raises(refine.RunFailed, match="refuses I0 nmos_in at 2 / 0.15 um in one finger"):
         refine.settle_models(spec, sizing, "unused")
+
+
+@pytest.mark.parametrize("ratio, redrawn", [(0.69, True), (0.71, False), (1 / 0.69, True), (1 / 0.71, False)])
+def test_device_off_one_finger_is_drawn_in_fewer_fingers(spec, monkeypatch, ratio, redrawn):
+    sizing = copy.deepcopy(SIZING)
+    for gate in ("I2", "I3"):
+        sizing["gates"][gate]["pmos"] = {"w": 5.55, "l": 0.15, "nf": 3}
+    calls = []
+
+    def run_batch(decks, folder, worker_count=None, progress=None):
+        calls.append(decks)
+        found = {name: {figure: 1.0 for figure in figures} for name, (_, figures) in decks.items()}
+        if len(calls) == 1:
+            found[sorted(found)[0]]["current_ratio_xi2_pmos"] = ratio
+        return found
+
+    monkeypatch.setattr(refine, "run_batch", run_batch)
+    fixed, spent = refine.settle_models(spec, sizing, "unused")
+    expected = {"w": 5.55, "l": 0.15, "nf": 2} if redrawn else sizing["gates"]["I2"]["pmos"]
+    assert fixed["gates"]["I2"]["pmos"] == fixed["gates"]["I3"]["pmos"] == expected
+    assert len(calls) == (2 if redrawn else 1)
+
+
+def test_missing_current_ratio_fails(spec, monkeypatch):
+    def run_batch(decks, folder, worker_count=None, progress=None):
+        return {name: {"model_check": 1.0} for name in decks}
+
+    monkeypatch.setattr(refine, "run_batch", run_batch)
+    with pytest.raises(KeyError):
+        refine.settle_models(spec, SIZING, "unused")
+
+
+def test_kit_models_three_fingers_of_pmos_weak_and_two_fingers_run(spec, tmp_path):
+    # found by a sizing run: pfet_01v8 5.55 / 0.15 um in three fingers carries a seventh of
+    # the current of two, and the comparator lost its large decisions
+    sizing = copy.deepcopy(SIZING)
+    for gate in ("I2", "I3"):
+        sizing["gates"][gate]["pmos"] = {"w": 5.55, "l": 0.15, "nf": 3}
+    fixed, _ = refine.settle_models(spec, sizing, tmp_path)
+    assert fixed["gates"]["I2"]["pmos"] == {"w": 5.55, "l": 0.15, "nf": 2}
+
+
+def test_kit_models_two_fingers_of_long_nmos_strong_and_one_finger_runs(spec, tmp_path):
+    # found by a sizing run: nfet_01v8 3.54 / 0.6 um in two fingers carries five times the
+    # current of one finger at ss, -40 C, and the decision bench did not settle
+    sizing = copy.deepcopy(SIZING)
+    for gate in ("I0", "I1"):
+        sizing["gates"][gate]["nmos_in"] = {"w": 3.54, "l": 0.6, "nf": 2}
+    fixed, _ = refine.settle_models(spec, sizing, tmp_path)
+    assert fixed["gates"]["I0"]["nmos_in"] == {"w": 3.54, "l": 0.6, "nf": 1}
 
 
 def test_kit_refuses_a_binned_geometry_and_takes_it_in_two_fingers(spec, tmp_path):

@@ -296,3 +296,48 @@ def test_double_tail_phases_off_the_period(tmp_path, double_tail, evaluate):
 def test_unknown_topology(tmp_path, data):
     data["topology"] = "strongarm"
     assert "unknown topology 'strongarm'" in _rejected(_write(tmp_path, data), "topology")
+
+
+# Mismatch corners
+
+def test_mismatch_corners_default_to_the_typical_one(tmp_path, data):
+    del data["mismatch_corners"], data["mismatch_samples"]
+    spec = load_spec(_write(tmp_path, data))
+    assert spec.mismatch_corners == ("tt_27_1v80",) and spec.mismatch_samples is None
+
+
+def test_committed_mismatch_corners():
+    assert load_spec(SPEC).mismatch_corners == ("tt_27_1v80", "tt_125_1v62", "ff_125_1v62")
+    assert load_spec(SPEC).mismatch_samples == 200
+    assert load_spec(DOUBLE_TAIL).mismatch_corners == ("tt_27_1v80",)
+
+
+@pytest.mark.parametrize("value, key, message", [
+    (["tt_27_1v80", "nokit_125_1v62"], "mismatch_corners[1]", "no corner named 'nokit_125_1v62'"),
+    (["tt_27_1v80", "ff_125_1v62", "ff_125_1v62"], "mismatch_corners[2]", "named twice"),
+    (["ff_125_1v62", "tt_27_1v80"], "mismatch_corners", "must start with the typical corner"),
+    ([], "mismatch_corners", "must be a list of corner names"),
+    ("ff_125_1v62", "mismatch_corners", "must be a list of corner names"),
+])
+def test_bad_mismatch_corners_fail(tmp_path, data, value, key, message):
+    data["mismatch_corners"] = value
+    assert message in _rejected(_write(tmp_path, data), key)
+
+
+@pytest.mark.parametrize("value, message", [
+    (1, "must be a whole number of at least 2"),
+    (40.5, "must be a whole number of at least 2"),
+    (True, "must be a whole number of at least 2"),
+    (None, "missing; it goes with mismatch corners"),
+])
+def test_bad_mismatch_samples_fail(tmp_path, data, value, message):
+    if value is None:
+        del data["mismatch_samples"]
+    else:
+        data["mismatch_samples"] = value
+    assert message in _rejected(_write(tmp_path, data), "mismatch_samples")
+
+
+def test_mismatch_samples_without_hot_corners_fail(tmp_path, data):
+    del data["mismatch_corners"]
+    assert "needs mismatch corners" in _rejected(_write(tmp_path, data), "mismatch_samples")

@@ -73,8 +73,8 @@ def test_readers_never_name_a_topology(path):
 
 def test_window_and_on_time_follow_the_phases():
     nand2 = json.loads((ROOT / "designs/nand2_comparator/sizing.json").read_text())["clock"]
-    assert topologies.window_ns(nand2_comparator, nand2) == pytest.approx(0.402 + 0.05 + 0.376)
-    assert topologies.on_time_ns(nand2_comparator, nand2) == pytest.approx(0.452)
+    assert topologies.window_ns(nand2_comparator, nand2) == pytest.approx(0.45 + 0.05 + 0.334)
+    assert topologies.on_time_ns(nand2_comparator, nand2) == pytest.approx(0.5)
     evaluate = SIZING["clock"]["evaluate_ns"]
     assert topologies.window_ns(double_tail, SIZING["clock"]) == pytest.approx(evaluate)
     assert topologies.on_time_ns(double_tail, SIZING["clock"]) == pytest.approx(evaluate)

@@ -100,6 +100,10 @@ def pin_size(sizes, kind, pin):
 # 125 mV), and those at 4.0 to 5.67 um gave 4.07 to 5.39 mV (sizing and exploration runs
 # of 2026-12-26, design note section "Input gates sized apart"), so the input nMOS stays
 # under 6 um.
+# The evaluate phase keeps at least 450 ps. At 357 ps the extracted comparator on the
+# columns lost its 1 mV decisions after each change of sign at ss, -40 C, 1.62 V, and the
+# same layout with a 450 ps evaluate phase decided them within 776 ps (sign-off run and
+# signoff sim of 2026-12-27).
 VARIABLES = (
     ("input_w", 1.0, 6.0),
     ("input_l", 0.15, 0.6),
@@ -108,11 +112,11 @@ VARIABLES = (
     ("input_pmos_w", 0.42, 1.0),
     ("input_pmos_l", 0.15, 4.0),
     ("i2_nmos_w", 0.6, 2.0),
-    ("i2_pmos_w", 0.6, 4.0),
+    ("i2_pmos_w", 0.6, 8.0),
     ("i4_w", 0.6, 2.0),
-    ("i6_nmos_w", 0.6, 3.0),
+    ("i6_nmos_w", 0.6, 5.0),
     ("i6_pmos_w", 0.6, 3.0),
-    ("evaluate", 0.3, 0.8),
+    ("evaluate", 0.45, 0.8),
     ("hold", 0.3, 0.8),
 )
 
@@ -133,11 +137,12 @@ START = {"input_w": 8.0, "input_l": 0.5, "clock_w": 2.0, "clock_pmos_w": 1.0, "i
 # ss, 125 C, 1.62 V on the extracted netlist, where 1133 ps met both (runs of
 # 2026-12-26), so the reset phase keeps at least this much.
 RESET_FLOOR_PS = 1100.0
-# The input nMOS's gate loads the floating column, and the column's step row was set with
-# the 5.18 / 0.43 um input device. At 4.32 / 0.59 um the step fell by 0.16 to 0.25% of
-# VDD and left the row at ff, 125 C, 1.98 V (sign-off run of 2026-12-26), so the input
-# nMOS keeps to that gate area (um2).
-INPUT_GATE_MAX_UM2 = 5.18 * 0.43
+# The input nMOS's gate loads the floating column. At 4.32 / 0.59 um the column's step
+# left its row at ff, 125 C, 1.98 V (sign-off run of 2026-12-26), and at 3.54 / 0.6 um it
+# read 4.770% of VDD there against the row's 4.79%, where 3.24 / 0.595 um read 4.82%
+# (sign-off runs of 2026-12-26 and 2026-12-27), so the input nMOS keeps to the gate area
+# of the last (um2).
+INPUT_GATE_MAX_UM2 = 3.24 * 0.595
 
 
 START_SOURCE = "lapse/topologies/nand2_comparator.py"

@@ -27,8 +27,15 @@ $(ROOT)/$(EXTRACTED) $(ROOT)/$(MAGIC_RC) &: $(ROOT)/build/layout/nand2_comparato
 $(ROOT)/$(OUT)/%/nand2_comparator.spice: $(ROOT)/$(EXTRACTED) $(ROOT)/$(MAGIC_RC) variants.py
 	python3 variants.py $* $(ROOT)/$(EXTRACTED) $(ROOT)/$(MAGIC_RC) $@
 
+# the benches on ngspice's own sparse solver (study.toml), one folder below build so that
+# their includes still reach the designs
+$(ROOT)/build/sparse_benches/%.spice: $(ROOT)/benches/nand2_comparator/%.spice
+	mkdir -p $(@D)
+	sed -e 's/^\.option method=gear klu$$/.option method=gear/' $< > $@
+	grep -qx '\.option method=gear' $@
+
 # one signoff sim a variant; it runs its corners on the machine's cores
-$(ROOT)/$(OUT)/%/sim.log: $(ROOT)/$(OUT)/%/nand2_comparator.spice study.toml $(ROOT)/benches/nand2_comparator/decision.spice
+$(ROOT)/$(OUT)/%/sim.log: $(ROOT)/$(OUT)/%/nand2_comparator.spice study.toml $(ROOT)/build/sparse_benches/decision.spice
 	cd $(ROOT) && signoff sim studies/layout_offset/study.toml decision -D variant=$* \
 		--corner $(CORNERS) --out $(OUT)/$*/sim > $(OUT)/$*/sim.log.tmp
 	mv $@.tmp $@
@@ -40,7 +47,7 @@ $(ROOT)/$(OUT)/results.md: $(foreach variant,$(VARIANTS),$(ROOT)/$(OUT)/$(varian
 $(ROOT)/$(OUT)/symmetry.md: $(ROOT)/$(EXTRACTED) symmetry.py
 	python3 symmetry.py $(ROOT)/$(EXTRACTED) > $@
 
-corners: $(ROOT)/$(OUT)/magic_rc/nand2_comparator.spice
+corners: $(ROOT)/$(OUT)/magic_rc/nand2_comparator.spice $(ROOT)/build/sparse_benches/decision.spice $(ROOT)/build/sparse_benches/offset.spice
 	cd $(ROOT) && signoff sim studies/layout_offset/study.toml decision -D variant=magic_rc \
 		--out $(OUT)/magic_rc/corners > $(OUT)/magic_rc/corners.log
 	cat $(ROOT)/$(OUT)/magic_rc/corners.log

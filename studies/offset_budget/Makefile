@@ -2,14 +2,20 @@
 #
 # Each run shifts the threshold of one device of the left half (I0, I2, I4, I6) by
 # SHIFT and bisects the offset with benches/nand2_comparator/offset.spice on the committed schematic
-# netlist at tt. budget.py turns the shifts into sensitivities and multiplies them by
-# the kit's mismatch sigma of each device.
+# netlist at one corner (CORNER, named as in the sign-off, tt_27_1v80 by default).
+# budget.py turns the shifts into sensitivities and multiplies them by the kit's mismatch
+# sigma of each device.
 
 ROOT := ../..
 BENCH := $(ROOT)/benches/nand2_comparator/offset.spice
 NETLIST := $(ROOT)/designs/nand2_comparator/nand2_comparator.spice
 SIZING := $(ROOT)/designs/nand2_comparator/sizing.json
-OUT := $(ROOT)/build/studies/offset_budget
+CORNER ?= tt_27_1v80
+corner_field = $(word $(1),$(subst _, ,$(CORNER)))
+PROCESS := $(call corner_field,1)
+TEMP := $(subst m,-,$(call corner_field,2))
+VDD := $(subst v,.,$(call corner_field,3))
+OUT := $(ROOT)/build/studies/offset_budget/$(CORNER)
 PYTHON ?= $(ROOT)/.venv/bin/python
 SHIFT := 0.02
 NSTEPS := 20
@@ -47,8 +53,13 @@ $(OUT)/%/result.txt: $(BENCH) $(OUT)/shifted.spice
 	sed -e 's|^\.include .*/nand2_comparator\.spice$$|.include shifted.spice|' \
 		-e 's|^\.include \.\./\.\./designs/cim_column/|.include $(abspath $(ROOT))/designs/cim_column/|' \
 		-e 's/^\.param nsteps=.*/.param nsteps=$(NSTEPS)/' \
+		-e 's/^\(\.lib .*\) tt$$/\1 $(PROCESS)/' \
+		-e 's/^\.param vdd=.*/.param vdd=$(VDD)\n.temp $(TEMP)/' \
 		$(BENCH) > $(@D)/offset.spice
 	grep -qx '\.include shifted\.spice' $(@D)/offset.spice
+	grep -q '^\.lib .* $(PROCESS)$$' $(@D)/offset.spice
+	grep -qx '\.param vdd=$(VDD)' $(@D)/offset.spice
+	grep -qx '\.temp $(TEMP)' $(@D)/offset.spice
 	test $$(grep -c '^\.include ' $(@D)/offset.spice) -eq 2
 	grep -qx '\.param nsteps=$(NSTEPS)' $(@D)/offset.spice
 	cd $(@D) && sed -e 's/^\(x$(gate) .* nand2_i[0-9]*\)$$/\1 d$(device)=$(SHIFT)/' ../shifted.spice > shifted.spice

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from lapse.kit.sky130 import vth_sigma_v
+from lapse.model import RESIDUAL_NMOS_UM
 from lapse.topologies.nand2_comparator import pin_size
 
 DEVICES = {
@@ -51,6 +52,7 @@ def main():
     print("| device | input | W / L (um) | kit sigma (mV) | offset moved (mV) | sensitivity | sigma at input (mV) |")
     print("|---|---|---|---|---|---|---|")
     total = 0.0
+    residual = 0.0
     for gate in ("I0", "I2", "I4", "I6", "I1"):
         for name, (kind, pin, words) in DEVICES.items():
             size = pin_size(gates[gate], kind, pin)
@@ -63,10 +65,20 @@ def main():
             # mirror; I1 stands for itself, and I0 for itself only
             copies = 2 if gate in MIRROR else 1
             total += copies * part ** 2
+            if gate in ("I4", "I6"):
+                residual += copies * part ** 2
             print(f"| {gate} {words} | {net} | {size['w']:g} / {size['l']:g} | {sigma:.2f} | "
                   f"{moved:+.3f} | {sensitivity:+.4f} | {part:.2f} |")
     print(f"\nRoot sum of squares over all 32 devices (I3, I5, I7 as mirrors of I2, I4, I6): "
           f"{math.sqrt(total):.2f} mV")
+
+    # the equation model's residual: I4 to I7, which it does not scale, referred to the
+    # I6 nMOS size at which it takes the residual
+    output = pin_size(gates["I6"], "nmos", "b")
+    referred = math.sqrt(residual) * (vth_sigma_v("nmos", *RESIDUAL_NMOS_UM)
+                                      / vth_sigma_v("nmos", output["w"], output["l"]))
+    print(f"Root sum of squares over I4 to I7: {math.sqrt(residual):.3f} mV, "
+          f"{referred:.3f} mV at an I6 nMOS of {RESIDUAL_NMOS_UM[0]:g} / {RESIDUAL_NMOS_UM[1]:g} um")
 
 
 if __name__ == "__main__":

@@ -62,6 +62,18 @@ set num_threads=1
 * in other plots fall back to const.
 setplot const
 let vhalf = vdd/2
+
+* A step ends once one output has reached its rail, since a latch that far along keeps
+* its decision; only steps near the trip point run on to the sample before CLKN falls.
+{% if rise %}
+let vstop = 0.95*vdd
+stop when v(outp) gt $&vstop
+stop when v(outm) gt $&vstop
+{% else %}
+let vstop = 0.05*vdd
+stop when v(outp) lt $&vstop
+stop when v(outm) lt $&vstop
+{% endif %}
 let low = -vrange
 let high = vrange
 let step = 0
@@ -86,9 +98,21 @@ while step le laststep
   alter vinp dc = $&vp
   alter vinm dc = $&vm
   tran 5p $&tstep
+  * A stop that met its condition at the last point of the step before can leave a pause
+  * that ends this run at its first point, so the step is run again.
+  if length(time) lt 2
+    destroy $curplot
+    tran 5p $&tstep
+  end
   set run = $curplot
-  meas tran outp_end find v(outp) at=$&tsample
-  meas tran outm_end find v(outm) at=$&tsample
+  let last = length(time) - 1
+  if time[last] lt tsample
+    let outp_end = v(outp)[last]
+    let outm_end = v(outm)[last]
+  else
+    meas tran outp_end find v(outp) at=$&tsample
+    meas tran outm_end find v(outm) at=$&tsample
+  end
   setplot const
   let outp_end = {$run}.outp_end
   let outm_end = {$run}.outm_end

@@ -24,7 +24,7 @@ make test     # the tests
 the equation model, refines the sizing with batches of ngspice runs and writes
 `designs/nand2_comparator/sizing.json`, the schematics, symbols and the six sign-off
 benches in `benches/nand2_comparator/`, with its report in `build/size/report.md`
-(`doc/sizing.rst`). It takes about five minutes on 8 cores. The column's schematic and
+(`doc/sizing.rst`). It took 14 minutes on 8 cores on 2026-12-27. The column's schematic and
 layout come from its hand-written `designs/cim_column/column.json`. `make` then runs
 `lapse size specs/double_tail.yaml`, about two minutes on 8 cores, which starts from the
 hand sizing in `designs/double_tail/start.yaml` and writes `designs/double_tail/` and
@@ -104,7 +104,7 @@ yet, which CI prints on every run.
 |---|---|---|
 | `benches/nand2_comparator/transient.spice` | `delay_ps`, `energy_fJ` | one decision of each sign at 10 mV from a known reset; the delay is the worse of the two, from CLK rising through VDD/2 to the falling output crossing VDD/2, and the energy is VDD times the charge drawn from VDD and through CLK and CLKN over one decision, the worse sign |
 | `benches/nand2_comparator/decision.spice` | `resolve_ps`, `reset_level_pct`, or `offset_nominal_mV`, `offset_1v1_mV` and `resolve_vcm_ps` | at the given Vcm (0.9 V for the decision row), on the two columns, the offset by bisection (plus and minus 400 mV, 13 one-decision steps), then eight clocked cycles ++--+--+ at 1 mV beyond it; the worst time from CLK rising until the outputs are on the right sides of VDD/2 and stay there until CLKN falls, the full 2000 ps for a wrong, undecided or lost cycle; and the lowest output when CLK starts to rise. Each input is set through its column's reset voltage, and the switches open 200 ps before CLK rises and close when CLKN falls. Given no Vcm, as for the offset_nominal and vcm_range rows, on ideal sources: the offset by the same bisection at 0.9, 0.7 and 1.1 V, printed as `offset_nominal_mV`, `offset_0v7_mV` and `offset_1v1_mV` (none where no offset is found, which is the case at 0.7 V), then the eight cycles at 0.7 V and at 1.1 V, the worse of the two; once 0.7 V scores the full period, the cycles at 1.1 V are not run, since they cannot change the figure |
-| `benches/nand2_comparator/offset.spice` | `offset_mV` | the offset of one mismatch sample by the same bisection on the two columns; an offset outside plus and minus 400 mV is an error |
+| `benches/nand2_comparator/offset.spice` | `offset_mV` | the offset of one mismatch sample by the same bisection on the two columns; an offset outside plus and minus 400 mV is an error. A step ends as soon as one output is within 5% of VDD of its rail, and only steps near the trip point run on to the sample before CLKN falls |
 | `benches/nand2_comparator/kickback.spice` | `kickback_mV`, `step_pct` | two decisions at 10 mV, one of each sign, on the two columns; the largest excursion of the compute column from its level 150 ps after its switch opens until CLKN falls. Then the compute column's rows switch one at a time, and each row's step of the column as a percentage of VDD |
 | `benches/nand2_comparator/memory.spice` | `memory_mV` | offsets bisected right after a decision of each sign, and their difference |
 | `benches/nand2_comparator/held.spice` | `held_lost` | six decisions on inputs 0.45 and 0.9 V apart, both signs; a cycle is lost unless the outputs are within 10% of the rails just before CLKN falls |
@@ -120,7 +120,8 @@ row's 1000 ps itself. `tests/test_double_tail_benches.py` runs each on a behavio
 stand-in (`tests/cases/fake_double_tail.spice`).
 
 Sign-off runs each bench on the extracted netlists: the offset bench on 40 mismatch
-samples at tt, the memory bench at tt and at ss, 1.62 V, -40 and 125 C, and the others
+samples at tt for the locked rows and on 200 samples at ff, 125 C, 1.62 V for the
+project's own row `offset_sigma_hot`, the memory bench at tt and at ss, 1.62 V, -40 and 125 C, and the others
 at the 21 locked corners. The decision, offset and kickback benches read the comparator
 through the two columns (compute column on VINP, reference column on VINM); the
 transient, held and memory benches drive it from ideal sources.
@@ -170,6 +171,17 @@ README that gives its results and the command that made them.
 | `mr2_on_fn` (`signoff/double_tail.toml`) | `tests/faults/mr2_on_fn.patch`, MR2's gate on fn in place of fp in the double-tail's topology | `spec:delay/schematic` |
 
 ## CI time
+
+Holding the offset at the hot corners made CI longer. `lapse size` of the NAND2
+comparator draws 40 mismatch samples at each of three corners and solves a harder problem:
+it took 14 minutes on 8 cores on 2026-12-27 (222 ngspice runs, 883 model evaluations),
+against about 5 before. The sign-off run adds 200 offset samples at ff, 125 C, 1.62 V:
+the run of 2026-12-27 on 8 cores, which also held tt_125_1v62 with 200 more, took 1000 s
+of wall time and 5383 s of CPU. Every bench now solves with KLU, and each offset step
+ends once an output reaches its rail (see Testbenches). The whole `.ci/run` was not timed
+on two cores after this change. From the CPU of its parts it would take well over the
+60 minutes there, so CI needs a machine of about 8 cores. The figures below are from
+before it.
 
 With the double-tail, `.ci/run` runs `lapse size` for both comparators, `make test` and
 `signoff run` on both configurations. On a clean clone of commit dff9454 with an empty
@@ -268,11 +280,16 @@ conditions. The bench therefore measures on the columns at the common mode it is
 and on ideal sources at 0.9, 0.7 and 1.1 V only when it is given none, so that the two
 runs share no work.
 
-Three choices keep the benches cheap. They run at a 5 ps step: at 1 ps, which in ngspice
+Four choices keep the benches cheap. They run at a 5 ps step: at 1 ps, which in ngspice
 also caps the time step, the transient and held benches of the first sizing took 165 s
 on 8 cores and 505 s on 2 (1154 and 991 s of CPU) against 43 and 120 s at 5 ps, and every
 delay stayed within 0.5 ps and every energy within 0.4% (design note "Eight-NAND2
 comparator", section "Sign-off figures"). The bisection steps start from the reset
 operating point with CLK rising 100 ps in (300 ps on the columns, whose switches open
-200 ps before it), instead of simulating a reset first. And
-signoff loads its models in about 0.5 s a run, not the 6.5 s of the combined library.
+200 ps before it), instead of simulating a reset first, and each step of the offset
+bench ends once an output has reached its rail. And every bench solves with KLU
+(`.option klu`): one offset sample of the extracted comparator at ff, 125 C, 1.62 V took
+14.5 s on one core with ngspice's own sparse solver, 10.0 s with KLU and 8.3 s with KLU
+and the early end of each step, with the same 15 steps and the same offset (scratch runs
+of 2026-12-27). signoff loads its models in about 0.5 s a run, not the 6.5 s of the
+combined library.
