@@ -267,3 +267,9 @@ section "Sign-off figures", unless another run is named.
      - high
      - ``lapse size`` samples the hot, low-supply corners too.
      - the own row ``offset_sigma_hot`` (200 samples); ``tests/test_refine.py``
+   * - 23
+     - The notes did not say that the offset needs fast clock edges, and gave tt as the
+       double-tail's offset corner although only tt was sampled.
+     - low
+     - Both notes now say so.
+     - the design notes

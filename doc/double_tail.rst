@@ -191,12 +191,12 @@ report, ``make model-double-tail``):
    * - offset sigma (40 samples)
      - 6 mV
      - 5.17 mV
-     - tt_27_1v80
+     - tt_27_1v80, sampled at tt only
      - 4.8 mV
    * - offset 3-sigma bound
      - 18 mV
      - -16.01 and 15.01 mV
-     - tt_27_1v80
+     - tt_27_1v80, sampled at tt only
      - 14.3 mV
    * - area
      - 300 um2
@@ -229,8 +229,8 @@ report, ``make model-double-tail``):
      - 7 corners at -40 C
      - 1709.0 ps at ss_m40_1v62
 
-Every binding row is met on the schematic, with the least margin, 11%, on the offset's
-3-sigma bound, and none of the three stretch rows is. The model's decision time is the
+Every binding row is met on the schematic at the corners where it was run (the offset
+was sampled at tt only), and none of the three stretch rows is. The model's decision time is the
 time for the outputs to part by VDD/2 at 1 mV, which the decision bench does not
 measure: the bench runs eight cycles at 1 mV beyond the offset and takes the time until
 both outputs stand on their sides of VDD/2. At sf, -40 C, 1.62 V and Vcm 1.1 V each
@@ -260,7 +260,7 @@ about 1.4 times from schematic to extracted netlist.
      - 717.3 ps, sf_m40_1v62
    * - offset sigma
      - 5.89 mV at ff_125_1v62 (200 samples), 4.53 mV at tt, on the columns
-     - 5.17 mV, tt, on ideal sources
+     - 5.17 mV, tt_27_1v80, sampled at tt only, on ideal sources
    * - energy
      - 886.7 fJ, ff_125_1v98 (612.4 fJ at tt)
      - 374.9 fJ, fs_125_1v98 (265.0 fJ at tt)

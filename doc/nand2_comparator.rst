@@ -94,7 +94,9 @@ Clock phases
 ------------
 
 CLKN is a port of its own, not the complement of CLK. Each 2 ns period at 500 MHz has
-four parts, and the benches drive both clocks from sources with 20 ps edges. The split
+four parts, and the benches drive both clocks from sources with 20 ps edges. The offset
+figures hold for clock edges of about 20 ps at the pins, as the benches drive them, and
+the offset grows with a slower edge, so each clock needs a strong driver. The split
 is sized with the gates by ``lapse size`` (``doc/sizing.rst``) and written into
 ``sizing.json`` and the benches. The hand sizing ran 500, 50, 450 and 1000 ps, and
 LAPSE's sizing before the input gates were sized apart 376, 50, 441 and 1133 ps. The
@@ -156,10 +158,10 @@ Ports
      - comparator inputs; VINP is the column node
    * - CLK
      - input
-     - evaluate when high
+     - evaluate when high, 20 ps edges
    * - CLKN
      - input
-     - hold when high, reset when both clocks are low
+     - hold when high, reset when both clocks are low, 20 ps edges
    * - OUTP, OUTM
      - output
      - OUTP low when VINP is the higher input; (1, 1) during reset
