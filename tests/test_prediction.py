@@ -342,10 +342,10 @@ def test_discharge_of_a_at_low_common_mode_within_30_percent(side_runs):
         f"in ngspice at Vcm {LOW_VCM:g} V, {process}, {temp:g} C, {vdd:g} V, {100 * error:+.0f}%")
 
 
-# At LAPSE's sizing with the input gates sized apart the rising step is 9.2 mV in the
-# model against 6.9 mV in ngspice (+34%). The model shares A's charge with the node under
-# the clock device at once, while the 1.76 um clock device passes it over the CLK edge and
-# the input device is already drawing it off. The falling step is within 30%.
+# At LAPSE's sizing the rising step is 9.7 mV in the model against 7.1 mV in ngspice
+# (+35%). The model shares A's charge with the node under the clock device at once, while
+# the clock device passes it over the CLK edge and the input device is already drawing it
+# off. The falling step is within 30%.
 @pytest.mark.parametrize("edge", [
     pytest.param("rising", marks=pytest.mark.xfail(
         strict=True, reason="miss: the kickback step at the rising CLK edge at LAPSE's sizing")),

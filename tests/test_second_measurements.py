@@ -25,8 +25,8 @@ CLOCK = load_sizing(ROOT / "designs/nand2_comparator/sizing.json")["clock"]
 
 # With LAPSE's first sizing the sample of seed 2 sat 6.2 mV off (5.7 mV with the hand
 # sizing), far enough from zero that a factor of 2 or a swapped sign moves it by more than
-# the tolerance. With the input gates sized apart it sits at 2.9 mV, so that case stays as
-# a listed miss, and seed 3, the next in order, stands beside it at 5.1 mV.
+# the tolerance. At LAPSE's sizing it sits at 1.6 mV, so that case stays as a listed
+# miss, and seed 3, the next in order, stands beside it.
 SEEDS = [
     pytest.param(2, marks=pytest.mark.xfail(
         strict=True, reason="miss: the sample of seed 2 is within 3 mV of zero at LAPSE's sizing")),
